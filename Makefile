@@ -1,0 +1,33 @@
+PYTHON ?= python3
+CONFIG := signoff/hip_mirror.toml
+TONE_RUN := build/signoff/hip_mirror.sim.loop_tone/spec/loop_tone/tt
+
+.PHONY: setup tone tone-long test signoff clean
+
+# SET-UP
+setup:
+	@for tool in ngspice signoff $(PYTHON); do command -v $$tool >/dev/null || { echo "missing tool: $$tool" >&2; exit 1; }; done
+	$(PYTHON) -m pip install --quiet --disable-pip-version-check -r requirements.txt
+
+# MAIN JOB: THE MODULATOR AT TYPICAL, WITH ITS SPECTRUM
+tone: setup
+	signoff sim $(CONFIG) loop_tone --corner tt
+	$(PYTHON) scripts/plot_spectrum.py $(TONE_RUN)/spectrum.csv doc/spectrum_tt.png --title "loop_tone, tt, transistors, 2^12 points"
+
+# 2^14-PERIOD RECORD ON TRANSISTORS, TOO LONG FOR CI
+tone-long: setup
+	signoff sim $(CONFIG) loop_tone_long --corner tt
+
+# TESTS
+test: setup
+	$(PYTHON) -m pytest -q tests
+
+# SIGN-OFF, EVERY CONFIGURATION
+signoff: setup
+	@status=0; for config in signoff/*.toml; do \
+	  case $$config in *.limits.toml) continue;; esac; \
+	  signoff run $$config || status=1; \
+	done; exit $$status
+
+clean:
+	rm -rf build

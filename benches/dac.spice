@@ -1,0 +1,154 @@
+* dac: DAC1 and DAC2 units on the reference, outputs held at the integrator node voltage
+
+.include ../circuits/bias_ref.spice
+.include ../circuits/integrator1.spice
+.include ../circuits/integrator2.spice
+.include ../circuits/dac_unit.spice
+.include ../circuits/comparator.spice
+.include $PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
+
+vsup vdd 0 {vdd}
+
+* REFERENCE AND BIAS-LINE CONSUMERS
+* Both integrators sit on vcas as in the modulator, with their inputs on
+* their own, so the gate lines carry the modulator's load.
+xbias vdd 0 ib1 ib2 vbn_dac vcas bias_ref
+xint1 vdd 0 a1p a1n y1p y1n ib1 vcas integrator1
+xint2 vdd 0 y1p y1n y2 ib2 vcas integrator2
+xcmp vdd 0 y2 cmp comparator
+csrcp a1p 0 5p
+csrcn a1n 0 5p
+
+* OUTPUT HOLDING VOLTAGE
+* INT1's input node is a 2/20 NMOS diode and pair device at 1.5 uA each, so
+* a replica diode at 1.5 uA gives its voltage at the corner (0.90 V at tt),
+* which vhold takes before the analyses below.
+ireplica 0 vrep 1.5u
+xmrep vrep vrep 0 0 sky130_fd_pr__nfet_01v8 w=2 l=20 ad=0.58 as=0.58 pd=4.58 ps=4.58
+vhold hold 0 0.9
+
+* Ammeters: current into each ammeter's first node is current sunk by the DAC.
+vm1p hold u1p 0
+vm1n hold u1n 0
+vmdp hold d1p 0
+vmdn hold d1n 0
+vm2p hold d2p 0
+vm2n hold d2n 0
+
+* CLOCK AND BIT DRIVERS
+* The bit toggles every clock period (781.25 ns), through 1 kohm and kit cells,
+* so bit_b lags bit by one inverter as in the modulator.
+vclk clk 0 pulse(0 {vdd} 0 1n 1n 780.25n 1562.5n)
+rclk clk clkr 1k
+xdrv clkr 0 0 vdd vdd bit sky130_fd_sc_hd__inv_1
+xinv bit 0 0 vdd vdd bit_b sky130_fd_sc_hd__inv_1
+xout bit 0 0 vdd vdd dout sky130_fd_sc_hd__buf_1
+
+* DAC1: 8 UNITS
+* Unit 1 has its own ammeters for the unit and off-path figures.
+xd1 vdd 0 u1p u1n bit bit_b vbn_dac vcas dac_unit
+xd2 vdd 0 d1p d1n bit bit_b vbn_dac vcas dac_unit
+xd3 vdd 0 d1p d1n bit bit_b vbn_dac vcas dac_unit
+xd4 vdd 0 d1p d1n bit bit_b vbn_dac vcas dac_unit
+xd5 vdd 0 d1p d1n bit bit_b vbn_dac vcas dac_unit
+xd6 vdd 0 d1p d1n bit bit_b vbn_dac vcas dac_unit
+xd7 vdd 0 d1p d1n bit bit_b vbn_dac vcas dac_unit
+xd8 vdd 0 d1p d1n bit bit_b vbn_dac vcas dac_unit
+
+* DAC2: 3 UNITS
+xe1 vdd 0 d2p d2n bit bit_b vbn_dac vcas dac_unit
+xe2 vdd 0 d2p d2n bit bit_b vbn_dac vcas dac_unit
+xe3 vdd 0 d2p d2n bit bit_b vbn_dac vcas dac_unit
+
+* ESTIMATED WIRE LOADS
+cwu1p u1p 0 50f
+cwu1n u1n 0 50f
+cwd1p d1p 0 50f
+cwd1n d1n 0 50f
+cwd2p d2p 0 30f
+cwd2n d2n 0 30f
+cwbit bit 0 60f
+cwbitb bit_b 0 60f
+cwbn vbn_dac 0 80f
+cwcs vcas 0 100f
+cwy2 y2 0 15f
+cwb1 ib1 0 20f
+cwb2 ib2 0 20f
+
+* The trapezoidal method leaves a slowly decaying error in the ammeter
+* currents after the switched nodes step, which reads as a false settling tail.
+.option method=gear
+
+.control
+save v(bit) v(hold) v(vrep) i(vm1p) i(vm1n) i(vmdp) i(vmdn) i(vm2p) i(vm2n)
+
+* HOLDING VOLTAGE
+op
+let vrep_v = v(vrep)
+set hold = $&vrep_v
+alter vhold dc = $hold
+
+* STATIC CURRENTS, BIT = 1
+op
+let hold_v = v(hold)
+let iunit_on_na = i(vm1p) * 1e9
+let ioff_pa = i(vm1n) * 1e12
+let ifs_ua = (i(vm1p) + i(vmdp)) * 1e6
+let idac2_ua = i(vm2p) * 1e6
+let ratio_pct = 100 * idac2_ua / ifs_ua
+print hold_v iunit_on_na ioff_pa ifs_ua idac2_ua ratio_pct
+
+* OUTPUT CURRENT OVER THE NODE RANGE
+dc vhold 0.85 1.0 0.01
+let ifs = (i(vm1p) + i(vmdp)) * 1e6
+let ifs_span_ppm = 1e6 * (ifs[15] - ifs[0]) / ifs[0]
+print ifs_span_ppm
+
+* SWITCHING
+* Second falling and rising edges of bit; each settles against the value just
+* before the next edge, within 1% of the step.
+tran 0.1n 3.2u
+let ip = (i(vm1p) + i(vmdp)) * 1e6
+let in = (i(vm1n) + i(vmdn)) * 1e6
+let idiff = ip - in
+let bit_mid = vecmax(v(bit)) / 2
+meas tran tfall when v(bit) = $&bit_mid fall=2
+meas tran trise when v(bit) = $&bit_mid rise=2
+let tfall_end = trise - 2n
+let trise_end = trise + 775n
+let twindow = trise + 700n
+meas tran ip_low find ip at=$&tfall_end
+meas tran ip_high find ip at=$&trise_end
+meas tran in_high find in at=$&tfall_end
+meas tran in_low find in at=$&trise_end
+let band = 0.01 * (ip_high - ip_low)
+let err_p_fall = abs(ip - ip_low) - band
+let err_n_fall = abs(in - in_high) - band
+let err_p_rise = abs(ip - ip_high) - band
+let err_n_rise = abs(in - in_low) - band
+meas tran tp_fall when err_p_fall = 0 cross=last from=$&tfall to=$&tfall_end
+meas tran tn_fall when err_n_fall = 0 cross=last from=$&tfall to=$&tfall_end
+meas tran tp_rise when err_p_rise = 0 cross=last from=$&trise to=$&twindow
+meas tran tn_rise when err_n_rise = 0 cross=last from=$&trise to=$&twindow
+let settle_fall_ns = 1e9 * ((tp_fall gt tn_fall) * tp_fall + (tp_fall le tn_fall) * tn_fall - tfall)
+let settle_rise_ns = 1e9 * ((tp_rise gt tn_rise) * tp_rise + (tp_rise le tn_rise) * tn_rise - trise)
+let later = settle_fall_ns gt settle_rise_ns
+let settle_ns = later * settle_fall_ns + (1 - later) * settle_rise_ns
+print settle_fall_ns settle_rise_ns settle_ns
+
+* CHARGE AFTER A SWITCH
+* Differential charge (out_p less out_n) beyond an ideal step at the bit's
+* crossing, over 700 ns; a pure delay d gives -2 ifs d.
+let dev_fall = idiff - (ip_low - in_high)
+let dev_rise = idiff - (ip_high - in_low)
+let tfall_window = tfall + 700n
+meas tran q_fall integ dev_fall from=$&tfall to=$&tfall_window
+meas tran q_rise integ dev_rise from=$&trise to=$&twindow
+let charge_fall_fc = -q_fall * 1e9
+let charge_rise_fc = q_rise * 1e9
+let charge_fc = (charge_fall_fc + charge_rise_fc) / 2
+let delay_ns = -charge_fc / (ip_high - ip_low + in_high - in_low)
+print charge_fall_fc charge_rise_fc charge_fc delay_ns
+.endc
+
+.end

@@ -1,0 +1,117 @@
+* int1: first integrator into INT2's input, with DAC1 on its input
+
+.include ../circuits/bias_ref.spice
+.include ../circuits/integrator1.spice
+.include ../circuits/integrator2.spice
+.include ../circuits/dac_unit.spice
+.include ../circuits/comparator.spice
+
+.param vdd=1.8
+
+* SUPPLY AND REFERENCE
+vsup vdd 0 {vdd}
+xbias vdd 0 ib1 ib2 vbn vcas bias_ref
+
+* SENSOR SOURCE
+* 5 pF shunt on in_p, an equal 5 pF on in_n; a 100 nA step at 50 us gives the sign.
+iinp 0 in_p dc 0 ac 1 pulse(0 100n 50u 1u 1u 1 1)
+csrcp in_p 0 5p
+csrcn in_n 0 5p
+
+* VOLTAGE FORCING FOR G_IN
+* rforce is 1 Tohm until the sweep, so the current-driven analyses see no load.
+vcm cm 0 dc 0.9
+vdiff dn 0 dc 0
+bfp fp 0 v = v(cm) + v(dn) / 2
+bfn fn 0 v = v(cm) - v(dn) / 2
+vap fp fpr 0
+van fn fnr 0
+rforcep fpr in_p 1e12
+rforcen fnr in_n 1e12
+
+* DEVICE UNDER TEST
+xdut vdd 0 in_p in_n o1p o1n ib1 vcas integrator1
+vmp o1p y1p 0
+vmn o1n y1n 0
+
+* DAC1, HALF OF THE UNITS EACH WAY
+* The loop's average: each input node loses 1 uA.
+vbhi bhi 0 {vdd}
+vblo blo 0 0
+rbhi bhi bith 1k
+rblo blo bitl 1k
+xd1 vdd 0 in_p in_n bith bitl vbn vcas dac_unit
+xd2 vdd 0 in_p in_n bith bitl vbn vcas dac_unit
+xd3 vdd 0 in_p in_n bith bitl vbn vcas dac_unit
+xd4 vdd 0 in_p in_n bith bitl vbn vcas dac_unit
+xd5 vdd 0 in_p in_n bitl bith vbn vcas dac_unit
+xd6 vdd 0 in_p in_n bitl bith vbn vcas dac_unit
+xd7 vdd 0 in_p in_n bitl bith vbn vcas dac_unit
+xd8 vdd 0 in_p in_n bitl bith vbn vcas dac_unit
+
+* NEXT STAGE: INT2 WITH DAC2 AND THE COMPARATOR
+xint2 vdd 0 y1p y1n y2 ib2 vcas integrator2
+xe1 vdd 0 y1n y1p bith bitl vbn vcas dac_unit
+xe2 vdd 0 y1n y1p bitl bith vbn vcas dac_unit
+xe3 vdd 0 y1n y1p bith bitl vbn vcas dac_unit
+xcmp vdd 0 y2 cmp comparator
+
+* ESTIMATED WIRE LOADS
+cwip in_p 0 50f
+cwin in_n 0 50f
+cwyp y1p 0 30f
+cwyn y1n 0 30f
+cwy2 y2 0 15f
+cwc cmp 0 5f
+
+.control
+save all
+
+* OPERATING POINT
+op
+let vcm_op = (v(in_p) + v(in_n)) / 2
+set vcm_value = $&vcm_op
+print vcm_op
+let vin_p_v = v(in_p)
+let vout_p_v = v(o1p)
+let vcas_v = v(vcas)
+let vbn_v = v(vbn)
+let ibias_ua = -i(vsup) * 1e6
+print vin_p_v vout_p_v vcas_v vbn_v ibias_ua
+
+* SMALL-SIGNAL GAIN AND POLE
+ac dec 20 0.1 10meg
+let gain = db(i(vmn) - i(vmp))
+meas ac gain_db find gain at=0.1
+let pole_level = gain_db - 3
+meas ac f_pole_hz when gain=$&pole_level fall=1
+meas ac f_unity_hz when gain=0 fall=1
+
+* INPUT-REFERRED NOISE IN 10 KHZ
+noise v(y1p, y1n) iinp dec 10 1 10k
+setplot noise2
+let inoise_pa = inoise_total * 1e12
+print inoise_pa
+
+* STEP SIGN
+tran 0.5u 150u
+* Positive when out_p sinks more than out_n
+let idiff = i(vmn) - i(vmp)
+meas tran out_before find idiff at=45u
+meas tran out_after find idiff at=150u
+let step_sign = (out_after - out_before) / abs(out_after - out_before)
+print step_sign
+
+* FORCED SWEEP FOR G_IN
+* Differential voltage over the class-A range of the diodes, about the solved common mode.
+alter vcm dc = $vcm_value
+alter rforcep = 1
+alter rforcen = 1
+dc vdiff -0.15 0.15 2m
+let gin = deriv(i(vap) - i(van))
+let gin_min_us = vecmin(gin) * 1e6
+let gin_max_us = vecmax(gin) * 1e6
+print gin_min_us gin_max_us
+.endc
+
+.end

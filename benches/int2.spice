@@ -1,0 +1,124 @@
+* int2: second integrator driven through INT1's output stage, loaded by the comparator
+
+.include ../circuits/bias_ref.spice
+.include ../circuits/integrator1.spice
+.include ../circuits/integrator2.spice
+.include ../circuits/dac_unit.spice
+.include ../circuits/comparator.spice
+
+.param vdd=1.8
+
+* SUPPLY AND REFERENCE
+vsup vdd 0 {vdd}
+xbias vdd 0 ib1 ib2 vbn vcas bias_ref
+
+* STATIC BITS
+* Half of DAC1 each way, two DAC2 units one way and one the other.
+vbhi bhi 0 {vdd}
+vblo blo 0 0
+rbhi bhi bith 1k
+rblo blo bitl 1k
+
+* DRIVING STAGE: INT1 WITH DAC1
+csrcp in_p 0 5p
+csrcn in_n 0 5p
+xint1 vdd 0 in_p in_n y1p y1n ib1 vcas integrator1
+xd1 vdd 0 in_p in_n bith bitl vbn vcas dac_unit
+xd2 vdd 0 in_p in_n bith bitl vbn vcas dac_unit
+xd3 vdd 0 in_p in_n bith bitl vbn vcas dac_unit
+xd4 vdd 0 in_p in_n bith bitl vbn vcas dac_unit
+xd5 vdd 0 in_p in_n bitl bith vbn vcas dac_unit
+xd6 vdd 0 in_p in_n bitl bith vbn vcas dac_unit
+xd7 vdd 0 in_p in_n bitl bith vbn vcas dac_unit
+xd8 vdd 0 in_p in_n bitl bith vbn vcas dac_unit
+
+* TEST CURRENT INTO INT2
+* A 100 nA step at 20 us gives the sign.
+itest 0 y1p dc 0 ac 1 pulse(0 100n 20u 1u 1u 1 1)
+
+* VOLTAGE FORCING FOR G_IN
+* rforce is 1 Tohm until the sweep, so the current-driven analyses see no load.
+vcm cm 0 dc 0.9
+vdiff dn 0 dc 0
+bfp fp 0 v = v(cm) + v(dn) / 2
+bfn fn 0 v = v(cm) - v(dn) / 2
+vap fp fpr 0
+van fn fnr 0
+rforcep fpr y1p 1e12
+rforcen fnr y1n 1e12
+
+* DEVICE UNDER TEST WITH DAC2, INTO THE COMPARATOR
+xdut vdd 0 y1p y1n o2 ib2 vcas integrator2
+xe1 vdd 0 y1n y1p bith bitl vbn vcas dac_unit
+xe2 vdd 0 y1n y1p bitl bith vbn vcas dac_unit
+xe3 vdd 0 y1n y1p bith bitl vbn vcas dac_unit
+vmo o2 y2 0
+xcmp vdd 0 y2 cmp comparator
+
+* REFERENCE COPY FROM IDEAL SOURCES
+* The same INT2 fed by ideal sinks in place of INT1's cascoded outputs, for the loading comparison.
+isinkp r1p 0 3.06u
+isinkn r1n 0 3.06u
+itestr 0 r1p dc 0 ac 1
+xref vdd 0 r1p r1n ro2 ib2r vcas integrator2
+xbiasr vdd 0 ib1r ib2r vbnr vcasr bias_ref
+xe1r vdd 0 r1n r1p bith bitl vbn vcas dac_unit
+xe2r vdd 0 r1n r1p bitl bith vbn vcas dac_unit
+xe3r vdd 0 r1n r1p bith bitl vbn vcas dac_unit
+vmor ro2 ry2 0
+xcmpr vdd 0 ry2 rcmp comparator
+rib1r vdd ib1r 1meg
+cwry2 ry2 0 15f
+cwrc rcmp 0 5f
+
+* ESTIMATED WIRE LOADS
+cwip in_p 0 50f
+cwin in_n 0 50f
+cwyp y1p 0 30f
+cwyn y1n 0 30f
+cwy2 y2 0 15f
+cwc cmp 0 5f
+
+.control
+save all
+
+* OPERATING POINT
+op
+let vcm_op = (v(y1p) + v(y1n)) / 2
+set vcm_value = $&vcm_op
+let vflip_v = v(xdut.flip)
+let vout_v = v(y2)
+let iout_na = i(vmo) * 1e9
+print vcm_op vflip_v vout_v iout_na
+
+* SMALL-SIGNAL GAIN AND POLE
+ac dec 20 0.1 10meg
+let gain = db(i(vmo))
+meas ac gain_db find gain at=0.1
+let pole_level = gain_db - 3
+meas ac f_pole_hz when gain=$&pole_level fall=1
+meas ac f_unity_hz when gain=0 fall=1
+let gain_ideal = db(i(vmor))
+meas ac gain_ideal_db find gain_ideal at=0.1
+
+* STEP SIGN
+* Positive when current into in_p raises the current that out delivers to the comparator
+tran 0.5u 80u
+meas tran out_before find i(vmo) at=18u
+meas tran out_after find i(vmo) at=80u
+let step_sign = (out_after - out_before) / abs(out_after - out_before)
+print step_sign
+
+* FORCED SWEEP FOR G_IN
+* Diode currents of 2 +- 1 uA a side need about +-0.25 V differential.
+alter vcm dc = $vcm_value
+alter rforcep = 1
+alter rforcen = 1
+dc vdiff -0.25 0.25 2m
+let gin = deriv(i(vap) - i(van))
+let gin_min_us = vecmin(gin) * 1e6
+let gin_max_us = vecmax(gin) * 1e6
+print gin_min_us gin_max_us
+.endc
+
+.end

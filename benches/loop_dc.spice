@@ -1,0 +1,44 @@
+* loop_dc: whole modulator on transistors, DC input at +0.5 and -0.5 of full scale
+
+.include loop_stimulus.spice
+
+* SENSOR SOURCE
+* Set to half of the DAC1 current found at the operating point.
+iin 0 iin_p dc 0
+
+.control
+save v(dout) v(vdd) i(vsup) i(v.xmod.vsense_d1p) i(v.xmod.vsense_d1n)
+
+* FULL SCALE AT THE OPERATING POINT
+op
+let ifs_op_a = i(v.xmod.vsense_d1p) + i(v.xmod.vsense_d1n)
+let vdd_v = v(vdd)
+let clock_period_s = 781.25n
+let settle_periods = 300
+let record_periods = 1024
+print ifs_op_a vdd_v clock_period_s settle_periods record_periods
+let iin_pos_a = ifs_op_a / 2
+let iin_neg_a = -ifs_op_a / 2
+set iin_pos = $&iin_pos_a
+set iin_neg = $&iin_neg_a
+
+* +0.5 FS
+alter iin dc = $iin_pos
+tran 781.25n 1.034375m
+let idac1 = i(v.xmod.vsense_d1p) + i(v.xmod.vsense_d1n)
+meas tran ifs_pos_a avg idac1 from=234.375u to=1.034375m
+echo "iin_pos_a = $iin_pos"
+linearize v(dout)
+wrdata bits_pos.txt v(dout)
+
+* -0.5 FS
+alter iin dc = $iin_neg
+tran 781.25n 1.034375m
+let idac1 = i(v.xmod.vsense_d1p) + i(v.xmod.vsense_d1n)
+meas tran ifs_neg_a avg idac1 from=234.375u to=1.034375m
+echo "iin_neg_a = $iin_neg"
+linearize v(dout)
+wrdata bits_neg.txt v(dout)
+.endc
+
+.end

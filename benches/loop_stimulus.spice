@@ -1,0 +1,21 @@
+* Loop stimulus shared by the loop benches: supply, clock, source capacitance and load
+
+.include ../circuits/modulator.spice
+
+.param vdd=1.8
+
+* SUPPLY
+vsup vdd 0 {vdd}
+
+* CLOCK
+* 1.28 MHz, 1 ns edges through 200 ohm; rising edges at (k + 0.5) T, so dout is read at k T.
+vclk clksrc 0 pulse(0 {vdd} 390.625n 1n 1n 389.625n 781.25n)
+rclk clksrc clk 200
+
+* SENSOR SHUNT
+csrcp iin_p 0 5p
+csrcn iin_n 0 5p
+
+* MODULATOR AND OUTPUT LOAD
+xmod vdd 0 iin_p iin_n clk dout modulator
+cload dout 0 20f

@@ -1,0 +1,122 @@
+Design review
+=============
+
+The plan was reviewed before design work by reviewers who had only the requirements and the plan.
+Each finding below is a failing case they could show, with the fix now in the design and the bench,
+row or run that answers it. A second review of the plan added cases S1 to S3. Figures come from
+``signoff sim`` runs of the schematic (kit models, estimated wire loads) unless a row name is
+given, in which case the figure is the one that ``signoff run`` judges. "Not run yet" says why.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 28 28
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Bench, row or run, and result today
+   * - R1
+     - Zero-input offset misses ±5% FS at 1 uA full scale and 1% current matching.
+     - High
+     - Full scale 2 uA. INT1's diode, pair and PMOS sources are long and wide (L = 20 um, 200 um2 a
+       source unit) and the sources have their own 2 uA bias branch.
+     - Row offset (loop_zero, 20 samples at tt). The nominal zero-input mean is 0.0008% FS at tt.
+       The per-device offset sigma from .dc mismatch samples of int1 is not run yet, because the
+       int1 bench does not print per-device currents.
+   * - R2
+     - Full scale does not cover ±1 uA when the bias falls at ss_cold.
+     - High
+     - I_FS = 2 uA nominal from 8 units of 0.25 uA.
+     - Row full_scale (loop_dc.fs_ua, 1.25 to 3.2 uA, every corner). At tt the running loop's DAC1
+       carries 1.99 uA.
+   * - R3
+     - DAC2 wired like DAC1 closes positive feedback on the inner path.
+     - High
+     - DAC2 is crossed in circuits/modulator.spice and sinks from INT2's in_n when bit = 1.
+     - Rows int1_sign and int2_sign print +1 at tt, ss_cold and ff_hot. Rows dc_positive and
+       dc_negative are met at tt (-0.43% and +0.67% FS).
+   * - R4
+     - INT2's gain row can be met by output scaling alone.
+     - Medium
+     - k2 gm2 / C2 = fs is fixed (unity gain 190 to 225 kHz), and the pole has a row of its own.
+     - Row int2_pole (at most 20 kHz). The pole is 9.4 to 12.5 kHz over the three corners, with a
+       13 kHz target.
+   * - R5
+     - At the binding gains SQNR and DC accuracy are marginal.
+     - Medium
+     - Budgets on the poles. INT1's pair is 0.96 of the diode width.
+     - INT1 gain 30.6 to 30.8 dB and pole 1.24 to 1.52 kHz over the corners (p1 T = 0.006 to
+       0.0075 against a 0.005 target, still open). INT2 gain 23.0 to 23.7 dB. The model's SNDR is
+       not run yet, because the model is not built.
+   * - L1
+     - The comparator's diode pair starves at ss_cold.
+     - High
+     - Long NMOS (0.42/2 um) under a short PMOS (0.5/0.19 um) in the pair and every inverter.
+     - Comparator .op at ss_cold: V_tn + |V_tp| = 1.507 V against 1.62 V, standing current
+       0.30 uA. Rows comparator_rise and comparator_fall are met at every corner (worst 41.3 ns
+       at ss_cold).
+   * - L2
+     - Every row scales its input to the measured full scale, so an overload at ss_cold never shows.
+     - High
+     - As R2.
+     - Rows sensor_positive and sensor_negative (loop_abs, fixed ±1 uA, every corner). At ss_cold
+       full scale is 1.52 uA and the errors are -1.02% and +0.92% FS.
+   * - L3
+     - The start-up bench reads an easy node, and a start-up device that never turns off passes.
+     - High
+     - Every consumer is attached in bias_startup, t90 is taken from the slowest consumer, and the
+       start-up device's current at the end is printed.
+     - Row startup at every corner, -20 and 85 C, and 1.62, 1.8 and 1.98 V. At ff_hot t90 is
+       11.9 to 14.0 us and the start-up current at the end is under 0.02 nA.
+   * - L4
+     - INT2's output paths at unequal drain voltages put systematic current on the comparator node.
+     - Medium
+     - The comparator bench ramps about the measured trip current. The flip PMOS is 40/0.5 um.
+     - comparator.trip_na is +3.5 nA at tt, +37 nA at ss_cold and -45 nA at ff_hot, over the
+       10 nA target. Still open and listed. A flip PMOS of the pair's length made it worse
+       (+134 and -251 nA), because the pair's current follows its long NMOS and the flip's
+       follows the bias.
+   * - L5
+     - INT2's gain in the loop is lower than from an ideal source, because INT1's outputs load it.
+     - Medium
+     - INT1's outputs are cascoded. The int2 bench drives INT2 through INT1's output stage.
+     - int2 gain through INT1 against the ideal-source copy in the same run: 23.46 against 23.49 dB
+       at tt, 23.00 against 22.78 dB at ss_cold.
+   * - B1
+     - Flicker noise of INT1 sets the floor.
+     - Medium
+     - L = 20 um on every INT1 input-node device, the longest the kit's model bins allow (the plan's
+       25 um is out of the models' range).
+     - Input-referred .noise of int1 with DAC1 in 10 kHz: 369 pA at tt, 331 pA at ss_cold, 414 pA
+       at ff_hot, above the 300 pA budget. Still open and listed.
+   * - B2
+     - A floating DAC source stores charge and stretches the loop delay.
+     - Medium
+     - The switched source is pulled to cut-off when the path is off.
+     - dac bench at tt: the unit settles to 1% in 9.3 ns. The model's loop delay is not run yet,
+       because the model is not built.
+   * - B3
+     - Whole-loop transients overrun CI.
+     - Medium
+     - Loop benches sized from the measured cost per clock period.
+     - 0.08 s a clock period at tt on one core, so loop_tone runs 2^12 periods in CI and 2^14 in
+       ``make tone-long``. The CI wall time is in the README.
+   * - S1
+     - A ±1 uA sensor current overloads the loop while every row scales its input.
+     - High
+     - As R2 and L2.
+     - Fixed. Rows sensor_positive and sensor_negative.
+   * - S2
+     - The start-up row passes a reference stuck near zero, because t90 is taken against the same
+       run's final value.
+     - High
+     - bias_startup solves the live state first, at the same process, temperature and supply, and
+       takes t90 against 90% of that. A current that never reaches and holds it fails the measure.
+     - Fixed. Row startup.
+   * - S3
+     - A 16-bit sinc3 output wraps from +32768 to -32768 at positive full scale.
+     - High
+     - Two's-complement output with +32768 saturated to +32767, full internal width, and
+       constant-one and constant-zero bitstreams in the bench.
+     - Not built yet. The rule stands in the decimator's entry in signoff/pending.

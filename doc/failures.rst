@@ -1,0 +1,68 @@
+Design failures
+===============
+
+Each entry is a failure met while designing, with its cause and the fix now in the design.
+
+DAC1 full scale read from the DAC ground
+   The loop benches first took full scale from a sense source in DAC1's ground. During
+   the transient it read 2.39 uA against 2.08 uA at the operating point, because each
+   switching unit also passes its source pull-up and switch current to ground.
+   Fix: the sense sources sit in DAC1's two output lines, so only the current taken from
+   INT1's input nodes is counted.
+
+INT2's flip diode squeezed its cascode at ss_cold
+   With a 20/1 um PMOS the flip diode sat at 0.47 V at ss, 1.62 V, -20 C, below the
+   source of the p-side output cascode, which left the output device in triode and the
+   two output paths unequal. Fix: a 40/0.5 um PMOS, which holds the node at 0.57 V there.
+
+Gain read from an operating point hides an over-cancelled pair
+   With the cross-coupled pair 10% wider than the diode, int1's .ac gain still read
+   26.3 dB and the step sign was right, while the voltage-forced sweep gave -0.71 uS.
+   The operating point had settled in a state where the positive feedback looks stable.
+   Fix: g_in is taken only from the voltage-forced sweep, and this case is kept as the
+   planted fault int1_overcancel.
+
+Start-up bench started from its own nodeset
+   The first start-up transient used ``tran uic`` with ``.nodeset`` on the reference, and
+   ngspice began the transient from the nodeset values, so even a disabled start-up looked
+   live at t = 0. Fix: the live state comes from a separate operating point, and the
+   transient starts from ``.ic`` zeros on the same nodes.
+
+DAC unit switched at the current device's source settled slowly
+   With the switch in the source of the W = 1, L = 20 um current device, every turn-on had to
+   rebuild about 20 fC of channel charge, and turn-off left a subthreshold tail. The unit took
+   38 to 63 ns to settle to 1%, against a 20 ns target. Fix: the current device stays on and
+   the switches sit at the sources of the two cascodes, whose off source is pulled up to cut
+   them off. The unit now settles in 6.6 to 10.3 ns.
+
+Trapezoidal integration gave a false tail in the DAC bench
+   The ammeter currents showed a slow tail after the switched nodes stepped, which went away
+   with Gear integration. Fix: the dac bench runs with ``method=gear``.
+
+Start-up pull-up drew current all the time
+   The reference's start-up pull-up, with its gate on ground, drew 0.5 to 0.85 uA in normal
+   operation. Fix: two long PMOS in series with their gates on the DAC gate line, which turn
+   off once the core runs (0.2 nA at tt).
+
+INT1's input nodes made start-up slow
+   After a late core start, 4 uA into INT1's 54 pF input nodes gave t90 of 23 to 29 us.
+   Fix: a timed boost of four extra sink units on INT1's bias line for about 7 us, switched
+   off by a timer on the start-up node. The worst t90 is now 17.7 us.
+
+Cascode gate line too high
+   vcas_n from a single 0.42/20 um diode sat at 1.22 to 1.43 V and squeezed the cascode
+   drains. Fix: a replica cascode over res_high_po, 1.16 to 1.31 V over the corners.
+
+First comparator tripped 2.9 uA off centre
+   Only the first inverter matched the diode pair, so the second inverter's trip point sat
+   0.4 V away and the comparator tripped near +2.9 uA, more than INT2's whole output swing.
+   The loop was then close to saturated. Fix: every stage copies the pair's devices.
+
+Loop SNDR below the row
+   loop_tone gives 50.9 dB at tt against 56 dB. The in-band floor is flat, not shaped. A
+   regression of INT1's per-period steps on the bit and the input leaves rare errors close to
+   a full DAC step (about one period in 230) that correlate with no bit pattern, state or
+   common mode. Replacing the DAC units with ideal sinks gives 52 dB, and tighter simulator
+   tolerances give 32 to 40 dB, so the cause is in the loop and not yet found. Bit edges
+   follow the clock within 1.3 ns, so late flip-flop decisions are not the cause in the runs
+   read. Still open and listed in signoff/pending.

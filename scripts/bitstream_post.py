@@ -1,0 +1,80 @@
+#!/usr/bin/env python3
+"""Post script of the loop benches, run in the project root with SIGNOFF_DIR set."""
+
+import argparse
+import os
+import sys
+from pathlib import Path
+
+import bitstream
+from bitstream import BitstreamError
+
+COMMON = ("clock_period_s", "settle_periods", "record_periods", "vdd_v")
+DC_CURRENTS = ("ifs_pos_a", "iin_pos_a", "ifs_neg_a", "iin_neg_a")
+
+
+def run_folder():
+    name = os.environ.get("SIGNOFF_DIR", "")
+    if not name:
+        raise BitstreamError("SIGNOFF_DIR is not set")
+    folder = Path(name)
+    if not folder.is_dir():
+        raise BitstreamError(f"SIGNOFF_DIR {folder} is not a folder")
+    return folder
+
+
+def load_bits(path, period, vdd):
+    times, volts = bitstream.read_samples(path)
+    bitstream.check_step(times, period)
+    return bitstream.to_bits(volts, vdd)
+
+
+def dc(folder, values, period, settle, record, vdd):
+    ifs_pos, iin_pos, ifs_neg, iin_neg = bitstream.require(values, DC_CURRENTS)
+    mean_pos = bitstream.windowed_mean(load_bits(folder / "bits_pos.txt", period, vdd), settle, record)
+    mean_neg = bitstream.windowed_mean(load_bits(folder / "bits_neg.txt", period, vdd), settle, record)
+    return bitstream.dc_figures(mean_pos, mean_neg, iin_pos, ifs_pos, iin_neg, ifs_neg)
+
+
+def zero(folder, values, period, settle, record, vdd):
+    mean = bitstream.windowed_mean(load_bits(folder / "bits_zero.txt", period, vdd), settle, record)
+    return {"mean_pct": 100 * mean}
+
+
+def tone(folder, values, period, settle, record, vdd):
+    (tone_bin,) = bitstream.require(values, ["tone_bin"])
+    tone_bin = bitstream.as_count(tone_bin, "tone_bin", 1)
+    bits = load_bits(folder / "bits_tone.txt", period, vdd)
+    samples = bitstream.last_record(bits, settle, record)
+
+    result = bitstream.spectrum(samples, 1 / period, bitstream.BAND_HZ, tone_bin)
+    bitstream.write_spectrum_csv(folder / "spectrum.csv", result)
+    return {"sndr_db": result.sndr_db, "tone_dbfs": result.tone_dbfs}
+
+
+MODES = {"dc": dc, "zero": zero, "tone": tone}
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description="Bitstream figures of a loop bench run.")
+    parser.add_argument("mode", choices=sorted(MODES))
+    arguments = parser.parse_args(argv)
+
+    try:
+        folder = run_folder()
+        values = bitstream.parse_log(folder / "run.log")
+        period, settle, record, vdd = bitstream.require(values, COMMON)
+        settle = bitstream.as_count(settle, "settle_periods", 0)
+        record = bitstream.as_count(record, "record_periods", 1)
+        figures = MODES[arguments.mode](folder, values, period, settle, record, vdd)
+    except (BitstreamError, OSError) as error:
+        print(f"bitstream_post {arguments.mode}: {error}", file=sys.stderr)
+        return 1
+
+    for name, value in figures.items():
+        print(f"{name} = {value:.6g}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
