@@ -8,8 +8,9 @@
 vsup vdd 0 {vdd}
 
 * CLOCK
-* 1.28 MHz, 1 ns edges through 200 ohm; rising edges at (k + 0.5) T, so dout is read at k T.
-vclk clksrc 0 pulse(0 {vdd} 390.625n 1n 1n 389.625n 781.25n)
+* 1.28 MHz, 1 ns edges through 200 ohm. Rising edges at (k + 0.25) T and falling edges at
+* (k + 0.75) T, so dout is read at k T, a quarter period from either edge.
+vclk clksrc 0 pulse(0 {vdd} 195.3125n 1n 1n 389.625n 781.25n)
 rclk clksrc clk 200
 
 * SENSOR SHUNT

@@ -21,7 +21,9 @@ given, in which case the figure is the one that ``signoff run`` judges. "Not run
      - High
      - Full scale 2 uA. INT1's diode, pair and PMOS sources are long and wide (L = 20 um, 200 um2 a
        source unit) and the sources have their own 2 uA bias branch.
-     - Row offset (loop_zero, 20 samples at tt). The nominal zero-input mean is 0.0008% FS at tt.
+     - Row offset (loop_zero, 20 samples at tt), not met. Samples 1 to 5 lie within -1.3% and
+       +0.9% FS. In sample 6 the flip-flop leaves a dout sample unresolved, so the record can't
+       be read (doc/failures.rst). The nominal zero-input mean is 0.0008% FS at tt.
        The per-device offset sigma from .dc mismatch samples of int1 is not run yet, because the
        int1 bench does not print per-device currents.
    * - R2

@@ -59,10 +59,44 @@ First comparator tripped 2.9 uA off centre
    The loop was then close to saturated. Fix: every stage copies the pair's devices.
 
 Loop SNDR below the row
-   loop_tone gives 50.9 dB at tt against 56 dB. The in-band floor is flat, not shaped. A
-   regression of INT1's per-period steps on the bit and the input leaves rare errors close to
-   a full DAC step (about one period in 230) that correlate with no bit pattern, state or
-   common mode. Replacing the DAC units with ideal sinks gives 52 dB, and tighter simulator
-   tolerances give 32 to 40 dB, so the cause is in the loop and not yet found. Bit edges
-   follow the clock within 1.3 ns, so late flip-flop decisions are not the cause in the runs
-   read. Still open and listed in signoff/pending.
+   loop_tone gives 50.9 dB at tt against 56 dB. Two causes are seen, and neither is mended yet.
+
+   - A second harmonic at -60 dBFS (-53 dBc) sets the figure in the run read for the table,
+     where the in-band floor is otherwise -85 to -95 dBFS and shaped at 40 dB a decade.
+     Driving the tone differentially, with no common-mode input, lowers it only to -63 dBFS,
+     and ideal DAC sinks in the same loop still show it, so its source is in the integrators.
+   - The kit flip-flop sometimes samples the comparator output mid-swing. In a 2,000-period
+     run with 2 ns steps, one bit edge came 436 ns after its clock edge, after a comparator
+     crossing 0.77 ns before the edge. The shortened DAC pulse is an unshaped error of most of
+     a step, and a run with such events falls to 45 dB (differential tone) or 32 to 40 dB
+     (tighter tolerances). The noiseless transient holds a balanced latch far longer than
+     silicon would, but the event is real in kind.
+
+   Still open and listed in signoff/pending.
+
+The modulator's operating point is a latched INT1
+   ngspice solves the whole loop's operating point with INT1's pair latched (in_p at 1.18 V,
+   in_n at 0.2 V at tt), a second DC solution that the cross-coupled pair allows at large
+   signal. DAC1's side on the low node is then out of compliance, so full scale at the
+   operating point reads 1.85 uA against 1.99 uA in the running loop. The running loop leaves
+   that state within its 300 settling periods (the loop benches' means and full scale come
+   from the settled record). Not mended yet: the loop has no check that it always leaves the
+   latched state, and the tone's amplitude is still set from the operating point's full
+   scale, which puts the tone at -6.7 dBFS instead of -6 dBFS.
+
+Bitstream read at the clock's falling edge
+   The loop benches first read dout at k T, where the clock's falling edge also fell. In
+   mismatch sample 6 at tt the flip-flop disturbed Q at that edge, and the read bitstream had a
+   mean of +28.8% FS while DAC1's own p and n currents, averaged over the same record, were
+   balanced (0.921 and 0.932 uA). Fix: the clock's rising edges are at (k + 0.25) T and its
+   falling edges at (k + 0.75) T, so dout is read a quarter period from either edge.
+
+Flip-flop metastability in the loop
+   With the read moved, the same sample 6 shows one dout sample still at 1.29 V a quarter period
+   after its clock edge: the kit flip-flop sampled the comparator output mid-swing and had not
+   resolved. A noiseless transient holds a balanced latch far longer than silicon would, but the
+   event is real in kind and costs most of a DAC step each time. Not mended yet. The planned fix
+   is a second flip-flop on the inverted clock, which gives the first half a period to resolve.
+   In the ideal loop that half period of added delay lowers SQNR from 65.8 to 59.5 dB (a Python
+   run of the continuous-time loop with the measured coefficients), so DAC2's share is to be
+   checked with it.

@@ -163,15 +163,20 @@ def to_bits(volts, vdd):
 
 # MEAN
 
-def windowed_mean(bits, settle, length):
-    """Triangular-weighted mean in +-1 coding, so 100 times it is % of full scale."""
+def _checked_record(bits, settle, length, use):
     bits = _vector(bits, "bits")
     settle = _count(settle, "settle", 0)
     length = _count(length, "length", 1)
     if bits.size < settle + length:
         raise BitstreamError(
             f"record truncated: {bits.size} samples, {settle + length} needed "
-            f"({settle} settle and {length} averaged)")
+            f"({settle} settle and {length} {use})")
+    return bits, settle, length
+
+
+def windowed_mean(bits, settle, length):
+    """Triangular-weighted mean in +-1 coding, so 100 times it is % of full scale."""
+    bits, settle, length = _checked_record(bits, settle, length, "averaged")
 
     # triang rather than bartlett, whose zero end points would drop two samples
     weights = windows.triang(length)
@@ -181,13 +186,7 @@ def windowed_mean(bits, settle, length):
 
 def last_record(bits, settle, length):
     """The last length samples, provided the record also covers the settle time."""
-    bits = _vector(bits, "bits")
-    settle = _count(settle, "settle", 0)
-    length = _count(length, "length", 1)
-    if bits.size < settle + length:
-        raise BitstreamError(
-            f"record truncated: {bits.size} samples, {settle + length} needed "
-            f"({settle} settle and {length} in the FFT)")
+    bits, settle, length = _checked_record(bits, settle, length, "in the FFT")
     return bits[-length:]
 
 

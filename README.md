@@ -27,7 +27,7 @@ bitstream mean in ±1 coding equals the input current over full scale.
 | bias reference | circuits/bias_ref.spice | NMOS beta multiplier on res_high_po, start-up that turns off |
 | first integrator | circuits/integrator1.spice | gm-cancelled mirror integrator, 48.7 pF of MIM a side, cascoded outputs |
 | second integrator | circuits/integrator2.spice | same technique, single-ended output into the comparator |
-| DAC unit | circuits/dac_unit.spice | complementary 0.25 uA cascoded sink, switched at its source |
+| DAC unit | circuits/dac_unit.spice | complementary 0.25 uA cascoded sink, steered by switches at its cascodes' sources |
 | comparator | circuits/comparator.spice | diode-connected CMOS pair, then three inverters |
 | modulator | circuits/modulator.spice | the loop, with sky130_fd_sc_hd__dfxtp_1, a clock buffer and 8 + 3 DAC units |
 
@@ -48,6 +48,7 @@ real-number model is not built yet. The open items are in signoff/pending.
 | full scale in the running loop | 1.25 to 3.2 uA | 1.99 uA | loop_dc, tt |
 | comparator delay, rise / fall | at most 60 ns | 41.3 ns worst | comparator, ss_cold |
 | bias start-up t90 | at most 20 us | 17.7 us worst | bias_startup, ss_cold, 85 C, 1.62 V |
+| zero-input mean, 20 mismatch samples | within ±5% FS | one sample unread, not met | loop_zero, tt |
 | total power | at most 120 uW | 74.3 uW | loop_zero, tt |
 | SNDR at -6 dBFS, 2^12 points | at least 56 dB | 50.9 dB, not met | loop_tone, tt |
 
