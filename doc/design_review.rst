@@ -4,8 +4,8 @@ Design review
 The plan was reviewed before design work by reviewers who had only the requirements and the plan.
 Each finding below is a failing case they could show, with the fix now in the design and the bench,
 row or run that answers it. A second review of the plan added cases S1 to S3. Figures come from
-``signoff sim`` runs of the schematic (kit models, estimated wire loads) unless a row name is
-given, in which case the figure is the one that ``signoff run`` judges. "Not run yet" says why.
+``signoff sim`` runs of the schematic (kit models, estimated wire loads), or, where a row is
+named, from the CI run of ``signoff run`` on the schematic. "Not run yet" says why.
 
 .. list-table::
    :header-rows: 1
@@ -30,27 +30,26 @@ given, in which case the figure is the one that ``signoff run`` judges. "Not run
      - Full scale does not cover ±1 uA when the bias falls at ss_cold.
      - High
      - I_FS = 2 uA nominal from 8 units of 0.25 uA.
-     - Row full_scale (loop_dc.fs_ua, 1.25 to 3.2 uA, every corner). At tt the running loop's DAC1
-       carries 1.99 uA.
+     - Row full_scale (loop_dc.fs_ua, 1.25 to 3.2 uA, every corner), met: 1.52 to 2.72 uA.
    * - R3
      - DAC2 wired like DAC1 closes positive feedback on the inner path.
      - High
      - DAC2 is crossed in circuits/modulator.spice and sinks from INT2's in_n when bit = 1.
      - Rows int1_sign and int2_sign print +1 at tt, ss_cold and ff_hot. Rows dc_positive and
-       dc_negative are met at tt (-0.43% and +0.67% FS).
+       dc_negative are met at every corner (worst -0.67% and +0.77% FS).
    * - R4
      - INT2's gain row can be met by output scaling alone.
      - Medium
      - k2 gm2 / C2 = fs is fixed (unity gain 190 to 225 kHz), and the pole has a row of its own.
-     - Row int2_pole (at most 20 kHz). The pole is 9.4 to 12.5 kHz over the three corners, with a
-       13 kHz target.
+     - Row int2_pole (at most 20 kHz), met: 8.8 to 13.1 kHz over the three corners, just over
+       the 13 kHz target at ff_hot.
    * - R5
      - At the binding gains SQNR and DC accuracy are marginal.
      - Medium
      - Budgets on the poles. INT1's pair is 0.96 of the diode width.
-     - INT1 gain 30.6 to 30.8 dB and pole 1.24 to 1.52 kHz over the corners (p1 T = 0.006 to
-       0.0075 against a 0.005 target, still open). INT2 gain 23.0 to 23.7 dB. The model's SNDR is
-       not run yet, because the model is not built.
+     - Rows int1_gain (29.6 to 31.4 dB over 3 corners and 30 samples) and int1_pole (1.18 to
+       1.46 kHz, p1 T = 0.0058 to 0.0072 against a 0.005 target, still open). Row int2_gain, 22.6
+       to 23.5 dB. The model's SNDR is not run yet, because the model is not built.
    * - L1
      - The comparator's diode pair starves at ss_cold.
      - High
@@ -62,15 +61,15 @@ given, in which case the figure is the one that ``signoff run`` judges. "Not run
      - Every row scales its input to the measured full scale, so an overload at ss_cold never shows.
      - High
      - As R2.
-     - Rows sensor_positive and sensor_negative (loop_abs, fixed ±1 uA, every corner). At ss_cold
-       full scale is 1.52 uA and the errors are -1.02% and +0.92% FS.
+     - Rows sensor_positive and sensor_negative (loop_abs, fixed ±1 uA, every corner), met. At
+       ss_cold full scale is 1.52 uA and the errors are -1.06% and +0.92% FS.
    * - L3
      - The start-up bench reads an easy node, and a start-up device that never turns off passes.
      - High
      - Every consumer is attached in bias_startup, t90 is taken from the slowest consumer, and the
        start-up device's current at the end is printed.
-     - Row startup at every corner, -20 and 85 C, and 1.62, 1.8 and 1.98 V. At ff_hot t90 is
-       11.9 to 14.0 us and the start-up current at the end is under 0.02 nA.
+     - Row startup at every corner, -20 and 85 C, and 1.62, 1.8 and 1.98 V, met: 11.9 to 17.7 us.
+       The start-up current at the end is under 0.02 nA.
    * - L4
      - INT2's output paths at unequal drain voltages put systematic current on the comparator node.
      - Medium

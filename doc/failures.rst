@@ -59,7 +59,8 @@ First comparator tripped 2.9 uA off centre
    The loop was then close to saturated. Fix: every stage copies the pair's devices.
 
 Loop SNDR below the row
-   loop_tone gives 50.9 dB at tt against 56 dB. Two causes are seen, and neither is mended yet.
+   loop_tone gives 45.1 to 50.9 dB at tt over runs, against 56 dB. Two causes are seen, and
+   neither is mended yet.
 
    - A second harmonic at -60 dBFS (-53 dBc) sets the figure in the run read for the table,
      where the in-band floor is otherwise -85 to -95 dBFS and shaped at 40 dB a decade.
@@ -95,8 +96,10 @@ Flip-flop metastability in the loop
    With the read moved, the same sample 6 shows one dout sample still at 1.29 V a quarter period
    after its clock edge: the kit flip-flop sampled the comparator output mid-swing and had not
    resolved. A noiseless transient holds a balanced latch far longer than silicon would, but the
-   event is real in kind and costs most of a DAC step each time. Not mended yet. The planned fix
-   is a second flip-flop on the inverted clock, which gives the first half a period to resolve.
-   In the ideal loop that half period of added delay lowers SQNR from 65.8 to 59.5 dB (a Python
-   run of the continuous-time loop with the measured coefficients), so DAC2's share is to be
-   checked with it.
+   event is real in kind and costs most of a DAC step each time. Not mended yet.
+   A second flip-flop on the inverted clock was tried (a kit clkinv_1 and a second dfxtp_1).
+   It read mismatch samples 1 to 6 of loop_zero within -0.49% and +0.87% FS, sample 6
+   included, but loop_tone at tt fell to 34.1 dB, far below the 59.5 dB that a Python run
+   of the ideal continuous-time loop gives with half a period of added delay. It is not
+   adopted. A clocked regenerative latch ahead of the flip-flop, which resolves within a few
+   ns without adding half a period, is the next candidate.

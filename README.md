@@ -33,24 +33,31 @@ bitstream mean in ±1 coding equals the input current over full scale.
 
 ## Results
 
-Figures from `signoff sim` runs of the transistor schematic (kit models, junction areas and
-estimated wire loads), not from an extracted layout or a model. No block is drawn yet, and the
-real-number model is not built yet. The open items are in signoff/pending.
+Figures from the CI run of `signoff run signoff/hip_mirror.toml` on the transistor schematic
+(kit models, junction areas and estimated wire loads), not from an extracted layout or a model.
+No block is drawn yet, and the real-number model is not built yet. The open items are in
+signoff/pending.
 
 | row | limit | figure | where |
 | --- | --- | --- | --- |
-| INT1 DC current gain | at least 26 dB | 30.6 to 30.8 dB | int1, three corners |
-| INT1 least input conductance | above 0 | 0.47 uS | int1, three corners |
-| INT2 DC current gain | at least 20 dB | 23.0 to 23.7 dB | int2, three corners |
-| INT2 pole | at most 20 kHz | 9.4 to 12.5 kHz | int2, three corners |
-| bitstream error at +0.5 / -0.5 FS | within ±2% FS | -0.43 / +0.67% FS | loop_dc, tt |
-| bitstream error at a fixed +1 / -1 uA | within ±2% FS | -1.02 / +0.92% FS | loop_abs, ss_cold |
-| full scale in the running loop | 1.25 to 3.2 uA | 1.99 uA | loop_dc, tt |
-| comparator delay, rise / fall | at most 60 ns | 41.3 ns worst | comparator, ss_cold |
-| bias start-up t90 | at most 20 us | 17.7 us worst | bias_startup, ss_cold, 85 C, 1.62 V |
-| zero-input mean, 20 mismatch samples | within ±5% FS | one sample unread, not met | loop_zero, tt |
+| INT1 DC current gain | at least 26 dB | 29.6 to 31.4 dB | int1, 3 corners x 30 samples |
+| INT1 least input conductance | above 0 | 0.38 uS | int1, 3 corners x 30 samples |
+| INT2 DC current gain | at least 20 dB | 22.6 to 23.5 dB | int2, three corners |
+| INT2 least input conductance | above 0 | 0.40 uS | int2, 3 corners x 30 samples |
+| INT1 / INT2 pole | at most 2.55 / 20 kHz | 1.18 to 1.46 / 8.8 to 13.1 kHz | int1, int2, three corners |
+| bitstream error at +0.5 / -0.5 FS | within ±2% FS | -0.67 / +0.77% FS worst | loop_dc, three corners |
+| bitstream error at a fixed +1 / -1 uA | within ±2% FS | -1.06 / +0.92% FS worst | loop_abs, three corners |
+| full scale in the running loop | 1.25 to 3.2 uA | 1.52 to 2.72 uA | loop_dc, three corners |
+| zero-input mean, 20 mismatch samples | within ±5% FS | not met: sample 6 unreadable | loop_zero, tt |
+| comparator delay, rise / fall | at most 60 ns | 36.7 / 41.3 ns worst | comparator, three corners |
+| bias start-up t90 | at most 20 us | 11.9 to 17.7 us | bias_startup, 3 corners x 2 temperatures x 3 supplies |
 | total power | at most 120 uW | 74.3 uW | loop_zero, tt |
-| SNDR at -6 dBFS, 2^12 points | at least 56 dB | 50.9 dB, not met | loop_tone, tt |
+| SNDR at -6 dBFS, 2^12 points | at least 56 dB | 45.1 dB, not met | loop_tone, tt |
+
+doc/spectrum_tt.png is the spectrum of loop_tone in that CI run. An earlier run at tt, before
+the bitstream was read a quarter period from the clock edges, gave 50.9 dB with a shaped floor
+and a second harmonic at -60 dBFS. The spread between runs comes from the flip-flop's late
+decisions described in doc/failures.rst.
 
 The CI run's own figures, every corner and mismatch sample, land in
 build/signoff/hip_mirror/spec/table.md.
@@ -92,4 +99,7 @@ loop_tone, schematic). loop_tone therefore runs 300 settling periods and 2^12 re
 `make tone-long`, whose result is not recorded yet. The DC and zero-input benches run 300 settling
 periods and 1,024 recorded periods, averaged with a triangular window.
 
-The wall time of a whole CI run is printed by .ci/run as "CI: signoff wall time".
+The whole `signoff run` took 1,161 s of wall time in CI on an 8-core machine of this kind, with
+other simulations sharing it. From the cost per period and the benches' run counts, the whole
+run is about 1.6 CPU-hours, within the 3 CPU-hours that a 2-core machine allows in 120 minutes.
+.ci/run prints the wall time of each run as "CI: signoff wall time".
