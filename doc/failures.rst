@@ -101,5 +101,8 @@ Flip-flop metastability in the loop
    It read mismatch samples 1 to 6 of loop_zero within -0.49% and +0.87% FS, sample 6
    included, but loop_tone at tt fell to 34.1 dB, far below the 59.5 dB that a Python run
    of the ideal continuous-time loop gives with half a period of added delay. It is not
-   adopted. A clocked regenerative latch ahead of the flip-flop, which resolves within a few
-   ns without adding half a period, is the next candidate.
+   adopted. A stronger comparator output inverter (0.42/0.15 and 1/0.15 um), for faster edges
+   at the flip-flop's D pin, was tried too: mismatch sample 3 then left a dout sample at 0.44 V
+   and loop_tone gave 41.8 dB, so it is not adopted either. A clocked regenerative latch ahead
+   of the flip-flop, which resolves within a few ns without adding half a period, is the next
+   candidate.
