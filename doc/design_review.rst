@@ -21,10 +21,9 @@ named, from the CI run of ``signoff run`` on the schematic. "Not run yet" says w
      - High
      - Full scale 2 uA. INT1's diode, pair and PMOS sources are long and wide (L = 20 um, 200 um2 a
        source unit) and the sources have their own 2 uA bias branch.
-     - Row offset (loop_zero, 20 samples at tt), not met. Samples 1 to 5 lie within -1.3% and
-       +0.9% FS. In sample 6 the flip-flop leaves a dout sample unresolved, so the record can't
-       be read (doc/failures.rst). The nominal zero-input mean is 0.0008% FS at tt.
-       The per-device offset sigma from .dc mismatch samples of int1 is not run yet, because the
+     - Row offset (loop_zero, 20 samples at tt), not met. In the CI run 19 samples lie within
+       -4.22% and +0.84% FS. In sample 6 the flip-flop leaves a dout sample unresolved, so the
+       record can't be read (doc/failures.rst). The per-device sigma is not run yet, because the
        int1 bench does not print per-device currents.
    * - R2
      - Full scale does not cover ±1 uA when the bias falls at ss_cold.
@@ -74,23 +73,23 @@ named, from the CI run of ``signoff run`` on the schematic. "Not run yet" says w
      - INT2's output paths at unequal drain voltages put systematic current on the comparator node.
      - Medium
      - The comparator bench ramps about the measured trip current. The flip PMOS is 40/0.5 um.
-     - comparator.trip_na is +3.5 nA at tt, +37 nA at ss_cold and -45 nA at ff_hot, over the
-       10 nA target. Still open and listed. A flip PMOS of the pair's length made it worse
+     - comparator.trip_na in the CI run is +3.5 nA at tt, +36.9 nA at ss_cold and -44.6 nA at
+       ff_hot, over the 10 nA target. Still open and listed. A flip PMOS of the pair's length made it worse
        (+134 and -251 nA), because the pair's current follows its long NMOS and the flip's
        follows the bias.
    * - L5
      - INT2's gain in the loop is lower than from an ideal source, because INT1's outputs load it.
      - Medium
      - INT1's outputs are cascoded. The int2 bench drives INT2 through INT1's output stage.
-     - int2 gain through INT1 against the ideal-source copy in the same run: 23.46 against 23.49 dB
-       at tt, 23.00 against 22.78 dB at ss_cold.
+     - int2 gain through INT1 against the ideal-source copy in the same CI run: 23.47 against
+       23.47 dB at tt, 23.12 against 22.39 dB at ss_cold, 22.64 against 23.23 dB at ff_hot.
    * - B1
      - Flicker noise of INT1 sets the floor.
      - Medium
      - L = 20 um on every INT1 input-node device, the longest the kit's model bins allow (the plan's
        25 um is out of the models' range).
-     - Input-referred .noise of int1 with DAC1 in 10 kHz: 369 pA at tt, 331 pA at ss_cold, 414 pA
-       at ff_hot, above the 300 pA budget. Still open and listed.
+     - Input-referred .noise of int1 with DAC1 in 10 kHz, CI run: 349 pA at tt, 314 pA at
+       ss_cold, 391 pA at ff_hot, above the 300 pA budget. Still open and listed.
    * - B2
      - A floating DAC source stores charge and stretches the loop delay.
      - Medium

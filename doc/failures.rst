@@ -62,15 +62,15 @@ Loop SNDR below the row
    loop_tone gives 45.1 to 50.9 dB at tt over runs, against 56 dB. Two causes are seen, and
    neither is mended yet.
 
-   - A second harmonic at -60 dBFS (-53 dBc) sets the figure in the run read for the table,
-     where the in-band floor is otherwise -85 to -95 dBFS and shaped at 40 dB a decade.
-     Driving the tone differentially, with no common-mode input, lowers it only to -63 dBFS,
-     and ideal DAC sinks in the same loop still show it, so its source is in the integrators.
+   - A second harmonic at -60 dBFS (-53 dBc) set the figure in an earlier 50.9 dB run, where
+     the in-band floor was otherwise -85 to -95 dBFS and shaped at 40 dB a decade. Driving the
+     tone differentially, with no common-mode input, lowers it only to -63 dBFS, and ideal DAC
+     sinks in the same loop still show it, so it comes from neither. Its source is not found.
    - The kit flip-flop sometimes samples the comparator output mid-swing. In a 2,000-period
      run with 2 ns steps, one bit edge came 436 ns after its clock edge, after a comparator
      crossing 0.77 ns before the edge. The shortened DAC pulse is an unshaped error of most of
-     a step, and a run with such events falls to 45 dB (differential tone) or 32 to 40 dB
-     (tighter tolerances). The noiseless transient holds a balanced latch far longer than
+     a step. Runs with such events fall to 45.1 dB (the CI run, whose flat floor sits near
+     -65 dBFS), 45.7 dB (differential tone), and lower with tighter simulator tolerances. The noiseless transient holds a balanced latch far longer than
      silicon would, but the event is real in kind.
 
    Still open and listed in signoff/pending.

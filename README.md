@@ -48,7 +48,7 @@ signoff/pending.
 | bitstream error at +0.5 / -0.5 FS | within ±2% FS | -0.67 / +0.77% FS worst | loop_dc, three corners |
 | bitstream error at a fixed +1 / -1 uA | within ±2% FS | -1.06 / +0.92% FS worst | loop_abs, three corners |
 | full scale in the running loop | 1.25 to 3.2 uA | 1.52 to 2.72 uA | loop_dc, three corners |
-| zero-input mean, 20 mismatch samples | within ±5% FS | not met: sample 6 unreadable | loop_zero, tt |
+| zero-input mean, 20 mismatch samples | within ±5% FS | not met: sample 6 unreadable, 19 others -4.22 to +0.84% FS | loop_zero, tt |
 | comparator delay, rise / fall | at most 60 ns | 36.7 / 41.3 ns worst | comparator, three corners |
 | bias start-up t90 | at most 20 us | 11.9 to 17.7 us | bias_startup, 3 corners x 2 temperatures x 3 supplies |
 | total power | at most 120 uW | 74.3 uW | loop_zero, tt |
@@ -99,7 +99,8 @@ loop_tone, schematic). loop_tone therefore runs 300 settling periods and 2^12 re
 `make tone-long`, whose result is not recorded yet. The DC and zero-input benches run 300 settling
 periods and 1,024 recorded periods, averaged with a triangular window.
 
-The whole `signoff run` took 1,161 s of wall time in CI on an 8-core machine of this kind, with
-other simulations sharing it. From the cost per period and the benches' run counts, the whole
-run is about 1.6 CPU-hours, within the 3 CPU-hours that a 2-core machine allows in 120 minutes.
+The whole `signoff run` took 1,084 s of wall time in the last CI run on a clean clone, on an
+8-core machine of this kind. The CPU time was not measured; estimated from the cost per period
+and the benches' run counts, the whole run is about 1.6 CPU-hours, within the 3 CPU-hours that a
+2-core machine allows in 120 minutes.
 .ci/run prints the wall time of each run as "CI: signoff wall time".
