@@ -28,6 +28,9 @@ vap fp fpr 0
 van fn fnr 0
 rforcep fpr in_p 1e12
 rforcen fnr in_n 1e12
+* Floating source across the inputs for the sweep with a free common mode.
+vfloat in_p fl 0
+rfloat fl in_n 1e12
 
 * DEVICE UNDER TEST
 xdut vdd 0 in_p in_n o1p o1n ib1 vcas integrator1
@@ -102,16 +105,33 @@ meas tran out_after find idiff at=150u
 let step_sign = (out_after - out_before) / abs(out_after - out_before)
 print step_sign
 
-* FORCED SWEEP FOR G_IN
-* Differential voltage over the class-A range of the diodes, about the solved common mode.
+* FORCED SWEEPS FOR G_IN
+* Over the whole differential range that the loop and a 2 FS overload reach, with margin:
+* first about the solved common mode, then with the common mode left to the circuit, which
+* shows any second stable state as a zero or a negative slope away from the origin.
 alter vcm dc = $vcm_value
 alter rforcep = 1
 alter rforcen = 1
-dc vdiff -0.15 0.15 2m
+dc vdiff -1.0 1.0 5m
 let gin = deriv(i(vap) - i(van))
-let gin_min_us = vecmin(gin) * 1e6
-let gin_max_us = vecmax(gin) * 1e6
-print gin_min_us gin_max_us
+let gin_fixed_us = vecmin(gin) * 1e6
+set gin_fixed_value = $&gin_fixed_us
+* Forcing current at zero differential voltage: INT1's input offset with DAC1 split
+* 4 and 4, so the DAC groups' mismatch is in it too.
+let iforce = i(vap) - i(van)
+meas dc ioffset_a find iforce at=0
+let ioffset_na = ioffset_a * 1e9
+print ioffset_na
+alter rforcep = 1e12
+alter rforcen = 1e12
+alter rfloat = 1
+dc vfloat -1.0 1.0 5m
+* The floating source carries i_p = -i_n, so twice its slope is d(i_p - i_n) / dv.
+let gin_free = -2 * deriv(i(vfloat))
+let gin_free_us = vecmin(gin_free) * 1e6
+let gin_fixed_us = $gin_fixed_value
+let gin_min_us = (gin_fixed_us + gin_free_us - abs(gin_fixed_us - gin_free_us)) / 2
+print gin_fixed_us gin_free_us gin_min_us
 .endc
 
 .end

@@ -46,6 +46,9 @@ vap fp fpr 0
 van fn fnr 0
 rforcep fpr y1p 1e12
 rforcen fnr y1n 1e12
+* Floating source across the inputs for the sweep with a free common mode.
+vfloat y1p fl 0
+rfloat fl y1n 1e12
 
 * DEVICE UNDER TEST WITH DAC2, INTO THE COMPARATOR
 xdut vdd 0 y1p y1n o2 ib2 vcas integrator2
@@ -109,16 +112,27 @@ meas tran out_after find i(vmo) at=80u
 let step_sign = (out_after - out_before) / abs(out_after - out_before)
 print step_sign
 
-* FORCED SWEEP FOR G_IN
-* Diode currents of 2 +- 1 uA a side need about +-0.25 V differential.
+* FORCED SWEEPS FOR G_IN
+* Over the whole differential range that the loop and a 2 FS overload reach, with margin:
+* first about the solved common mode, then with the common mode left to the circuit, which
+* shows any second stable state as a zero or a negative slope away from the origin.
 alter vcm dc = $vcm_value
 alter rforcep = 1
 alter rforcen = 1
-dc vdiff -0.25 0.25 2m
+dc vdiff -1.0 1.0 5m
 let gin = deriv(i(vap) - i(van))
-let gin_min_us = vecmin(gin) * 1e6
-let gin_max_us = vecmax(gin) * 1e6
-print gin_min_us gin_max_us
+let gin_fixed_us = vecmin(gin) * 1e6
+set gin_fixed_value = $&gin_fixed_us
+alter rforcep = 1e12
+alter rforcen = 1e12
+alter rfloat = 1
+dc vfloat -1.0 1.0 5m
+* The floating source carries i_p = -i_n, so twice its slope is d(i_p - i_n) / dv.
+let gin_free = -2 * deriv(i(vfloat))
+let gin_free_us = vecmin(gin_free) * 1e6
+let gin_fixed_us = $gin_fixed_value
+let gin_min_us = (gin_fixed_us + gin_free_us - abs(gin_fixed_us - gin_free_us)) / 2
+print gin_fixed_us gin_free_us gin_min_us
 .endc
 
 .end

@@ -2,8 +2,8 @@
 
 * The reference draws about 4.0 uA at tt, 1.8 V (two core branches, the DAC
 * and cascode gate lines at 1.0 uA each, and under 0.02 uA of start-up
-* pull-up), and sinks a further 3.0 uA through the integrators' own PMOS
-* diodes, so 7.0 uA in all.
+* pull-up), and sinks a further 2.5 uA through the integrators' own PMOS
+* diodes, so 6.5 uA in all.
 
 .subckt bias_ref vdd vss ibias_int1 ibias_int2 vbn_dac vcas_n
 
@@ -28,14 +28,14 @@ xms2 su vbn vss vss sky130_fd_pr__nfet_01v8 w=4 l=8 ad=1.16 as=1.16 pd=8.58 ps=8
 xms3 vbp su vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
 
 * INTEGRATOR FEEDS
-* Sinks out of each integrator's own PMOS diode: 2 uA for INT1, 1 uA for INT2.
+* Sinks out of each integrator's own PMOS diode: 1.5 uA for INT1 (units of 3/4), 1 uA for INT2.
 * At ss_cold their drains sit near 0.22 V, 0.13 V above saturation.
-xmi1a ibias_int1 vbn vss vss sky130_fd_pr__nfet_01v8 w=4 l=8 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xmi1b ibias_int1 vbn vss vss sky130_fd_pr__nfet_01v8 w=4 l=8 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xmi1a ibias_int1 vbn vss vss sky130_fd_pr__nfet_01v8 w=3 l=8 ad=0.87 as=0.87 pd=6.58 ps=6.58
+xmi1b ibias_int1 vbn vss vss sky130_fd_pr__nfet_01v8 w=3 l=8 ad=0.87 as=0.87 pd=6.58 ps=6.58
 xmi2 ibias_int2 vbn vss vss sky130_fd_pr__nfet_01v8 w=4 l=8 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * INT1 START-UP BOOST
-* INT1's 54 pF input nodes would take 15 us to charge from its 4 uA sources
+* INT1's 54 pF input nodes would take 15 us to charge from its fixed sources
 * after the core starts late in a supply ramp. Four more units on INT1's line
 * nearly double the source current until the timer ends. The timer copies
 * INT1's source current (gate on INT1's own line, 1/48 of one side) into
@@ -56,6 +56,8 @@ xmdd1 vbn_dac vbn_dac vss vss sky130_fd_pr__nfet_01v8 w=1 l=20 ad=0.29 as=0.29 p
 xmdd2 vbn_dac vbn_dac vss vss sky130_fd_pr__nfet_01v8 w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xmdd3 vbn_dac vbn_dac vss vss sky130_fd_pr__nfet_01v8 w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xmdd4 vbn_dac vbn_dac vss vss sky130_fd_pr__nfet_01v8 w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* 1.8 pF against the DAC units' switching kick, which otherwise moves full scale with the bit pattern.
+xcdd vbn_dac vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 
 * CASCODE GATE LINE
 * A replica cascode at 1 uA/um, between INT1's and INT2's cascode density,
@@ -65,5 +67,7 @@ xmdd4 vbn_dac vbn_dac vss vss sky130_fd_pr__nfet_01v8 w=1 l=20 ad=0.29 as=0.29 p
 xmpc vcas_n vbp vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xmcr vcas_n vcas_n cr vss sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xrc cr vss vss sky130_fd_pr__res_high_po w=0.35 l=460
+* The DAC cascodes' sources jump at every switch; 1.8 pF holds their gate line.
+xccd vcas_n vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 
 .ends bias_ref
