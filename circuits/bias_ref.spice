@@ -30,8 +30,8 @@ xms3 vbp su vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.122 as=0.122 pd=1.42
 * INTEGRATOR FEEDS
 * Sinks out of each integrator's own PMOS diode: 2 uA for INT1, 1 uA for INT2.
 * At ss_cold their drains sit near 0.22 V, 0.13 V above saturation.
-xmi1a ibias_int1 vbn vss vss sky130_fd_pr__nfet_01v8 w=4 l=8 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xmi1b ibias_int1 vbn vss vss sky130_fd_pr__nfet_01v8 w=4 l=8 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xmi1a ibias_int1 vbn vss vss sky130_fd_pr__nfet_01v8 w=3 l=8 ad=0.87 as=0.87 pd=6.58 ps=6.58
+xmi1b ibias_int1 vbn vss vss sky130_fd_pr__nfet_01v8 w=3 l=8 ad=0.87 as=0.87 pd=6.58 ps=6.58
 xmi2 ibias_int2 vbn vss vss sky130_fd_pr__nfet_01v8 w=4 l=8 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * INT1 START-UP BOOST

@@ -1,18 +1,18 @@
-* First integrator: gm-cancelled mirror integrator, pseudo-differential
+* First integrator: gm-cancelled mirror integrator, pseudo-differential, common-mode loop on its sources
 
 .subckt integrator1 vdd vss in_p in_n out_p out_n ibias vcas
 
 * SOURCE BIAS LINE
-* Own 2 uA branch, so the large source gates charge without drooping the shared reference line.
+* Own 1.5 uA branch, so the large source gates charge without drooping the shared reference line.
 xmpb ibias ibias vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=20 ad=2.9 as=2.9 pd=20.58 ps=20.58
 
-* PMOS SOURCES, P SIDE
-* Two units of the bias device give 4 uA: 1.5 uA each to diode and pair plus half of DAC1.
-* L = 20 um and 200 um2 a unit hold the source's share of offset near 8 nA.
+* FIXED PMOS SOURCES, P SIDE
+* Two units of the bias device give 3 uA: 1.5 uA each to diode and pair. The common-mode
+* loop adds DAC1's share. L = 20 um and 200 um2 a unit hold the source's offset near 8 nA.
 xmsp1 in_p ibias vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=20 ad=2.9 as=2.9 pd=20.58 ps=20.58
 xmsp2 in_p ibias vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=20 ad=2.9 as=2.9 pd=20.58 ps=20.58
 
-* PMOS SOURCES, N SIDE
+* FIXED PMOS SOURCES, N SIDE
 xmsn1 in_n ibias vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=20 ad=2.9 as=2.9 pd=20.58 ps=20.58
 xmsn2 in_n ibias vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=20 ad=2.9 as=2.9 pd=20.58 ps=20.58
 
@@ -25,6 +25,12 @@ xmdn in_n in_n vss vss sky130_fd_pr__nfet_01v8 w=2 l=20 ad=0.58 as=0.58 pd=4.58 
 * 0.96 of the diode width at equal density leaves r = g_in / gm_d near 0.04 plus output conductance.
 xmxp in_p in_n vss vss sky130_fd_pr__nfet_01v8 w=1.92 l=20 ad=0.557 as=0.557 pd=4.42 ps=4.42
 xmxn in_n in_p vss vss sky130_fd_pr__nfet_01v8 w=1.92 l=20 ad=0.557 as=0.557 pd=4.42 ps=4.42
+
+* LATCH CLAMP
+* The pair can hold one node high and sink the other's source current in triode. These
+* conduct only beyond about 0.6 V of differential swing, so that state has no solution.
+xmlp in_n in_p in_p vss sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmln in_p in_n in_n vss sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * INTEGRATING CAPACITORS
 * 4 x 78 um square per side, 48.7 pF: k1 gm_d / C1 = 0.25 fs.
@@ -48,5 +54,34 @@ xmon2 csn in_n vss vss sky130_fd_pr__nfet_01v8 w=2 l=20 ad=0.58 as=0.58 pd=4.58 
 * Keep INT1's output conductance off INT2's cancelled input node; wide for a small V_gs.
 xmcp out_p vcas csp vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xmcn out_n vcas csn vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+
+* COMMON-MODE REFERENCE
+* A diode like xmdp at the same 1.5 uA, so the loop holds the core at its design density.
+xmpr vref ibias vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=20 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xmdr vref vref vss vss sky130_fd_pr__nfet_01v8 w=2 l=20 ad=0.58 as=0.58 pd=4.58 ps=4.58
+
+* SENSE TAIL BIAS
+xmpt tb ibias vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xmtb tb tb vss vss sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xmta ta tb vss vss sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xmtc tc tb vss vss sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+
+* COMMON-MODE SENSE
+* One pair a side against vref. Each pair's output is odd in its input, so the sum at
+* cmx and cmy carries the common mode alone, whatever the differential state.
+xmsa1 cmx in_p ta vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xmsa2 cmy vref ta vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xmsb1 cmx in_n tc vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xmsb2 cmy vref tc vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xmlx cmx cmx vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xmly cmy cmx vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+
+* COMMON-MODE DRIVE
+* cmy holds a small diode at a quarter of the actuator current, so the sources' correction
+* has a current gain of 4 and the node stays fast.
+xmsk cmy tb vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=4 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xmdo cmy cmy vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xmap in_p cmy vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=8 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xman in_n cmy vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=8 ad=2.32 as=2.32 pd=16.58 ps=16.58
 
 .ends integrator1
