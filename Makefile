@@ -2,7 +2,7 @@ PYTHON ?= python3
 CONFIG := signoff/hip_mirror.toml
 TONE_RUN := build/signoff/hip_mirror.sim.loop_tone/spec/loop_tone/tt
 
-.PHONY: setup tone tone-long test signoff clean
+.PHONY: setup tone tone-long test signoff layout clean
 
 # SET-UP
 setup:
@@ -28,6 +28,10 @@ signoff: setup
 	  case $$config in *.limits.toml) continue;; esac; \
 	  signoff run $$config || status=1; \
 	done; exit $$status
+
+# DRAWN BLOCKS
+layout:
+	magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc layout/integrator1.tcl
 
 clean:
 	rm -rf build
