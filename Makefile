@@ -30,8 +30,11 @@ signoff: setup
 	done; exit $$status
 
 # DRAWN BLOCKS
+# Magic exits 0 after a script error, so the GDS is removed first and must be there after.
 layout:
-	magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc layout/integrator1.tcl
+	rm -f build/layout/integrator1.gds
+	magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc layout/integrator1.tcl </dev/null
+	test -s build/layout/integrator1.gds
 
 clean:
 	rm -rf build

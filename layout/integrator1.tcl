@@ -376,6 +376,7 @@ foreach net $ports {
 }
 
 # OUTPUT
+puts [format "core: x %.2f to %.2f um, y %.2f to %.2f um" $core_x0 $core_x1 $core_y0 $core_y1]
 select top cell
 puts "integrator1 bounding box (internal units of 5 nm): [box values]"
 set out [expr {[info exists env(LAYOUT_DIR)] ? $env(LAYOUT_DIR) : "build/layout"}]
