@@ -3,7 +3,8 @@ INT1 layout
 
 The first integrator is drawn by one Magic script, layout/integrator1.tcl, from the SKY130 kit's
 device generators (sky130::sky130_fd_pr__nfet_01v8_draw, _pfet_01v8_draw and
-_cap_mim_m3_1_draw). ``make layout`` writes build/layout/integrator1.gds. Every device size sits
+_cap_mim_m3_1_draw). ``make layout`` writes build/layout/integrator1.gds. Setting LAYOUT_DIR writes it elsewhere, and
+setting LAYOUT_DRC makes the script also run Magic's full DRC and print the violations. Every device size sits
 in the table at the top of the script, so a size change is one edit there. The drawn block
 measures 342.6 x 237.2 um (81,258 um2, signoff's ``integrator1.area_um2``), and C1 takes most of
 it.
@@ -87,6 +88,10 @@ row                                  limit      tt, 30 samples
 int1_gain_extracted (dB)             >= 26      29.98 to 31.00
 int1_gin_extracted (uS)              >= 0.001   0.420 to 0.475
 ===================================  =========  ==================
+
+A second run at tt, with 6 samples, used the newer int1 bench whose input-conductance sweeps
+cover +-1 V with the common mode both held and free. It gave a gain of 30.01 to 30.57 dB, a least
+input conductance of 0.402 to 0.474 uS and an input offset of -11.2 to +27.8 nA.
 
 The ss_cold and ff_hot corners of these rows were not run on the layout.
 

@@ -10,14 +10,12 @@ array set size {
     mon1  {n 2    20}
     mon2  {n 2    20}
     mdr   {n 2    20}
-    dumn  {n 2    20}
     mpb   {p 10   20}
     msp1  {p 10   20}
     msp2  {p 10   20}
     msn1  {p 10   20}
     msn2  {p 10   20}
     mpr   {p 10   20}
-    dump  {p 10   20}
     mlp   {n 1    2}
     mln   {n 1    2}
     mcp   {n 4    1}
@@ -38,6 +36,8 @@ array set size {
     man   {p 8    8}
 }
 set cap_side 78                  ;# C1 unit, w = l
+set size(dumn) $size(mop1)
+set size(dump) $size(msp1)
 
 # CONNECTIVITY
 # drain gate source; the source of a device on its ring's net is strapped to the ring
@@ -64,8 +64,8 @@ array set pins {
 }
 
 # FLOORPLAN
-# Rows from the bottom, each with its routing channel above it. The NMOS array is
-# symmetric about mdr: each side's devices and the two output mirrors share its centre.
+# Rows from the bottom, each with its routing channel above it. In the NMOS array the
+# four devices of each side share one centroid, and so do the two output mirrors.
 set rows {
     {array {dumn mop1 mon1 mdp mdn mdr mxn mxp mon2 mop2 dumn}}
     {small {mcp mlp msa1 msa2 mta mtb msk mtc msb2 msb1 mln mcn | map mlx mdo mpt mly man}}
@@ -287,14 +287,6 @@ foreach key [array names track_span] {
         lappend spine_y($net) $ty
     }
     rect m3 [expr {$lo - 0.3}] [expr {$ty - 0.2}] [expr {$hi + 0.3}] [expr {$ty + 0.2}]
-}
-
-foreach net $spine_m4 {
-    set ys [lsort -real $spine_y($net)]
-    set lo [lindex $ys 0]
-    set hi [lindex $ys end]
-    set spine_y0($net) $lo
-    set spine_y1($net) $hi
 }
 
 # C1
