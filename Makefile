@@ -10,7 +10,7 @@ setup:
 	$(PYTHON) -m pip install --quiet --disable-pip-version-check -r requirements.txt
 
 # MAIN JOB: THE MODULATOR AT TYPICAL, WITH ITS SPECTRUM
-tone: setup
+tone: setup layout
 	signoff sim $(CONFIG) loop_tone --corner tt
 	$(PYTHON) scripts/plot_spectrum.py $(TONE_RUN)/spectrum.csv doc/spectrum_tt.png --title "loop_tone, tt, transistors, 2^12 points"
 
@@ -23,7 +23,7 @@ test: setup
 	$(PYTHON) -m pytest -q tests
 
 # SIGN-OFF, EVERY CONFIGURATION
-signoff: setup
+signoff: setup layout
 	@status=0; for config in signoff/*.toml; do \
 	  case $$config in *.limits.toml) continue;; esac; \
 	  signoff run $$config || status=1; \

@@ -58,8 +58,7 @@ rclk clks clk 1k
 xdff clk cmp 0 0 vdd vdd q sky130_fd_sc_hd__dfxtp_1
 
 * ESTIMATED WIRE LOADS
-cwip in_p 0 50f
-cwin in_n 0 50f
+* INT1's input nodes carry their wiring in INT1's extracted netlist.
 cwyp y1p 0 30f
 cwyn y1n 0 30f
 cwy2 y2 0 15f

@@ -60,8 +60,7 @@ xe3 vdd 0 y1n y1p bith bitl vbn vcas dac_unit
 xcmp vdd 0 y2 cmp comparator
 
 * ESTIMATED WIRE LOADS
-cwip in_p 0 50f
-cwin in_n 0 50f
+* INT1's input nodes carry their wiring in INT1's extracted netlist.
 cwyp y1p 0 30f
 cwyn y1n 0 30f
 cwy2 y2 0 15f

@@ -75,8 +75,7 @@ cwry2 ry2 0 15f
 cwrc rcmp 0 5f
 
 * ESTIMATED WIRE LOADS
-cwip in_p 0 50f
-cwin in_n 0 50f
+* INT1's input nodes carry their wiring in INT1's extracted netlist.
 cwyp y1p 0 30f
 cwyn y1n 0 30f
 cwy2 y2 0 15f

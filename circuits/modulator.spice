@@ -43,8 +43,7 @@ xdac2_2 vdd vss y1n y1p bit bit_b vbn_dac vcas dac_unit
 xdac2_3 vdd vss y1n y1p bit bit_b vbn_dac vcas dac_unit
 
 * ESTIMATED WIRE LOADS
-cw_inp iin_p vss 50f
-cw_inn iin_n vss 50f
+* INT1's input nodes carry their wiring in INT1's extracted netlist.
 cw_d1p d1p vss 40f
 cw_d1n d1n vss 40f
 cw_y1p y1p vss 30f
