@@ -1,6 +1,7 @@
 PYTHON ?= python3
 CONFIG := signoff/hip_mirror.toml
-TONE_RUN := build/signoff/hip_mirror.sim.loop_tone/spec/loop_tone/tt
+TONE_OUT := build/tone
+TONE_LONG_OUT := build/tone_long
 
 .PHONY: setup tone tone-long test signoff clean
 
@@ -10,13 +11,17 @@ setup:
 	$(PYTHON) -m pip install --quiet --disable-pip-version-check -r requirements.txt
 
 # MAIN JOB: THE MODULATOR AT TYPICAL, WITH ITS SPECTRUM
+# signoff sim exits 1 on a missed row too, so tone_report decides whether the run itself failed.
 tone: setup
-	signoff sim $(CONFIG) loop_tone --corner tt
-	$(PYTHON) scripts/plot_spectrum.py $(TONE_RUN)/spectrum.csv doc/spectrum_tt.png --title "loop_tone, tt, transistors, 2^12 points"
+	@rm -rf $(TONE_OUT)
+	@signoff sim $(CONFIG) loop_tone --corner tt --out $(TONE_OUT); \
+	  $(PYTHON) scripts/tone_report.py $(TONE_OUT) loop_tone doc/spectrum_tt.png --status $$?
 
 # 2^14-PERIOD RECORD ON TRANSISTORS, TOO LONG FOR CI
 tone-long: setup
-	signoff sim $(CONFIG) loop_tone_long --corner tt
+	@rm -rf $(TONE_LONG_OUT)
+	@signoff sim $(CONFIG) loop_tone_long --corner tt --out $(TONE_LONG_OUT); \
+	  $(PYTHON) scripts/tone_report.py $(TONE_LONG_OUT) loop_tone_long doc/spectrum_tt_long.png --status $$?
 
 # TESTS
 test: setup

@@ -16,6 +16,9 @@ LOW_LEVEL = 0.2             # of vdd
 HIGH_LEVEL = 0.8            # of vdd
 RAIL_MARGIN_V = 0.1
 
+RUNNING_MEAN_PERIODS = 96
+RECOVERY_BAND = 0.01        # of full scale
+
 MIN_FFT_POINTS = 2 ** 10
 LEAKAGE_BINS = 3            # bins 0..3 hold DC and its window leakage
 LOBE_BINS = 3               # half width of the Blackman main lobe
@@ -190,7 +193,87 @@ def last_record(bits, settle, length):
     return bits[-length:]
 
 
+def record_after(bits, skip, length):
+    """The length samples that follow the first skip ones."""
+    bits, skip, length = _checked_record(bits, skip, length, "after them")
+    return bits[skip:skip + length]
+
+
+# OVERLOAD RECOVERY
+
+def running_mean(bits, length=RUNNING_MEAN_PERIODS):
+    """Triangular-weighted mean of bits[n:n + length] for every n, in +-1 coding.
+
+    The mean is placed at the window's first period, so a loop that has recovered by period n
+    reads clean from n on. The second-order loop leaves its quantization error as
+    (1 - z^-1)^2 E, and the triangle sums that to a residue falling as 1 / length^2: 96 periods
+    leave at most 0.32% FS over +-0.6 FS in the ideal loop, a third of the 1% FS band, where a
+    plain 96-period average leaves 3%.
+    """
+    bits = _vector(bits, "bits")
+    length = _count(length, "length", 1)
+    if bits.size < length:
+        raise BitstreamError(f"record truncated: {bits.size} samples, a running mean needs {length}")
+    weights = windows.triang(length)
+    return np.correlate(bits, weights / np.sum(weights), mode="valid")
+
+
+def recovery_periods(bits, ideal, band=RECOVERY_BAND, length=RUNNING_MEAN_PERIODS):
+    """First period from which every running mean to the end of the record is within band of ideal.
+
+    bits start at the end of the overload. The recovered stretch must hold at least one window
+    length of running means, or the record can't show that the mean stays in the band.
+    """
+    means = running_mean(bits, length)
+    ideal = float(ideal)
+    if not (math.isfinite(ideal) and abs(ideal) < 1):
+        raise BitstreamError(f"ideal mean {ideal!r} is not inside +-1")
+    band = _positive(band, "band")
+
+    outside = np.flatnonzero(np.abs(means - ideal) > band)
+    first = int(outside[-1]) + 1 if outside.size else 0
+    if means.size - first < length:
+        where = f"last outside at period {first - 1}" if first else "record too short"
+        raise BitstreamError(
+            f"running mean not back within {100 * band:g}% FS of {100 * ideal:+.2f}% FS for "
+            f"{length} periods by the end of the record ({where}, {bits.size} periods)")
+    return first
+
+
 # SPECTRUM
+
+def band_edge_bin(points, fs, band_hz):
+    # Margin keeps an exact edge (128 at 2^14 points) from flooring to 127 when fs comes
+    # from a rounded clock period
+    band_bin = math.floor(band_hz * points / fs + 1e-6)
+    if band_bin > points // 2:
+        raise BitstreamError(f"band edge {band_hz:.6g} Hz is above Nyquist at fs {fs:.6g} Hz")
+    return band_bin
+
+
+def check_tone_bin(tone_bin, points, fs, band_hz):
+    """A prime bin whose third harmonic, main lobe and all, is counted in the band."""
+    tone_bin = _count(tone_bin, "tone_bin", 2)
+    points = _count(points, "points", 1)
+    fs = _positive(fs, "fs")
+    band_hz = _positive(band_hz, "band_hz")
+    divisor = next((d for d in range(2, math.isqrt(tone_bin) + 1) if tone_bin % d == 0), None)
+    if divisor is not None:
+        raise BitstreamError(f"tone bin {tone_bin} is not prime (divisible by {divisor})")
+    band_bin = band_edge_bin(points, fs, band_hz)
+    if 3 * tone_bin + LOBE_BINS > band_bin:
+        raise BitstreamError(
+            f"tone bin {tone_bin}: its third harmonic (bins {3 * tone_bin - LOBE_BINS}.."
+            f"{3 * tone_bin + LOBE_BINS}) is not inside the band edge, bin {band_bin}")
+    return tone_bin
+
+
+def level_dbfs(amplitude, full_scale):
+    """Level of a sine against full scale, a sine whose peak is the DAC1 current."""
+    amplitude = _positive(amplitude, "amplitude")
+    full_scale = _positive(full_scale, "full scale")
+    return 20 * math.log10(amplitude / full_scale)
+
 
 @dataclass(frozen=True)
 class Spectrum:
@@ -217,11 +300,7 @@ def spectrum(bits, fs, band_hz, tone_bin):
             f"tone bin {tone_bin} is not coprime with {points} points, so the record "
             f"repeats within itself; use an odd bin")
 
-    # Margin keeps an exact edge (128 at 2^14 points) from flooring to 127 when fs comes
-    # from a rounded clock period
-    band_bin = math.floor(band_hz * points / fs + 1e-6)
-    if band_bin > points // 2:
-        raise BitstreamError(f"band edge {band_hz:.6g} Hz is above Nyquist at fs {fs:.6g} Hz")
+    band_bin = band_edge_bin(points, fs, band_hz)
     first = LEAKAGE_BINS + 1
     if tone_bin - LOBE_BINS < first or tone_bin + LOBE_BINS > band_bin:
         raise BitstreamError(
@@ -308,6 +387,24 @@ def dc_figures(mean_pos, mean_neg, iin_pos_a, ifs_pos_a, iin_neg_a, ifs_neg_a):
         "error_neg_pct": 100 * (mean_neg - iin_neg_a / ifs_neg_a),
         "fs_ua": 1e6 * (ifs_pos_a + ifs_neg_a) / 2,
     }
+
+
+# OVERLOAD FIGURES
+
+def overload_figures(after_pos, after_neg, iin_pos_a, ifs_pos_a, iin_neg_a, ifs_neg_a, mean_length):
+    """Recovery and mean afterwards of each polarity; after_* start at the end of the overload."""
+    figures = {}
+    for name, after, iin, ifs in (("pos", after_pos, iin_pos_a, ifs_pos_a),
+                                  ("neg", after_neg, iin_neg_a, ifs_neg_a)):
+        ifs = _positive(ifs, f"ifs_{name}_a")
+        ideal = iin / ifs
+        after = _vector(after, f"bits after the {name} overload")
+        mean = windowed_mean(after, max(after.size - mean_length, 0), mean_length)
+        figures[f"recovery_{name}_periods"] = recovery_periods(after, ideal)
+        figures[f"mean_{name}"] = mean
+        figures[f"error_{name}_pct"] = 100 * (mean - ideal)
+    figures["fs_ua"] = 1e6 * (ifs_pos_a + ifs_neg_a) / 2
+    return figures
 
 
 # LOG

@@ -9,8 +9,11 @@ from pathlib import Path
 import bitstream
 from bitstream import BitstreamError
 
-COMMON = ("clock_period_s", "settle_periods", "record_periods", "vdd_v")
+COMMON = ("clock_period_s", "vdd_v")
+RECORD = ("settle_periods", "record_periods")
 DC_CURRENTS = ("ifs_pos_a", "iin_pos_a", "ifs_neg_a", "iin_neg_a")
+TONE_FIGURES = ("tone_bin", "amplitude_a", "ifs_a")
+OVERLOAD_PERIODS = ("overload_periods", "after_periods", "mean_periods")
 
 
 def run_folder():
@@ -29,30 +32,55 @@ def load_bits(path, period, vdd):
     return bitstream.to_bits(volts, vdd)
 
 
-def dc(folder, values, period, settle, record, vdd):
+def record_counts(values):
+    settle, record = bitstream.require(values, RECORD)
+    return (bitstream.as_count(settle, "settle_periods", 0),
+            bitstream.as_count(record, "record_periods", 1))
+
+
+def dc(folder, values, period, vdd):
+    settle, record = record_counts(values)
     ifs_pos, iin_pos, ifs_neg, iin_neg = bitstream.require(values, DC_CURRENTS)
     mean_pos = bitstream.windowed_mean(load_bits(folder / "bits_pos.txt", period, vdd), settle, record)
     mean_neg = bitstream.windowed_mean(load_bits(folder / "bits_neg.txt", period, vdd), settle, record)
     return bitstream.dc_figures(mean_pos, mean_neg, iin_pos, ifs_pos, iin_neg, ifs_neg)
 
 
-def zero(folder, values, period, settle, record, vdd):
+def zero(folder, values, period, vdd):
+    settle, record = record_counts(values)
     mean = bitstream.windowed_mean(load_bits(folder / "bits_zero.txt", period, vdd), settle, record)
     return {"mean_pct": 100 * mean}
 
 
-def tone(folder, values, period, settle, record, vdd):
-    (tone_bin,) = bitstream.require(values, ["tone_bin"])
+def tone(folder, values, period, vdd):
+    settle, record = record_counts(values)
+    tone_bin, amplitude, ifs = bitstream.require(values, TONE_FIGURES)
     tone_bin = bitstream.as_count(tone_bin, "tone_bin", 1)
+    bitstream.check_tone_bin(tone_bin, record, 1 / period, bitstream.BAND_HZ)
+    level = bitstream.level_dbfs(amplitude, ifs)
     bits = load_bits(folder / "bits_tone.txt", period, vdd)
     samples = bitstream.last_record(bits, settle, record)
 
     result = bitstream.spectrum(samples, 1 / period, bitstream.BAND_HZ, tone_bin)
     bitstream.write_spectrum_csv(folder / "spectrum.csv", result)
-    return {"sndr_db": result.sndr_db, "tone_dbfs": result.tone_dbfs}
+    return {"sndr_db": result.sndr_db, "tone_dbfs": result.tone_dbfs, "tone_level_dbfs": level}
 
 
-MODES = {"dc": dc, "zero": zero, "tone": tone}
+def overload(folder, values, period, vdd):
+    counts = bitstream.require(values, OVERLOAD_PERIODS)
+    overload_length, after_length, mean_length = (
+        bitstream.as_count(value, name, 1) for value, name in zip(counts, OVERLOAD_PERIODS))
+    ifs_pos, iin_pos, ifs_neg, iin_neg = bitstream.require(values, DC_CURRENTS)
+
+    after = []
+    for name in ("bits_pos.txt", "bits_neg.txt"):
+        bits = load_bits(folder / name, period, vdd)
+        after.append(bitstream.record_after(bits, overload_length, after_length))
+    return bitstream.overload_figures(after[0], after[1], iin_pos, ifs_pos, iin_neg, ifs_neg,
+                                      mean_length)
+
+
+MODES = {"dc": dc, "zero": zero, "tone": tone, "overload": overload}
 
 
 def main(argv=None):
@@ -63,10 +91,8 @@ def main(argv=None):
     try:
         folder = run_folder()
         values = bitstream.parse_log(folder / "run.log")
-        period, settle, record, vdd = bitstream.require(values, COMMON)
-        settle = bitstream.as_count(settle, "settle_periods", 0)
-        record = bitstream.as_count(record, "record_periods", 1)
-        figures = MODES[arguments.mode](folder, values, period, settle, record, vdd)
+        period, vdd = bitstream.require(values, COMMON)
+        figures = MODES[arguments.mode](folder, values, period, vdd)
     except (BitstreamError, OSError) as error:
         print(f"bitstream_post {arguments.mode}: {error}", file=sys.stderr)
         return 1

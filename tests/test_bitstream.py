@@ -275,6 +275,44 @@ class TestSpectrumRejects:
             bitstream.spectrum(samples, self.FS, 10e3, TONE_BIN)
 
 
+# TONE BIN AND LEVEL
+
+@pytest.mark.parametrize("points, tone_bin", [(4096, 7), (16384, 29), (16384, 31), (16384, 37), (16384, 41)])
+def test_tone_bin_accepted(points, tone_bin):
+    assert bitstream.check_tone_bin(tone_bin, points, 1.28e6, bitstream.BAND_HZ) == tone_bin
+
+
+@pytest.mark.parametrize("points, tone_bin, message", [
+    (4096, 13, "third harmonic"),
+    (4096, 9, "not prime"),
+    (16384, 43, "third harmonic"),
+    (16384, 53, "third harmonic"),
+    (16384, 39, "not prime"),
+    (16384, 1, "at least 2"),
+    (16384, 31.0, "must be an integer"),
+    (16384, "31", "must be an integer"),
+])
+def test_tone_bin_rejected(points, tone_bin, message):
+    with pytest.raises(BitstreamError, match=message):
+        bitstream.check_tone_bin(tone_bin, points, 1.28e6, bitstream.BAND_HZ)
+
+
+@pytest.mark.parametrize("amplitude, full_scale, dbfs", [
+    (1e-6, 2e-6, -6.0206),
+    (2e-6, 1e-6, 6.0206),
+    (1e-6, 4e-6, -12.0412),
+    (0.995e-6, 1.99e-6, -6.0206),
+])
+def test_level_dbfs(amplitude, full_scale, dbfs):
+    assert bitstream.level_dbfs(amplitude, full_scale) == pytest.approx(dbfs, abs=1e-4)
+
+
+@pytest.mark.parametrize("amplitude, full_scale", [(0, 2e-6), (-1e-6, 2e-6), (1e-6, 0), (1e-6, float("nan"))])
+def test_level_dbfs_rejects(amplitude, full_scale):
+    with pytest.raises(BitstreamError, match="must be a positive number"):
+        bitstream.level_dbfs(amplitude, full_scale)
+
+
 # LOG
 
 def test_parse_log_forms(tmp_path):

@@ -23,6 +23,7 @@ SETTLE = 256
 RECORD = 4096
 TONE_RECORD = 2 ** 14
 TONE_BIN = 31
+TONE_CURRENTS = {"amplitude_a": 0.995e-6, "ifs_a": 1.99e-6}
 
 
 def run(script, *arguments, folder=None):
@@ -169,7 +170,7 @@ def test_zero_offset_sign(tmp_path, capsys, monkeypatch):
 @pytest.fixture(scope="module")
 def tone_folder(tmp_path_factory):
     folder = tmp_path_factory.mktemp("loop_tone")
-    write_log(folder, record=TONE_RECORD, tone_bin=TONE_BIN)
+    write_log(folder, record=TONE_RECORD, tone_bin=TONE_BIN, **TONE_CURRENTS)
     inputs = modulator.tone(TONE_RECORD, TONE_BIN, 0.5, settle=SETTLE)
     modulator.write_wrdata(folder / "bits_tone.txt", modulator.modulate(inputs))
     return folder
@@ -177,9 +178,10 @@ def tone_folder(tmp_path_factory):
 
 def test_tone(tone_folder):
     result = figures(run(POST, "tone", folder=tone_folder))
-    assert set(result) == {"sndr_db", "tone_dbfs"}
+    assert set(result) == {"sndr_db", "tone_dbfs", "tone_level_dbfs"}
     assert 65 < result["sndr_db"] < 80
     assert result["tone_dbfs"] == pytest.approx(-6.0, abs=0.3)
+    assert result["tone_level_dbfs"] == pytest.approx(20 * np.log10(0.995 / 1.99), abs=1e-4)
 
     frequency, power = bitstream.read_spectrum_csv(tone_folder / "spectrum.csv")
     assert frequency.size == TONE_RECORD // 2 + 1
@@ -187,7 +189,7 @@ def test_tone(tone_folder):
 
 
 def test_tone_record_not_power_of_two(tmp_path, capsys, monkeypatch):
-    write_log(tmp_path, record=12288, tone_bin=TONE_BIN)
+    write_log(tmp_path, record=12288, tone_bin=TONE_BIN, **TONE_CURRENTS)
     inputs = modulator.tone(12288, TONE_BIN, 0.5, settle=SETTLE)
     modulator.write_wrdata(tmp_path / "bits_tone.txt", modulator.modulate(inputs))
     completed = run_here(bitstream_post, ["tone"], capsys, monkeypatch, folder=tmp_path)
@@ -197,7 +199,7 @@ def test_tone_record_not_power_of_two(tmp_path, capsys, monkeypatch):
 
 
 def test_tone_truncated_record(tmp_path, capsys, monkeypatch):
-    write_log(tmp_path, record=TONE_RECORD, tone_bin=TONE_BIN)
+    write_log(tmp_path, record=TONE_RECORD, tone_bin=TONE_BIN, **TONE_CURRENTS)
     inputs = modulator.tone(TONE_RECORD, TONE_BIN, 0.5)
     modulator.write_wrdata(tmp_path / "bits_tone.txt", modulator.modulate(inputs))
     completed = run_here(bitstream_post, ["tone"], capsys, monkeypatch, folder=tmp_path)
@@ -210,6 +212,26 @@ def test_tone_bin_missing(tmp_path, capsys, monkeypatch):
     completed = run_here(bitstream_post, ["tone"], capsys, monkeypatch, folder=tmp_path)
     assert completed.returncode != 0
     assert "tone_bin (not printed)" in completed.stderr
+
+
+def test_tone_full_scale_failed(tmp_path, capsys, monkeypatch):
+    write_log(tmp_path, record=TONE_RECORD, tone_bin=TONE_BIN, amplitude_a=0.995e-6)
+    with open(tmp_path / "run.log", "a") as log:
+        log.write("ifs_a = failed\n")
+    completed = run_here(bitstream_post, ["tone"], capsys, monkeypatch, folder=tmp_path)
+    assert completed.returncode != 0
+    assert "ifs_a (printed as 'failed')" in completed.stderr
+    assert completed.stdout == ""
+
+
+def test_tone_third_harmonic_out_of_band(tmp_path, capsys, monkeypatch):
+    write_log(tmp_path, record=4096, tone_bin=13, **TONE_CURRENTS)
+    inputs = modulator.tone(4096, 13, 0.5, settle=SETTLE)
+    modulator.write_wrdata(tmp_path / "bits_tone.txt", modulator.modulate(inputs))
+    completed = run_here(bitstream_post, ["tone"], capsys, monkeypatch, folder=tmp_path)
+    assert completed.returncode != 0
+    assert "third harmonic" in completed.stderr
+    assert not (tmp_path / "spectrum.csv").exists()
 
 
 # RUN FOLDER
