@@ -16,7 +16,7 @@ rclk clksrc clk 200
 * EDGE BREAKPOINTS
 * Bench-only source on a net of its own. Its corners are breakpoints, repeated every clock period,
 * that make ngspice step through 0.5 to 1.3 ns after each source edge starts (the buffered clock
-* and the flip-flop's inner phases switch near 0.7 to 0.8 ns) in steps of 10 to 55 ps, and that hold
+* and the flip-flop's inner phases switch near 0.7 to 0.8 ns) in steps of at most 55 ps, and that hold
 * every other step under 100 ns. A step of 0.3 ns across an edge lets the flip-flop's master and
 * slave conduct together, and a long trapezoidal step between edges has flipped its slave latch.
 vbreak breaks 0 pwl(
