@@ -32,6 +32,28 @@ rbreak breaks 0 1k
 * Gear damps the ringing that trapezoidal steps leave on the latches' nodes.
 .options method=gear reltol=1e-3
 
+* FLIP-FLOP NODE CAPACITANCE
+* The kit's dfxtp_1 netlist carries no wiring or junction capacitance, so its latch nodes hold
+* a fraction of a fF and ngspice has flipped the slave in one step while the master followed a
+* slow D. 2 fF on each inner node stands for the drawn cell's parasitics.
+cff1 xmod.xdff.a_27_47# 0 2f
+cff2 xmod.xdff.a_193_47# 0 2f
+cff3 xmod.xdff.a_381_47# 0 2f
+cff4 xmod.xdff.a_466_413# 0 2f
+cff5 xmod.xdff.a_561_413# 0 2f
+cff6 xmod.xdff.a_592_47# 0 2f
+cff7 xmod.xdff.a_634_159# 0 2f
+cff8 xmod.xdff.a_891_413# 0 2f
+cff9 xmod.xdff.a_975_413# 0 2f
+cff10 xmod.xdff.a_1017_47# 0 2f
+cff11 xmod.xdff.a_1059_315# 0 2f
+
+* START
+* ngspice solves the loop's operating point with the bit held, so INT1 sits integrating a whole
+* DAC step against its clamp. The transient starts instead from INT1's inputs held level at
+* 0.9 V, a state that the running loop passes through.
+.ic v(iin_p)=0.9 v(iin_n)=0.9
+
 * SENSOR SHUNT
 csrcp iin_p 0 5p
 csrcn iin_n 0 5p
