@@ -26,8 +26,8 @@ let record_from_s = settle_periods * clock_period_s
 let record_stop_s = (settle_periods + record_periods) * clock_period_s
 
 * FULL SCALE IN THE RUNNING LOOP
-* The operating point has INT1 latched and DAC1 short of its current, so full scale is read at
-* zero input once the loop has left that state (about 30 periods at tt).
+* The operating point holds the bit static with DAC1 short of its current, so full scale is read
+* at zero input in the running loop, after 64 periods from the level start.
 tran 781.25n $&fs_stop_s
 let idac1 = i(v.xmod.vsense_d1p) + i(v.xmod.vsense_d1n)
 meas tran ifs_run_a avg idac1 from=$&fs_from_s to=$&fs_stop_s

@@ -120,3 +120,52 @@ named, from the CI run of ``signoff run`` on the schematic. "Not run yet" says w
      - Two's-complement output with +32768 saturated to +32767, full internal width, and
        constant-one and constant-zero bitstreams in the bench.
      - Not built yet. The rule stands in the decimator's entry in signoff/pending.
+   * - F1
+     - The loop benches stepped across the kit flip-flop's clock edges in 0.1 to 0.3 ns, so
+       master and slave conducted together and Q followed D.
+     - High
+     - benches/loop_stimulus.spice holds a bench-only breakpoint source that steps through 0.5 to
+       1.3 ns after each clock source edge in at most 53 ps and bounds every other step, with Gear
+       integration. The kit's dfxtp_1 netlist has no node capacitance, and ngspice flipped its
+       slave between edges in that state, so the stimulus puts 2 fF on each inner node of the
+       flip-flop.
+     - Convergence run in doc/convergence.rst (loop_zero samples 1 to 6 and loop_tone at tt,
+       against half the spacing, a fifth of the bound and a tenth of the reltol): CONV_RESULT.
+       Rows tone_sndr and offset, CI run.
+   * - F2
+     - The single-ended sensor's common mode moves INT1's common-mode voltage with the signal and
+       makes a second harmonic near -58 dBFS. DAC switching kicks the shared bias lines.
+     - High
+     - A common-mode loop on INT1's sources (replica diode, one NMOS sense pair a side, a PMOS
+       actuator of about 1 uA a side) holds the common-mode impedance at 4.0 kOhm against 32 kOhm
+       open, flat to 100 kHz. 1.8 pF of MIM on vbn_dac and on the cascode gate line.
+     - HD2_RESULT
+   * - F3
+     - The tone's third harmonic fell outside the band.
+     - Medium
+     - loop_tone sits in bin 7 of 4,096 (2.19 kHz, HD3 at 6.56 kHz) and loop_tone_long in bin 29 of
+       16,384, one deck body with two record lengths. The post script fails a bin that is not
+       prime or whose third harmonic is out of band.
+     - loop_tone prints tone_bin = 7.
+   * - F4
+     - The tone's level came from the latched operating point's full scale (-6.76 dBFS).
+     - Medium
+     - A 128-period run at zero input measures DAC1's current in the running loop first, and the
+       amplitude is half of it.
+     - Own row tone_level (-6.2 to -5.8 dBFS against the record's own full scale), CI run.
+   * - F5
+     - The loop's operating point has INT1 at one end of its range, and g_in was checked over
+       ±0.15 V only.
+     - High
+     - Latch clamps across INT1's inputs, loop benches that start from INT1's inputs held level at
+       0.9 V, g_in swept over ±1.0 V both about the solved common mode and with the common mode
+       free, and benches/loop_overload.spice (±2 FS for 100 us, then ±0.5 FS).
+     - Rows int1_gin and int2_gin over the wide sweeps at 3 corners x 30 samples (schematic:
+       at least 0.16 and 0.22 uS, signoff sim), int1_gin_extracted in signoff/integrator1.toml,
+       and the own overload rows at every corner, CI run.
+   * - F6
+     - Converged benches cost more, and CI must stay within its time.
+     - Medium
+     - Records kept at 300 + 1,024 periods, because the zero-input means of the chosen setting
+       drift by up to 0.3% FS between windows. CPU time is printed by .ci/run.
+     - CI wall and CPU time in the README.

@@ -59,50 +59,58 @@ First comparator tripped 2.9 uA off centre
    The loop was then close to saturated. Fix: every stage copies the pair's devices.
 
 Loop SNDR below the row
-   loop_tone gives 45.1 to 50.9 dB at tt over runs, against 56 dB. Two causes are seen, and
-   neither is mended yet.
+   loop_tone gave 45.1 to 50.9 dB at tt over runs of the first loop, against 56 dB. Three causes
+   were found, two of them in the benches and one in INT1.
 
-   - A second harmonic at -60 dBFS (-53 dBc) set the figure in an earlier 50.9 dB run, where
-     the in-band floor was otherwise -85 to -95 dBFS and shaped at 40 dB a decade. Driving the
-     tone differentially, with no common-mode input, lowers it only to -63 dBFS, and ideal DAC
-     sinks in the same loop still show it, so it comes from neither. Its source is not found.
-   - The kit flip-flop sometimes samples the comparator output mid-swing. In a 2,000-period
-     run with 2 ns steps, one bit edge came 436 ns after its clock edge, after a comparator
-     crossing 0.77 ns before the edge. The shortened DAC pulse is an unshaped error of most of
-     a step. Runs with such events fall to 45.1 dB (the CI run, whose flat floor sits near
-     -65 dBFS), 45.7 dB (differential tone), and lower with tighter simulator tolerances. The noiseless transient holds a balanced latch far longer than
-     silicon would, but the event is real in kind.
-
-   Still open and listed in signoff/pending.
+   - The benches stepped across the flip-flop's clock edges in 0.1 to 0.3 ns, while the kit cell's
+     inner phases are tens of ps apart, so master and slave conducted together and Q followed D
+     (see the next entries). Fix: breakpoints of a bench-only source through both edges
+     (doc/convergence.rst).
+   - The kit's dfxtp_1 netlist has no node capacitance, and ngspice flipped its slave latch in
+     one step while the master followed a slow D in the clock-low phase. A finer grid and a
+     tighter reltol made it worse (27.2 dB against 36.9 dB). Fix: 2 fF on each inner node of the
+     flip-flop in the loop stimulus, for the drawn cell's parasitics.
+   - The single-ended sensor's common mode moved INT1's common-mode voltage with the signal, and
+     that multiplied the differential state into a second harmonic near -58 dBFS. Fix: a
+     common-mode loop on INT1's sources (next-but-one entry).
 
 The modulator's operating point is a latched INT1
-   ngspice solves the whole loop's operating point with INT1's pair latched (in_p at 1.18 V,
-   in_n at 0.2 V at tt), a second DC solution that the cross-coupled pair allows at large
-   signal. DAC1's side on the low node is then out of compliance, so full scale at the
-   operating point reads 1.85 uA against 1.99 uA in the running loop. The running loop leaves
-   that state within its 300 settling periods (the loop benches' means and full scale come
-   from the settled record). Not mended yet: the loop has no check that it always leaves the
-   latched state, and the tone's amplitude is still set from the operating point's full
-   scale, which puts the tone at -6.7 dBFS instead of -6 dBFS.
+   ngspice solves the whole loop's operating point with the flip-flop's bit held, so INT1
+   integrates a whole DAC step and sits at one end of its range (in_p at 1.18 V, in_n at 0.2 V at
+   tt in the first INT1). DAC1's side on the low node is then out of compliance, and full scale at
+   the operating point read 1.85 uA against 1.99 uA in the running loop, which put the tone at
+   -6.76 dBFS. A voltage-forced sweep with the common mode left free shows the differential
+   current rising monotonically in both INT1 designs, so the state is the open loop's response to
+   a held bit, not a second stable state of the integrator. Fix: latch clamps across INT1's inputs
+   that conduct only beyond about 0.6 V of differential swing, loop benches that start from INT1's
+   inputs held level at 0.9 V, full scale for the tone taken from the running loop, and
+   loop_overload to show recovery at every corner.
+
+Common-mode second harmonic from the single-ended sensor
+   With both clock edges resolved, loop_tone at tt gave HD2 at -57.9 dBFS, and -72.7 dBFS with the
+   same tone driven differentially. The sensor's current enters in_p alone, and half of it is
+   common mode, which the diodes and pair take at gm_d + gm_x, about 15.6 uS a side: 32 mV of
+   common-mode swing at 1 uA. Fix: INT1's sources are split into fixed units (3 uA a side) and a
+   PMOS actuator of about 1 uA a side, driven by a common-mode loop that senses in_p and in_n
+   against a replica diode with one NMOS pair a side. The loop has a gain of about 7 and holds
+   the common-mode impedance at 4.0 kOhm against 32 kOhm open, flat to 100 kHz, with 3% overshoot
+   on a step (int1 bench netlist, tt, schematic).
 
 Bitstream read at the clock's falling edge
    The loop benches first read dout at k T, where the clock's falling edge also fell. In
    mismatch sample 6 at tt the flip-flop disturbed Q at that edge, and the read bitstream had a
    mean of +28.8% FS while DAC1's own p and n currents, averaged over the same record, were
    balanced (0.921 and 0.932 uA). Fix: the clock's rising edges are at (k + 0.25) T and its
-   falling edges at (k + 0.75) T, so dout is read a quarter period from either edge.
+   falling edges at (k + 0.75) T, so dout is read a quarter period from either edge. The
+   disturbance itself was the bench's: a 0.28 ns step across the falling edge let master and
+   slave conduct together (doc/convergence.rst).
 
 Flip-flop metastability in the loop
-   With the read moved, the same sample 6 shows one dout sample still at 1.29 V a quarter period
-   after its clock edge: the kit flip-flop sampled the comparator output mid-swing and had not
-   resolved. A noiseless transient holds a balanced latch far longer than silicon would, but the
-   event is real in kind and costs most of a DAC step each time. Not mended yet.
-   A second flip-flop on the inverted clock was tried (a kit clkinv_1 and a second dfxtp_1).
-   It read mismatch samples 1 to 6 of loop_zero within -0.49% and +0.87% FS, sample 6
-   included, but loop_tone at tt fell to 34.1 dB, far below the 59.5 dB that a Python run
-   of the ideal continuous-time loop gives with half a period of added delay. It is not
-   adopted. A stronger comparator output inverter (0.42/0.15 and 1/0.15 um), for faster edges
-   at the flip-flop's D pin, was tried too: mismatch sample 3 then left a dout sample at 0.44 V
-   and loop_tone gave 41.8 dB, so it is not adopted either. A clocked regenerative latch ahead
-   of the flip-flop, which resolves within a few ns without adding half a period, is the next
-   candidate.
+   With the read moved, the same sample 6 showed one dout sample still at 1.29 V a quarter period
+   after its clock edge, which was taken as a late decision on a mid-swing comparator output.
+   It was a fault of the bench: with steps of 5 to 25 ps through both clock edges no dout sample
+   of samples 1 to 6 was unresolved and no period held a half DAC pulse, and the 436 ns late edge
+   of the first tone run is of the same kind. A second flip-flop on the inverted clock (34.1 dB)
+   and a stronger comparator output inverter (41.8 dB) were tried against that fault and are not
+   adopted. On the converged benches no late decision is left to judge them against, so they are
+   not tried again.
