@@ -14,8 +14,9 @@ step and the gap to the next breakpoint. The 100 ps corners therefore give steps
 through both edges, against 0.28 to 0.44 ns without them. The stimulus also sets
 ``method=gear`` and ``reltol=1e-3``, because trapezoidal steps can leave ringing on latch nodes.
 
-The figures below are from the transistor schematic at the branch's base commit (4f4b443).
-INT1 is being changed in parallel, so every run here must be repeated on the final circuit.
+The figures of the first sections are from the transistor schematic of the first INT1, before
+its common-mode loop. The section "Runs on the final circuit" repeats the comparison on the
+circuit as it is now.
 
 Clock edges at tt
 -----------------
@@ -246,14 +247,88 @@ shown, so the convergence of c1 is not shown yet. Bounding every step between ed
 tens of ps would cost thousands of points a period. The flip needs a short step wherever D
 crosses mid-rail in the clock-low phase, and no fixed breakpoint can place it there.
 
+Flip-flop node capacitance
+--------------------------
+
+The kit's dfxtp_1 netlist holds transistors alone, with no wiring or junction capacitance, so its
+latch nodes carry a fraction of a fF. We take the slave flips above as a consequence of that:
+with 2 fF added from each of the cell's eleven inner nodes to ground, the r2 run of sample 6 (first INT1) that
+flipped the slave five times in 312 periods (at 59, 141, 199, 225 and 244 us) flipped it in no
+period, and ngspice's own node shunt of 1 fF on every node still left two flips. The stimulus
+therefore carries 2 fF on each inner node of the flip-flop (cff1 to cff11), which stands for the
+drawn cell's parasitics and touches no node of our own blocks.
+
+Runs on the final circuit
+-------------------------
+
+With the node capacitance, the common-mode loop in INT1, INT1's extracted netlist and the level
+start, setting c1 was run again through ``signoff sim`` at tt on the bench's own records (300
+settling and 1,024 recorded periods), and r2 with the same stimulus otherwise:
+
+.. list-table::
+   :header-rows: 1
+
+   * - run (tt, INT1 extracted)
+     - c1
+     - r2
+     - difference
+   * - loop_zero, no mismatch
+     - -0.511% FS
+     - -0.020% FS
+     - -0.491% FS
+   * - loop_zero, sample 1
+     - -1.395% FS
+     - -1.316% FS
+     - -0.079% FS
+   * - loop_zero, sample 2
+     - -1.046% FS
+     - -0.907% FS
+     - -0.139% FS
+   * - loop_zero, sample 3
+     - +0.365% FS
+     - +0.550% FS
+     - -0.185% FS
+   * - loop_zero, sample 4
+     - -0.479% FS
+     - -0.474% FS
+     - -0.005% FS
+   * - loop_zero, sample 5
+     - -0.507% FS
+     - -0.585% FS
+     - +0.078% FS
+   * - loop_zero, sample 6
+     - -1.674% FS
+     - -1.600% FS
+     - -0.074% FS
+   * - loop_tone, SNDR
+     - not run to its end
+     - not run to its end
+     -
+
+r2 took 620 time points a period, four times c1. The means of the two settings differ by 0.005
+to 0.49% FS. The 0.1% FS agreement is met in samples 1, 4, 5 and 6 and missed in the others
+(0.14 to 0.49% FS), so convergence of the mean to 0.1% FS is not shown. The differences are of the size of the window drift below, and every mean
+of both settings lies within -1.7% and +0.6% FS against the ±5% FS row. No unsettled dout sample
+was read in any of these runs. Both loop_tone runs were stopped by signoff's time limit of the
+bench (40 minutes) on the loaded machine before they finished, so the SNDR comparison is not
+made; the CI run's figure of c1 is the only SNDR of the final circuit.
+
+c1 took 157 time points a period. Its CPU time in isolation was not measured on the final circuit;
+an 80-period run of sample 5 took 39.5 s of one core, start-up included, on the loaded machine.
+The same deck with the first INT1 schematic took 33.0 s, so the common-mode loop and the
+extraction cost about a fifth more.
+
+The zero-input means of c1 also move with the window: taken over periods 100 to 1,124 instead of
+300 to 1,324 they differ by -0.14 to +0.27% FS, and over 512 periods by up to 0.58% FS. The
+records therefore stay at 300 + 1,024 periods.
+
 Choice
 ------
 
 The stimulus carries c1: 100 ps corners from 0.5 to 1.3 ns after each clock source edge, at most
 97.9 ns between corners elsewhere, Gear, reltol 1e-3. It steps through both clock edges in
 at most 53 ps, at 2.1 to 2.2 times the cost of the benches without it (0.140 to 0.146 s a
-period at tt, against 0.066 s, on the lightly loaded machine). The late slave flips remain open, and so does the
-recorded convergence of any setting.
+period at tt, against 0.066 s, on the lightly loaded machine). The stimulus also carries the flip-flop node capacitance above.
 
 Not run: loop_zero with r2 at sample 5 (stopped to free a core), any setting between c1 and r2,
 the full benches through ``signoff sim`` with c1 beyond the 40-period check, loop_dc, loop_abs

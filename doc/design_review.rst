@@ -130,7 +130,11 @@ named, from the CI run of ``signoff run`` on the schematic. "Not run yet" says w
        slave between edges in that state, so the stimulus puts 2 fF on each inner node of the
        flip-flop.
      - Convergence run in doc/convergence.rst (loop_zero samples 1 to 6 and loop_tone at tt,
-       against half the spacing, a fifth of the bound and a tenth of the reltol): CONV_RESULT.
+       against half the spacing, a fifth of the bound and a tenth of the reltol): the means agree
+       within 0.1% FS in 4 of 7 records and differ by 0.14 to 0.49% FS in the others, so
+       convergence to 0.1% FS is not shown (loop_convergence in signoff/pending). The tone
+       comparison was not run to its end. Without the node capacitance the slave flipped five
+       times in 312 periods of sample 6, with it in none.
        Rows tone_sndr and offset, CI run.
    * - F2
      - The single-ended sensor's common mode moves INT1's common-mode voltage with the signal and
@@ -139,7 +143,10 @@ named, from the CI run of ``signoff run`` on the schematic. "Not run yet" says w
      - A common-mode loop on INT1's sources (replica diode, one NMOS sense pair a side, a PMOS
        actuator of about 1 uA a side) holds the common-mode impedance at 4.0 kOhm against 32 kOhm
        open, flat to 100 kHz. 1.8 pF of MIM on vbn_dac and on the cascode gate line.
-     - HD2_RESULT
+     - Not shown. The common-mode impedance falls from 32 to 4.0 kOhm (int1 netlist, tt), but
+       loop_tone at tt (signoff sim, INT1 extracted) has a flat in-band floor near -55 dBFS a bin
+       that hides the second harmonic (-57.2 dBFS in its bin), and gives 36.8 dB. Listed in
+       signoff/pending (tone_sndr, hd2_sensor).
    * - F3
      - The tone's third harmonic fell outside the band.
      - Medium

@@ -24,8 +24,8 @@ bitstream mean in ±1 coding equals the input current over full scale.
 
 | block | file | function |
 | --- | --- | --- |
-| bias reference | circuits/bias_ref.spice | NMOS beta multiplier on res_high_po, start-up that turns off |
-| first integrator | circuits/integrator1.spice | gm-cancelled mirror integrator, 48.7 pF of MIM a side, cascoded outputs |
+| bias reference | circuits/bias_ref.spice | NMOS beta multiplier on res_high_po, start-up that turns off, decoupled DAC gate lines |
+| first integrator | circuits/integrator1.spice, layout/integrator1.tcl | gm-cancelled mirror integrator, 48.7 pF of MIM a side, cascoded outputs, a common-mode loop on its sources and latch clamps; drawn in Magic |
 | second integrator | circuits/integrator2.spice | same technique, single-ended output into the comparator |
 | DAC unit | circuits/dac_unit.spice | complementary 0.25 uA cascoded sink, steered by switches at its cascodes' sources |
 | comparator | circuits/comparator.spice | diode-connected CMOS pair, then three inverters |
