@@ -74,6 +74,12 @@ Loop SNDR below the row
      that multiplied the differential state into a second harmonic near -58 dBFS. Fix: a
      common-mode loop on INT1's sources (next-but-one entry).
 
+   Still open. With all three fixes loop_tone at tt gives 36.8 dB (signoff sim, INT1 extracted),
+   with an unshaped in-band floor near -55 dBFS a bin and no unsettled dout sample at the read
+   instants. The first INT1 gave 55.1 dB on the benches without edge breakpoints, 36.9 dB with
+   the chosen breakpoints and 27.2 dB with finer ones, so the floor grows as the time steps
+   shrink. Its source is not found yet; it is listed in signoff/pending.
+
 The modulator's operating point is a latched INT1
    ngspice solves the whole loop's operating point with the flip-flop's bit held, so INT1
    integrates a whole DAC step and sits at one end of its range (in_p at 1.18 V, in_n at 0.2 V at
@@ -114,3 +120,10 @@ Flip-flop metastability in the loop
    and a stronger comparator output inverter (41.8 dB) were tried against that fault and are not
    adopted. On the converged benches no late decision is left to judge them against, so they are
    not tried again.
+
+Slow recovery from a negative overload at ss_cold
+   loop_overload at ss_cold leaves the running mean outside 1% FS of -0.5 FS at period 202 of the
+   320 periods after a -2 FS overload of 100 us, so the bench gives no figure there (signoff sim,
+   INT1 extracted). At tt and ff_hot the loop recovers in 22 to 47 periods. INT1's differential
+   state reaches +0.73 and -0.52 V in the overload, inside the ±1.0 V of the g_in sweeps. Not
+   mended yet; the four overload rows are listed in signoff/pending.

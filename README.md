@@ -33,39 +33,29 @@ bitstream mean in ±1 coding equals the input current over full scale.
 
 ## Results
 
-Figures from the CI run of `signoff run signoff/hip_mirror.toml` on the transistor schematic
-(kit models, junction areas and estimated wire loads), not from an extracted layout or a model.
-No block is drawn yet, and the real-number model is not built yet. The open items are in
-signoff/pending.
+Figures from the CI run of `signoff run` on a clean clone (CI_RUN), with INT1 simulated from its
+extracted layout (capacitance only) and every other block on the transistor schematic (kit
+models, junction areas and estimated wire loads). No figure comes from the model, which is not
+built yet. The open items are in signoff/pending.
 
-| row | limit | figure | where |
-| --- | --- | --- | --- |
-| INT1 DC current gain | at least 26 dB | 29.6 to 31.4 dB | int1, 3 corners x 30 samples |
-| INT1 least input conductance | above 0 | 0.38 uS | int1, 3 corners x 30 samples |
-| INT2 DC current gain | at least 20 dB | 22.6 to 23.5 dB | int2, three corners |
-| INT2 least input conductance | above 0 | 0.40 uS | int2, 3 corners x 30 samples |
-| INT1 / INT2 pole | at most 2.55 / 20 kHz | 1.18 to 1.46 / 8.8 to 13.1 kHz | int1, int2, three corners |
-| bitstream error at +0.5 / -0.5 FS | within ±2% FS | -0.67 / +0.77% FS worst | loop_dc, three corners |
-| bitstream error at a fixed +1 / -1 uA | within ±2% FS | -1.06 / +0.92% FS worst | loop_abs, three corners |
-| full scale in the running loop | 1.25 to 3.2 uA | 1.52 to 2.72 uA | loop_dc, three corners |
-| zero-input mean, 20 mismatch samples | within ±5% FS | not met: sample 6 unreadable, 19 others -4.22 to +0.84% FS | loop_zero, tt |
-| comparator delay, rise / fall | at most 60 ns | 36.7 / 41.3 ns worst | comparator, three corners |
-| bias start-up t90 | at most 20 us | 11.9 to 17.7 us | bias_startup, 3 corners x 2 temperatures x 3 supplies |
-| total power | at most 120 uW | 74.3 uW | loop_zero, tt |
-| SNDR at -6 dBFS, 2^12 points | at least 56 dB | 45.1 dB, not met | loop_tone, tt |
+RESULTS_TABLE
 
-doc/spectrum_tt.png is the spectrum of loop_tone in that CI run. An earlier run at tt, before
-the bitstream was read a quarter period from the clock edges, gave 50.9 dB with a shaped floor
-and a second harmonic at -60 dBFS. The spread between runs comes from the flip-flop's late
-decisions described in doc/failures.rst.
+doc/spectrum_tt.png is the spectrum of loop_tone in that CI run. Its in-band floor is flat, not
+shaped, and its cause is still open (doc/failures.rst, doc/convergence.rst).
+
+INT1 drawn (layout/integrator1.tcl, doc/integrator1_layout.png) is 342.6 x 237.2 um and passes
+the kit's DRC and LVS in signoff/integrator1.toml. Its extraction adds 5.27 pF of wiring
+capacitance, almost all of it from in_p and in_n to vss at the MIM plates (doc/integrator1_layout.rst).
 
 The CI run's own figures, every corner and mismatch sample, land in
-build/signoff/hip_mirror/spec/table.md.
+build/signoff/hip_mirror/spec/table.md and build/signoff/integrator1/spec/table.md.
 
 ## Use
 
-Two commands do all the set-up on a fresh machine of this kind. The first runs the modulator at
-the typical corner and writes its spectrum to doc/spectrum_tt.png. The second runs the tests.
+Two commands do all the set-up on a fresh machine of this kind. The first builds INT1's layout,
+runs the modulator at the typical corner into build/tone, writes its spectrum to
+doc/spectrum_tt.png and says whether the SNDR row is met; it exits non-zero only when the run
+itself fails. The second runs the tests.
 
 ```
 make tone
@@ -81,26 +71,27 @@ The project needs these tools:
   SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the list of open
   items in signoff/pending, which CI prints.
 - ngspice with the SKY130 kit under $PDK_ROOT.
+- Magic, Netgen and KLayout, for INT1's layout (`make layout`) and its DRC and LVS.
 - Python 3 with numpy, scipy, matplotlib and pytest (requirements.txt). All four are served by the
   package registry as named.
 
 ## Sign-off
 
-signoff/hip_mirror.limits.toml is a copy of the locked limits and is never edited.
-signoff/hip_mirror.toml includes it and adds the benches, the leaf blocks as cells, the project's
-own rows and a planted fault. The benches are plain ngspice decks in benches/, and the bitstream
-benches share scripts/bitstream.py for the windowed mean and the spectrum.
+signoff/hip_mirror.limits.toml and signoff/integrator1.limits.toml are copies of the locked limits
+and are never edited. signoff/hip_mirror.toml includes the first and adds the benches, the leaf
+blocks as cells (INT1 with its layout), the project's own rows and a planted fault.
+signoff/integrator1.toml, of kind analog, holds the drawn INT1 alone: DRC, LVS, extraction, the
+int1 bench on the extracted netlist at every corner and sample, and a planted layout fault. The
+benches are plain ngspice decks in benches/. The loop benches share benches/loop_stimulus.spice,
+whose bench-only breakpoints and flip-flop node capacitance are described in doc/convergence.rst,
+and scripts/bitstream.py for the windowed mean, the running mean and the spectrum.
 
 ## CPU time
 
-One clock period of the whole loop costs about 0.08 s of one core at tt (a 200-period run of
-loop_tone, schematic). loop_tone therefore runs 300 settling periods and 2^12 recorded periods
-(about 6 minutes), and the 2^14-period record (about 22 minutes) is the make target
-`make tone-long`, whose result is not recorded yet. The DC and zero-input benches run 300 settling
-periods and 1,024 recorded periods, averaged with a triangular window.
+With both clock edges resolved, one clock period of the whole loop costs about 0.15 s of one core
+at tt on a lightly loaded machine and 0.3 to 0.5 s with every core busy (doc/convergence.rst).
+The DC and zero-input benches run 300 settling periods and 1,024 recorded periods, averaged with a
+triangular window, and loop_tone runs 128 + 300 + 4,096 periods. The 2^14-period record
+(`make tone-long`) is too long for CI and has no recorded result on the present circuit.
 
-The whole `signoff run` took 1,084 s of wall time in the last CI run on a clean clone, on an
-8-core machine of this kind. The CPU time was not measured; estimated from the cost per period
-and the benches' run counts, the whole run is about 1.6 CPU-hours, within the 3 CPU-hours that a
-2-core machine allows in 120 minutes.
-.ci/run prints the wall time of each run as "CI: signoff wall time".
+CI_CPU
