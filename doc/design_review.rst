@@ -3,9 +3,11 @@ Design review
 
 The plan was reviewed before design work by reviewers who had only the requirements and the plan.
 Each finding below is a failing case they could show, with the fix now in the design and the bench,
-row or run that answers it. A second review of the plan added cases S1 to S3. Figures come from
-``signoff sim`` runs of the schematic (kit models, estimated wire loads), or, where a row is
-named, from the CI run of ``signoff run`` on the schematic. "Not run yet" says why.
+row or run that answers it. A second review of the plan added cases S1 to S3, and the review of
+the first loop added F1 to F6. Figures come from ``signoff sim`` runs of the schematic (kit
+models, estimated wire loads) or, where it says so, with INT1 extracted. Rows marked "CI run" were
+met or missed in the CI run of ``signoff run`` of the first loop, on the schematic, unless an F
+row gives a newer run. "Not run yet" says why.
 
 .. list-table::
    :header-rows: 1
@@ -20,11 +22,11 @@ named, from the CI run of ``signoff run`` on the schematic. "Not run yet" says w
      - Zero-input offset misses ±5% FS at 1 uA full scale and 1% current matching.
      - High
      - Full scale 2 uA. INT1's diode, pair and PMOS sources are long and wide (L = 20 um, 200 um2 a
-       source unit) and the sources have their own 2 uA bias branch.
-     - Row offset (loop_zero, 20 samples at tt), not met. In the CI run 19 samples lie within
-       -4.22% and +0.84% FS. In sample 6 the flip-flop leaves a dout sample unresolved, so the
-       record can't be read (doc/failures.rst). The per-device sigma is not run yet, because the
-       int1 bench does not print per-device currents.
+       source unit) and the sources have their own 1.5 uA bias branch.
+     - Row offset (loop_zero, 20 samples at tt). With the resolved clock edges and INT1 extracted,
+       samples 1 to 6 read -1.67 to +0.37% FS (signoff sim); the 20 samples run in CI. The int1
+       bench prints INT1's whole input offset (ioffset_na): 19.7 nA sigma over 30 samples at tt,
+       schematic. The per-device sigma is not run yet.
    * - R2
      - Full scale does not cover ±1 uA when the bias falls at ss_cold.
      - High
@@ -100,8 +102,9 @@ named, from the CI run of ``signoff run`` on the schematic. "Not run yet" says w
      - Whole-loop transients overrun CI.
      - Medium
      - Loop benches sized from the measured cost per clock period.
-     - 0.08 s a clock period at tt on one core, so loop_tone runs 2^12 periods in CI and 2^14 in
-       ``make tone-long``. The CI wall time is in the README.
+     - With both clock edges resolved, 0.15 s a clock period at tt on one core of a lightly loaded
+       machine (doc/convergence.rst), so loop_tone runs 2^12 periods in CI and 2^14 in
+       ``make tone-long``. The CI wall and CPU time are in the README (F6).
    * - S1
      - A ±1 uA sensor current overloads the loop while every row scales its input.
      - High
