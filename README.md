@@ -37,25 +37,28 @@ Figures from `signoff sim` runs of single benches made while the present design 
 named in the last column. "Extracted" means INT1 from its extracted layout (capacitance only)
 with every other block on the transistor schematic; "schematic" means every block on the
 schematic (kit models, junction areas and estimated wire loads). No figure comes from the model,
-which is not built yet. The CI run of `signoff run` repeats every row at every corner and sample
-and prints its own table. The open items are in signoff/pending.
+which is not built yet. Rows marked "clean-clone CI run" come from .ci/run on a clean clone of an
+earlier commit of this design, whose loop benches and circuits are the present ones; that run
+was stopped after its loop benches, because its planted INT1 fault no longer reached the
+drawn INT1 (doc/failures.rst). The CI run of `signoff run` repeats every row at every corner
+and sample and prints its own table. The open items are in signoff/pending.
 
 | row | limit | figure | run |
 | --- | --- | --- | --- |
-| INT1 DC current gain | at least 26 dB | 29.4 to 31.1 dB; 30.0 to 31.0 dB at tt extracted | int1, 3 corners x 30 samples, schematic; tt x 30, extracted |
-| INT1 least input conductance, ±1 V, common mode held and free | above 0 | 0.16 uS; 0.40 uS at tt extracted | int1, 3 corners x 30 samples, schematic; tt x 6, extracted |
-| INT2 DC current gain | at least 20 dB | 22.8 to 23.5 dB | int2, three corners, schematic |
-| INT2 least input conductance, ±1 V | above 0 | 0.22 uS | int2, 3 corners x 30 samples, schematic |
-| INT1 / INT2 pole | at most 2.55 / 20 kHz | 1.18 to 1.51 / 9.2 to 13.0 kHz; INT1 1.25 kHz at tt extracted | int1, int2, three corners, schematic |
-| bitstream error at +0.5 / -0.5 FS | within ±2% FS | -0.81 / +0.67% FS | loop_dc, tt, extracted |
-| full scale in the running loop | 1.25 to 3.2 uA | 1.99 uA | loop_dc, tt, extracted |
-| zero-input mean | within ±5% FS | -1.67 to +0.37% FS in samples 1 to 6 | loop_zero, tt, extracted |
-| comparator delay, rise / fall | at most 60 ns | 36.9 / 41.1 ns worst | comparator, three corners, schematic |
-| bias start-up t90 | at most 20 us | 12.3 to 18.1 us | bias_startup, 3 corners x 2 temperatures x 3 supplies, schematic |
-| total power | at most 120 uW | 82.3 uW | loop_zero, tt, extracted |
+| INT1 DC current gain | at least 26 dB | 29.4 to 30.8 dB | int1, 3 corners x 30 samples, extracted, clean-clone CI run |
+| INT1 least input conductance, ±1 V, common mode held and free | above 0 | 0.16 uS | int1, 3 corners x 30 samples, extracted, clean-clone CI run (5 mV steps) |
+| INT2 DC current gain | at least 20 dB | 22.8 to 23.5 dB | int2, three corners, clean-clone CI run |
+| INT2 least input conductance, ±1 V | above 0 | 0.23 uS | int2, 3 corners x 30 samples, clean-clone CI run (5 mV steps) |
+| INT1 / INT2 pole | at most 2.55 / 20 kHz | 1.14 to 1.44 / 9.2 to 13.0 kHz | int1 (extracted), int2, three corners, clean-clone CI run |
+| bitstream error at +0.5 / -0.5 FS | within ±2% FS | -0.87 / +0.69% FS worst | loop_dc, three corners, extracted, clean-clone CI run |
+| full scale in the running loop | 1.25 to 3.2 uA | 1.52 to 2.72 uA | loop_dc, three corners, extracted, clean-clone CI run |
+| zero-input mean, 20 mismatch samples | within ±5% FS | -1.67 to +1.00% FS | loop_zero, tt, extracted, clean-clone CI run |
+| comparator delay, rise / fall | at most 60 ns | 36.9 / 41.1 ns worst | comparator, three corners, clean-clone CI run |
+| bias start-up t90 | at most 20 us | 12.2 to 18.0 us | bias_startup, 3 corners x 2 temperatures x 3 supplies, clean-clone CI run |
+| total power | at most 120 uW | 86.5 uW | loop_zero, tt, extracted, clean-clone CI run |
 | tone level | -6.2 to -5.8 dBFS | -6.03 dBFS | loop_tone, tt, extracted |
 | SNDR at -6 dBFS, 2^12 points | at least 56 dB | 36.8 dB, not met | loop_tone, tt, extracted |
-| recovery after ±2 FS, 100 us | at most 128 periods | 47 / 38 at tt, 30 / 22 at ff_hot, no figure at ss_cold (not met) | loop_overload, three corners, extracted |
+| recovery after ±2 FS, 100 us | at most 128 periods | 47 / 38 at tt, 30 / 22 at ff_hot, no figure at ss_cold (not met) | loop_overload, three corners, extracted, clean-clone CI run |
 | mean after the overload | within ±2% FS | -0.69 / +0.66% FS at tt, -0.64 / +0.65% FS at ff_hot | loop_overload, extracted |
 
 doc/spectrum_tt.png is the spectrum of that loop_tone run. Its in-band floor is flat, not
