@@ -51,6 +51,7 @@ and sample and prints its own table. The open items are in signoff/pending.
 | INT2 least input conductance, ±1 V | above 0 | 0.23 uS | int2, 3 corners x 30 samples, clean-clone CI run (5 mV steps) |
 | INT1 / INT2 pole | at most 2.55 / 20 kHz | 1.14 to 1.44 / 9.2 to 13.0 kHz | int1 (extracted), int2, three corners, clean-clone CI run |
 | bitstream error at +0.5 / -0.5 FS | within ±2% FS | -0.87 / +0.69% FS worst | loop_dc, three corners, extracted, clean-clone CI run |
+| bitstream error at a fixed +1 / -1 uA | within ±2% FS | -1.18 / +0.67% FS worst | loop_abs, three corners, extracted, clean-clone CI run |
 | full scale in the running loop | 1.25 to 3.2 uA | 1.52 to 2.72 uA | loop_dc, three corners, extracted, clean-clone CI run |
 | zero-input mean, 20 mismatch samples | within ±5% FS | -1.67 to +1.00% FS | loop_zero, tt, extracted, clean-clone CI run |
 | comparator delay, rise / fall | at most 60 ns | 36.9 / 41.1 ns worst | comparator, three corners, clean-clone CI run |
