@@ -39,8 +39,9 @@ with every other block on the transistor schematic; "schematic" means every bloc
 schematic (kit models, junction areas and estimated wire loads). No figure comes from the model,
 which is not built yet. Rows marked "clean-clone CI run" come from .ci/run on a clean clone of an
 earlier commit of this design, whose loop benches and circuits are the present ones; that run
-was stopped after its loop benches, because its planted INT1 fault no longer reached the
-drawn INT1 (doc/failures.rst). The CI run of `signoff run` repeats every row at every corner
+ended its spec check OPEN (19 of 35 items passed and the other 16 are in signoff/pending, after
+3,655 s of wall time) and was then stopped in its faults check, because its planted INT1 fault no
+longer reached the drawn INT1 (doc/failures.rst). The CI run of `signoff run` repeats every row at every corner
 and sample and prints its own table. The open items are in signoff/pending.
 
 | row | limit | figure | run |
