@@ -118,6 +118,7 @@ triangular window, and loop_tone runs 128 + 300 + 4,096 periods. The 2^14-period
 (`make tone-long`) is too long for CI and has no recorded result on the present circuit.
 
 The CI run of this design on a clean clone on the 8-core machine took longer than the 30-minute
-aim: the int1 and int2 benches alone, with their ±1 V sweeps at 3 corners x 30 samples, took
-about 16 minutes of wall time, and loop_tone takes about 40 minutes with every core busy. .ci/run
+aim: its spec check took 3,655 s of wall time, of which the int1 and int2 benches, with their
+±1 V sweeps in 5 mV steps at 3 corners x 30 samples, took about 25 minutes. The sweeps now take
+20 mV steps. .ci/run
 prints the wall time as "CI: signoff wall time" and the CPU time of its children after it.
