@@ -11,14 +11,17 @@ save v(dout) v(vdd) i(vsup)
 op
 let vdd_v = v(vdd)
 let clock_period_s = 781.25n
-let settle_periods = 300
-let record_periods = 1024
+* Records of 100 settling and 128 averaged periods, an eighth of the plan's 300 + 1,024, for the
+* 21 runs of the offset row: with the flip-flop's steps resolved their means lie within 0.029%
+* FS of the long record's in 7 runs at tt (doc/convergence.rst).
+let settle_periods = 100
+let record_periods = 128
 print vdd_v clock_period_s settle_periods record_periods
 set vdd_value = $&vdd_v
 
-* 300 SETTLING PERIODS AND 1024 RECORDED
-tran 781.25n 1.034375m
-meas tran isup_a avg i(vsup) from=234.375u to=1.034375m
+* 100 SETTLING PERIODS AND 128 RECORDED
+tran 781.25n 178.125u
+meas tran isup_a avg i(vsup) from=78.125u to=178.125u
 let power_uw = -isup_a * $vdd_value * 1e6
 print power_uw
 linearize v(dout)

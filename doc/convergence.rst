@@ -1,22 +1,30 @@
 Loop bench time steps
 =====================
 
-The loop benches (loop_zero, loop_dc, loop_abs, loop_tone) take their time steps from
-benches/loop_stimulus.spice, so no deck's own tran line has to change. The stimulus holds a
-bench-only PWL source, vbreak, into 1 kOhm on its own net (breaks). It touches no node of the
-modulator. Its corners repeat every clock period (``r=0``) and are breakpoints for ngspice:
+The loop benches (loop_zero, loop_dc, loop_abs, loop_tone, loop_overload) take their time steps
+from benches/loop_steps.spice, which benches/loop_stimulus.spice includes, so no deck's own tran
+line has to change. The settings now in use, called e1 below, are:
 
-- every 100 ps from 0.5 to 1.3 ns after each clock source edge starts (9 corners an edge),
-- elsewhere at most 97.9 ns apart (6 corners a period).
+- a bench-only PWL source, vbreak, into 1 kOhm on its own net (breaks), which touches no node of
+  the modulator. Its corners repeat every clock period (``r=0``) and are breakpoints for
+  ngspice: one 0.5 ns after each clock source edge starts, and others that keep every step under
+  97.9 ns;
+- ``method=gear reltol=1e-3 chgtol=1e-16 trtol=1``;
+- 2 fF from each of the eleven inner nodes of the kit's dfxtp_1 to ground, for the drawn cell's
+  parasitics, which its netlist does not carry.
 
-After every breakpoint ngspice restarts at first order with a tenth of the smaller of its last
-step and the gap to the next breakpoint. The 100 ps corners therefore give steps of at most 53 ps
-through both edges, against 0.28 to 0.44 ns without them. The stimulus also sets
-``method=gear`` and ``reltol=1e-3``, because trapezoidal steps can leave ringing on latch nodes.
+With e1 the error control resolves both clock edges and every switching of the flip-flop's
+master on its own, in steps of a few ps. The records are 100 settling and 256 averaged periods
+for the DC benches, and 100 settling and 4,096 recorded periods for loop_tone. The sections
+"Slave flips in the clock-low phase" and "Runs with e1" give the runs that chose them. The
+sections between them record the earlier setting c1 (a 100 ps breakpoint grid through each
+edge, default charge tolerance and trtol) and its study, whose figures carried slave flips that
+were found later.
 
-The figures of the first sections are from the transistor schematic of the first INT1, before
-its common-mode loop. The section "Runs on the final circuit" repeats the comparison on the
-circuit as it is now.
+benches/ff_steps.spice runs the kit flip-flop alone under loop_steps.spice, with a D of 25 ns
+ramps that walk through every phase of the clock, and its post counts each Q edge that does not
+follow a rising clock edge within 3 ns. Row ff_steps_late holds that count at 0 at every corner,
+and the planted fault loop_steps_default_tolerance (the default tolerances back) must fail it.
 
 Clock edges at tt
 -----------------
@@ -250,6 +258,8 @@ crosses mid-rail in the clock-low phase, and no fixed breakpoint can place it th
 Flip-flop node capacitance
 --------------------------
 
+(Earlier finding; the next section shows that the capacitance alone did not remove the flips.)
+
 The kit's dfxtp_1 netlist holds transistors alone, with no wiring or junction capacitance, so its
 latch nodes carry a fraction of a fF. We take the slave flips above as a consequence of that:
 with 2 fF added from each of the cell's eleven inner nodes to ground, the r2 run of sample 6 (first INT1) that
@@ -322,10 +332,10 @@ The zero-input means of c1 also move with the window: taken over periods 100 to 
 300 to 1,324 they differ by -0.14 to +0.27% FS, and over 512 periods by up to 0.58% FS. The
 records therefore stay at 300 + 1,024 periods.
 
-Choice
-------
+Choice of c1
+------------
 
-The stimulus carries c1: 100 ps corners from 0.5 to 1.3 ns after each clock source edge, at most
+The stimulus then carried c1: 100 ps corners from 0.5 to 1.3 ns after each clock source edge, at most
 97.9 ns between corners elsewhere, Gear, reltol 1e-3. It steps through both clock edges in
 at most 53 ps, at 2.1 to 2.2 times the cost of the benches without it (0.140 to 0.146 s a
 period at tt, against 0.066 s, on the lightly loaded machine). The stimulus also carries the flip-flop node capacitance above.
@@ -333,3 +343,161 @@ period at tt, against 0.066 s, on the lightly loaded machine). The stimulus also
 Not run: loop_zero with r2 at sample 5 (stopped to free a core), any setting between c1 and r2,
 the full benches through ``signoff sim`` with c1 beyond the 40-period check, loop_dc, loop_abs
 and every corner other than tt.
+
+Slave flips in the clock-low phase
+----------------------------------
+
+A 1,224-period tone run with c1 at tt (loop_tone's deck with a 1,024-period record and a tone at
+bin 3, INT1 extracted, run diag1) saved DAC1's two output currents. Their difference, integrated
+from each rising clock edge to the next, gives the charge that DAC1 delivered in each period.
+In 1,019 of the 1,024 recorded periods that charge lay within 0.9% FS of the mean level of its
+bit, the spread being the DAC's own transition-dependent charge; in 5 it lay between the levels
+(0.04 to 0.77 of full scale) while the bit read at k T said one level. In each of those 5 the
+flip-flop's Q had changed in the clock-low phase, from 178 ns before to 105 ns after the read
+instant, while the comparator output crossed mid-rail; in the two events examined Q fell within
+one time step (0.78 and 2.66 ns). The slave latch had flipped, with the 2 fF node capacitance in
+place. The spectrum of the per-period DAC
+charge had no floor (-62 to -69 dB below the tone's bin in bins 6 to 8), while the bitstream's
+floor sat at -35 dB there: the bits that the FFT reads differed from the charge that the loop
+integrated, an error that no loop gain shapes. This is the flat in-band floor of the earlier
+tone runs.
+
+The fault reproduces on the kit cell alone: the clock buffer and dfxtp_1 with c1 and a D of 10
+to 40 ns ramps at random instants (seeded, 2,000 periods) gave 12 Q edges in the clock-low
+phase in 963. In the two events examined the slave node went from 1.8 V to 0.06 and 0.18 V
+in one step, with both of its input gates off. A fine grid (10 ps breakpoints) around the first event removed it, and
+these changes did not:
+
+.. list-table::
+   :header-rows: 1
+
+   * - kit flip-flop alone, c1 and
+     - Q edges between clock edges, in about 960
+   * - nothing else
+     - 12
+   * - trapezoidal
+     - 13
+   * - steps bounded to 1 ns
+     - 8
+   * - reltol 1e-4
+     - 9
+   * - 10 fF in place of 2 fF
+     - 18
+   * - chgtol 1e-16
+     - 10
+   * - chgtol 1e-17
+     - 4
+   * - chgtol 1e-15, trtol 1
+     - 2
+   * - chgtol 1e-16, trtol 4 / 3 / 2 (three D patterns each)
+     - 14 / 7 / 2 in about 2,900
+   * - chgtol 1e-16, trtol 1 (three D patterns, and one of them without the 2 fF)
+     - 0 in about 3,800
+   * - chgtol 1e-17, trtol 1; chgtol 1e-18, trtol 1, abstol 1e-15; Gear order 1, chgtol 1e-17
+     - 0 each
+
+The latch nodes carry a few fC, under the default chgtol of 10 fC, so the error control did not
+weigh them, and steps of 1 to 4 ns ran through the master's switching. Over such a step the
+implicit step equations of the slave latch have two solutions, and Newton reached the other
+one. A charge tolerance under the nodes' charge and trtol=1 make the control cut the step
+wherever the master moves. A smaller step bound alone does not, since the master may switch at
+any instant of the clock-low phase.
+
+Runs with e1
+------------
+
+The 1,224-period tone run of diag1 was repeated with the breakpoints of c1 and e1 and the
+tolerances below (tt, INT1 extracted, runs diag_B to diag_e; diag1 alone, the others three to five at a time on
+the 8-core machine; CPU time from ``/usr/bin/time``). The reference has a tenth of the reltol and a tenth
+of the charge tolerance.
+
+.. list-table::
+   :header-rows: 1
+
+   * - breakpoints, tolerances
+     - periods with DAC1 charge off its level
+     - time points a period
+     - CPU a period
+     - bits that differ from the reference, of 1,024
+   * - c1, default (diag1)
+     - 5
+     - 156
+     - 0.26 s
+     - 372, from period 241
+   * - c1, chgtol 1e-16, trtol 1
+     - 0
+     - 435
+     - 0.70 s
+     - 0
+   * - c1, chgtol 1e-16, trtol 2
+     - 0
+     - 359
+     - 0.55 s
+     - 0
+   * - 3 corners an edge, chgtol 1e-16, trtol 1
+     - 0
+     - 401
+     - 0.65 s
+     - 4, from period 1,206
+   * - e1 (one corner an edge), chgtol 1e-16, trtol 1
+     - 0
+     - 389
+     - 0.63 s
+     - 4, from period 1,206
+   * - reference: c1, reltol 1e-4, chgtol 1e-17, trtol 1
+     - 0
+     - 1,194
+     - 1.73 s
+     -
+
+Every resolved setting gives the reference's bitstream bit for bit over the first 1,006
+recorded periods. trtol 2 passed this run but not the flip-flop alone, so e1 keeps trtol 1.
+With e1 the bitstream's in-band bins 6 to 8 sit at -69 to -73 dB below the tone's bin, as the
+DAC charge does.
+
+Record lengths
+--------------
+
+loop_zero with e1 and the plan's 300 + 1,024 periods at tt, nominal and mismatch samples 1 to 6
+(signoff sim, INT1 extracted, run zero_E), read -0.020, -1.316, -0.906, +0.552, -0.474, -0.585
+and -1.600% FS. The r2 runs of c1 above, with their finer steps, read the same within 0.003% FS
+in every one of these records, while c1's own differed by up to 0.49% FS: those differences were
+the flips. From the same bitstreams, shorter triangular windows differ from the long one by:
+
+.. list-table::
+   :header-rows: 1
+
+   * - settle + record (periods)
+     - largest difference over the 7 runs (% FS)
+   * - 300 + 512
+     - 0.007
+   * - 200 + 256
+     - 0.010
+   * - 100 + 512
+     - 0.004
+   * - 100 + 256
+     - 0.011
+   * - 50 + 256
+     - 0.015
+   * - 100 + 128
+     - 0.029
+
+loop_dc with e1 and the long record at ss_cold and ff_hot (signoff sim, INT1 extracted, run
+corners_E) gave means of +48.837 / -48.761% FS and +49.193 / -49.206% FS. Against the long
+window, 100 + 256 differs by at most 0.020% FS in these four records and 100 + 128 by at most
+0.055% FS.
+
+loop_dc and loop_abs therefore take 100 + 256 periods. loop_zero, which runs 21 times for the
+offset row, takes 100 + 128, within 0.029% FS at zero input. loop_tone keeps 300 settling
+periods before its 4,096-period record, and loop_overload its 320 periods after the overload.
+
+The tone with e1
+----------------
+
+loop_tone with e1 at tt (signoff sim, INT1 extracted, the other blocks schematic, run tone_E)
+gives 61.7 dB at -6.03 dBFS (4,096 points, bin 7), against 36.8 dB with c1. The in-band floor
+lies near -85 dBFS a bin between 4 and 10 kHz, and HD2 (bins 13 to 15) sums to -77.4 dBFS with
+the single-ended sensor. The run took 4,524 periods in 49 minutes of wall time with seven other
+loop runs on the machine, 0.65 s a period. TONE_REF
+
+

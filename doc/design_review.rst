@@ -127,18 +127,21 @@ row gives a newer run. "Not run yet" says why.
      - The loop benches stepped across the kit flip-flop's clock edges in 0.1 to 0.3 ns, so
        master and slave conducted together and Q followed D.
      - High
-     - benches/loop_stimulus.spice holds a bench-only breakpoint source that steps through 0.5 to
-       1.3 ns after each clock source edge in at most 53 ps and bounds every other step, with Gear
-       integration. The kit's dfxtp_1 netlist has no node capacitance, and ngspice flipped its
-       slave between edges in that state, so the stimulus puts 2 fF on each inner node of the
-       flip-flop.
-     - Convergence run in doc/convergence.rst (loop_zero samples 1 to 6 and loop_tone at tt,
-       against half the spacing, a fifth of the bound and a tenth of the reltol): the means agree
-       within 0.1% FS in 4 of 7 records and differ by 0.14 to 0.49% FS in the others, so
-       convergence to 0.1% FS is not shown (loop_convergence in signoff/pending). The tone
-       comparison was not run to its end. Without the node capacitance the slave flipped five
-       times in 312 periods of sample 6, with it in none.
-       Rows tone_sndr and offset, CI run.
+     - benches/loop_steps.spice (included by the loop stimulus): a bench-only breakpoint source
+       with a corner 0.5 ns after each clock source edge and every step under 98 ns, Gear,
+       reltol 1e-3, chgtol 1e-16 and trtol 1, and 2 fF on each inner node of the flip-flop. The
+       earlier grid of 100 ps breakpoints through each edge (c1) still let the slave flip
+       between edges while D crossed mid-rail, which made the flat in-band floor; the charge
+       tolerance and trtol let the error control see the latch nodes. bench ff_steps runs the
+       kit flip-flop alone under these settings with a slow D at every phase.
+     - doc/convergence.rst: on the flip-flop alone 0 Q edges between clock edges in about 3,800
+       (12 in 963 with c1); in a 1,224-period tone run the bitstream equals that of a tenth of
+       the reltol and the charge tolerance bit for bit over the first 1,006 recorded periods;
+       loop_zero's means equal those of the finer setting r2 within 0.003% FS in 7 records (run
+       zero_E). Own row ff_steps_late at every corner, with the planted fault
+       loop_steps_default_tolerance. The SNDR against the tighter setting over the whole tone
+       record is not run to its end (loop_convergence in signoff/pending). Rows tone_sndr and
+       offset, CI run.
    * - F2
      - The single-ended sensor's common mode moves INT1's common-mode voltage with the signal and
        makes a second harmonic near -58 dBFS. DAC switching kicks the shared bias lines.
@@ -146,10 +149,9 @@ row gives a newer run. "Not run yet" says why.
      - A common-mode loop on INT1's sources (replica diode, one NMOS sense pair a side, a PMOS
        actuator of about 1 uA a side) holds the common-mode impedance at 4.0 kOhm against 32 kOhm
        open, flat to 100 kHz. 1.8 pF of MIM on vbn_dac and on the cascode gate line.
-     - Not shown. The common-mode impedance falls from 32 to 4.0 kOhm (int1 netlist, tt), but
-       loop_tone at tt (signoff sim, INT1 extracted) has a flat in-band floor near -55 dBFS a bin
-       that hides the second harmonic (-57.2 dBFS in its bin), and gives 36.8 dB. Listed in
-       signoff/pending (tone_sndr, hd2_sensor).
+     - The common-mode impedance falls from 32 to 4.0 kOhm (int1 netlist, tt). loop_tone at tt
+       with the single-ended sensor (signoff sim, INT1 extracted, run tone_E) gives HD2 at
+       -77.4 dBFS and 61.7 dB, with the in-band floor near -85 dBFS a bin. Row tone_sndr, CI run.
    * - F3
      - The tone's third harmonic fell outside the band.
      - Medium
@@ -176,6 +178,8 @@ row gives a newer run. "Not run yet" says why.
    * - F6
      - Converged benches cost more, and CI must stay within its time.
      - Medium
-     - Records kept at 300 + 1,024 periods, because the zero-input means of the chosen setting
-       drift by up to 0.3% FS between windows. CPU time is printed by .ci/run.
-     - CI wall and CPU time in the README.
+     - The DC benches' records were cut to 100 + 256 periods (loop_dc, loop_abs) and 100 + 128
+       (loop_zero, 21 runs), whose means lie within 0.055% FS of 300 + 1,024 in 11 records at
+       three corners (doc/convergence.rst). CPU time is printed by .ci/run.
+     - CI wall and CPU time in the README. The whole run is still estimated over 3 CPU-hours
+       (ci_time in signoff/pending).

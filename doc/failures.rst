@@ -71,17 +71,27 @@ Loop SNDR below the row
      (doc/convergence.rst).
    - The kit's dfxtp_1 netlist has no node capacitance, and ngspice flipped its slave latch in
      one step while the master followed a slow D in the clock-low phase. A finer grid and a
-     tighter reltol made it worse (27.2 dB against 36.9 dB). Fix: 2 fF on each inner node of the
-     flip-flop in the loop stimulus, for the drawn cell's parasitics.
+     tighter reltol made it worse (27.2 dB against 36.9 dB). 2 fF on each inner node of the
+     flip-flop, for the drawn cell's parasitics, did not remove it (next entry).
    - The single-ended sensor's common mode moved INT1's common-mode voltage with the signal, and
      that multiplied the differential state into a second harmonic near -58 dBFS. Fix: a
-     common-mode loop on INT1's sources (next-but-one entry).
+     common-mode loop on INT1's sources (entry "Common-mode second harmonic").
 
-   Still open. With all three fixes loop_tone at tt gives 36.8 dB (signoff sim, INT1 extracted),
-   with an unshaped in-band floor near -55 dBFS a bin and no unsettled dout sample at the read
-   instants. The first INT1 gave 55.1 dB on the benches without edge breakpoints, 36.9 dB with
-   the chosen breakpoints and 27.2 dB with finer ones, so the floor grows as the time steps
-   shrink. Its source is not found yet; it is listed in signoff/pending.
+Flat in-band floor from slave flips
+   With the first three fixes loop_tone at tt gave 36.8 dB (signoff sim, INT1 extracted), with
+   an unshaped in-band floor near -55 dBFS a bin; the first INT1 gave 55.1 dB on the benches
+   without edge breakpoints, 36.9 dB with the breakpoints of setting c1 and 27.2 dB with finer
+   ones. Cause: the flip-flop's slave still flipped between clock edges, 5 times in 1,224 periods
+   of a tone run, each time leaving DAC1's charge for that period between its levels while the
+   bit read at k T said one level. ngspice's default charge tolerance (10 fC) is above the latch
+   nodes' charge, so its error control let steps of 1 to 4 ns run through the master's switching
+   and Newton landed the slave in its other state. Finer breakpoints and a tighter reltol give
+   more steps in which that can happen, hence the floor that grew as the steps shrank. Fix:
+   chgtol 1e-16 and trtol 1 in benches/loop_steps.spice, chosen on the flip-flop alone and in
+   the loop (doc/convergence.rst), with bench ff_steps and its row to hold it. They cost 2.5
+   times the time points a period, and the DC benches' records were cut to 100 + 256 periods
+   where the means agree with 300 + 1,024 within 0.055% FS. loop_tone at tt then gives 61.7 dB
+   (signoff sim, INT1 extracted, run tone_E), with HD2 at -77.4 dBFS.
 
 The modulator's operating point is a latched INT1
    ngspice solves the whole loop's operating point with the flip-flop's bit held, so INT1
@@ -125,8 +135,11 @@ Flip-flop metastability in the loop
    not tried again.
 
 Slow recovery from a negative overload at ss_cold
-   loop_overload at ss_cold leaves the running mean outside 1% FS of -0.5 FS at period 202 of the
-   320 periods after a -2 FS overload of 100 us, so the bench gives no figure there (signoff sim,
-   INT1 extracted). At tt and ff_hot the loop recovers in 22 to 47 periods. INT1's differential
-   state reaches +0.73 and -0.52 V in the overload, inside the ±1.0 V of the g_in sweeps. Not
-   mended yet; the four overload rows are listed in signoff/pending.
+   loop_overload at ss_cold left the running mean outside 1% FS of -0.5 FS at period 202 of the
+   320 periods after a -2 FS overload of 100 us, so the bench gave no figure there (signoff sim,
+   INT1 extracted). At tt and ff_hot the loop recovered in 22 to 47 periods. INT1's differential
+   state reaches +0.73 and -0.52 V in the overload, inside the ±1.0 V of the g_in sweeps. Cause:
+   the slave flips of the entry "Flat in-band floor from slave flips"; one flip moves the
+   96-period running mean by about 1% FS. With the time steps of that fix the loop recovers at
+   ss_cold in 67 and 59 periods, with the means afterwards at -0.75 and +0.82% FS (signoff sim,
+   INT1 extracted, run corners_E).

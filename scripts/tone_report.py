@@ -41,6 +41,20 @@ def load_rows(config):
     return rows
 
 
+def drawn_cells(config):
+    """Names of the [[cell]] entries with a layout, whose extracted netlists the benches use."""
+    with open(config, "rb") as stream:
+        data = tomllib.load(stream)
+    return sorted(cell["name"] for cell in data.get("cell", []) if "layout" in cell)
+
+
+def source_text(config):
+    drawn = drawn_cells(config)
+    if not drawn:
+        return "schematic"
+    return " and ".join(drawn) + " extracted, other blocks schematic"
+
+
 def limit_text(row):
     parts = []
     if "min" in row:
@@ -107,7 +121,8 @@ def report(out, bench, config, png, status):
         raise RunFailed(f"signoff sim exited with {status}, and no missed row of {bench} explains it")
 
     points = bitstream.as_count(figures["record_periods"], "record_periods", 1)
-    title = (f"{bench}, {CORNER}, schematic, 2^{points.bit_length() - 1} points, "
+    source = source_text(config)
+    title = (f"{bench}, {CORNER}, {source.split(',')[0]}, 2^{points.bit_length() - 1} points, "
              f"SNDR {figures['sndr_db']:.1f} dB")
     frequency, power = bitstream.read_spectrum_csv(spectrum)
     plot_spectrum.plot(frequency, power, png, title)
@@ -115,7 +130,7 @@ def report(out, bench, config, png, status):
     sndr_row = rows[SNDR_ROW]
     sndr_met = meets(sndr_row, figures["sndr_db"])
     lines = [
-        f"{bench} at {CORNER}, transistor schematic, {points} recorded periods, "
+        f"{bench} at {CORNER}, {source}, {points} recorded periods, "
         f"tone in bin {figures['tone_bin']:.0f} ({figures['tone_hz']:.6g} Hz)",
         f"  SNDR in 10 kHz      {figures['sndr_db']:8.2f} dB",
         f"  applied tone level  {figures['tone_level_dbfs']:8.2f} dBFS of the record's full scale",

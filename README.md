@@ -58,13 +58,16 @@ and sample and prints its own table. The open items are in signoff/pending.
 | comparator delay, rise / fall | at most 60 ns | 36.9 / 41.1 ns worst | comparator, three corners, clean-clone CI run |
 | bias start-up t90 | at most 20 us | 12.2 to 18.0 us | bias_startup, 3 corners x 2 temperatures x 3 supplies, clean-clone CI run |
 | total power | at most 120 uW | 86.5 uW | loop_zero, tt, extracted, clean-clone CI run |
-| tone level | -6.2 to -5.8 dBFS | -6.03 dBFS | loop_tone, tt, extracted |
-| SNDR at -6 dBFS, 2^12 points | at least 56 dB | 36.8 dB, not met | loop_tone, tt, extracted |
-| recovery after ±2 FS, 100 us | at most 128 periods | 47 / 38 at tt, 30 / 22 at ff_hot, no figure at ss_cold (not met) | loop_overload, three corners, extracted, clean-clone CI run |
-| mean after the overload | within ±2% FS | -0.69 / +0.66% FS at tt, -0.64 / +0.65% FS at ff_hot | loop_overload, extracted |
+| tone level | -6.2 to -5.8 dBFS | -6.03 dBFS | loop_tone, tt, extracted, run tone_E |
+| SNDR at -6 dBFS, 2^12 points | at least 56 dB | 61.7 dB, HD2 at -77.4 dBFS | loop_tone, tt, extracted, run tone_E |
+| recovery after ±2 FS, 100 us | at most 128 periods | 67 / 59 at ss_cold, 32 / 23 at ff_hot | loop_overload, ss_cold and ff_hot, extracted, run corners_E |
+| mean after the overload | within ±2% FS | -0.75 / +0.82% FS at ss_cold, -0.72 / +0.72% FS at ff_hot | loop_overload, ss_cold and ff_hot, extracted, run corners_E |
 
-doc/spectrum_tt.png is the spectrum of that loop_tone run. Its in-band floor is flat, not
-shaped, and its cause is still open (doc/failures.rst, doc/convergence.rst).
+doc/spectrum_tt.png is the spectrum of run tone_E. The flat in-band floor near -55 dBFS a bin of
+earlier runs was the benches': ngspice flipped the flip-flop's slave between clock edges, and the
+charge tolerance and trtol of benches/loop_steps.spice mend it (doc/failures.rst,
+doc/convergence.rst). Runs tone_E and corners_E are `signoff sim` runs of the present benches and
+circuits at tt and at ss_cold and ff_hot.
 
 INT1 drawn (layout/integrator1.tcl, doc/integrator1_layout.png) is 342.6 x 237.2 um and passes
 the kit's DRC and LVS in signoff/integrator1.toml. Its extraction adds 5.27 pF of wiring
@@ -102,23 +105,26 @@ The project needs these tools:
 
 signoff/hip_mirror.limits.toml and signoff/integrator1.limits.toml are copies of the locked limits
 and are never edited. signoff/hip_mirror.toml includes the first and adds the benches, the leaf
-blocks as cells (INT1 with its layout), the project's own rows and a planted fault.
+blocks as cells (INT1 with its layout), the project's own rows and two planted faults.
 signoff/integrator1.toml, of kind analog, holds the drawn INT1 alone: DRC, LVS, extraction, the
 int1 bench on the extracted netlist at every corner and sample, and a planted layout fault. The
-benches are plain ngspice decks in benches/. The loop benches share benches/loop_stimulus.spice,
-whose bench-only breakpoints and flip-flop node capacitance are described in doc/convergence.rst,
-and scripts/bitstream.py for the windowed mean, the running mean and the spectrum.
+benches are plain ngspice decks in benches/. The loop benches share benches/loop_stimulus.spice
+and its time-step settings in benches/loop_steps.spice (bench-only breakpoints, charge tolerance,
+trtol and flip-flop node capacitance, doc/convergence.rst), which bench ff_steps checks on the kit
+flip-flop alone, and scripts/bitstream.py for the windowed mean, the running mean and the
+spectrum.
 
 ## CPU time
 
-With both clock edges resolved, one clock period of the whole loop costs about 0.15 s of one core
-at tt on a lightly loaded machine and 0.3 to 0.5 s with every core busy (doc/convergence.rst).
-The DC and zero-input benches run 300 settling periods and 1,024 recorded periods, averaged with a
-triangular window, and loop_tone runs 128 + 300 + 4,096 periods. The 2^14-period record
+With the flip-flop's steps resolved (doc/convergence.rst), one clock period of the whole loop
+costs 0.55 to 0.65 s of one core at tt on a tone with five to eight runs on the machine, and
+0.83 s at zero input with one other run (447 time points a period). loop_dc and loop_abs run 100
+settling and 256 recorded periods, loop_zero 100 + 128, averaged with a triangular window: their
+means lie within 0.055% FS of the plan's 300 + 1,024 (doc/convergence.rst). loop_tone runs
+128 + 300 + 4,096 periods and took 49 minutes of wall time in run tone_E. The 2^14-period record
 (`make tone-long`) is too long for CI and has no recorded result on the present circuit.
 
-The CI run of this design on a clean clone on the 8-core machine took longer than the 30-minute
-aim: its spec check took 3,655 s of wall time, of which the int1 and int2 benches, with their
-±1 V sweeps in 5 mV steps at 3 corners x 30 samples, took about 25 minutes. The sweeps now take
-20 mV steps. .ci/run
-prints the wall time as "CI: signoff wall time" and the CPU time of its children after it.
+The earlier design's clean-clone CI run on the 8-core machine took 3,655 s of wall time in its spec
+check. The whole signoff run of the present design is estimated at 3.5 to 4 CPU-hours, over the 3
+that a 2-core machine allows (ci_time in signoff/pending). .ci/run prints the wall time as "CI:
+signoff wall time" and the CPU time of its children after it.
