@@ -23,10 +23,14 @@ row gives a newer run. "Not run yet" says why.
      - High
      - Full scale 2 uA. INT1's diode, pair and PMOS sources are long and wide (L = 20 um, 200 um2 a
        source unit) and the sources have their own 1.5 uA bias branch.
-     - Row offset (loop_zero, 20 samples at tt). With the resolved clock edges and INT1 extracted,
-       samples 1 to 6 read -1.67 to +0.37% FS (signoff sim); the 20 samples run in CI. The int1
-       bench prints INT1's whole input offset (ioffset_na): 19.7 nA sigma over 30 samples at tt,
-       schematic. The per-device sigma is not run yet.
+     - Row offset (loop_zero, 20 samples at tt, CI run). The int1 bench prints INT1's whole
+       input offset (ioffset_na): 19.7 nA sigma over 30 samples at tt, schematic. Per-device
+       current sigma at INT1's operating point (make devices: 60 instances of each device at its
+       tt terminal voltages, three mismatch draws, schematic devices): PMOS source unit 3.3 to
+       4.0 nA, diode 4.5 to 4.8 nA, cross device 4.1 to 4.6 nA, common-mode actuator 7.2 to
+       9.6 nA (8.3 nA pooled) against the budget of about 8 nA. Summed over one side (two source
+       units, diode, cross device and actuator) and both sides, they give 17 nA of differential
+       input offset, near the block's 19.7 nA.
    * - R2
      - Full scale does not cover ±1 uA when the bias falls at ss_cold.
      - High

@@ -143,3 +143,21 @@ Slow recovery from a negative overload at ss_cold
    96-period running mean by about 1% FS. With the time steps of that fix the loop recovers at
    ss_cold in 67 and 59 periods, with the means afterwards at -0.75 and +0.82% FS (signoff sim,
    INT1 extracted, run corners_E).
+
+CI over 3 CPU-hours
+   The whole signoff run must stay under 3 CPU-hours so that CI lands on a 2-core machine within
+   120 minutes. Resolving the flip-flop's steps raised a loop period from 0.15 to 0.26 s to 0.55
+   to 0.83 s of one core. Three attempts so far:
+
+   - The int1 and int2 g_in sweeps went from 5 to 20 mV steps, within 0.3% of the finer figure
+     at tt, for a third of their cost (about 8 and 20 s a run, 279 runs).
+   - The DC benches' records went from 300 + 1,024 to 100 + 256 periods (loop_dc, loop_abs) and
+     100 + 128 (loop_zero, 21 runs), where their means agree with the long record within 0.055%
+     FS (doc/convergence.rst): from about 41,000 to about 10,000 loop periods.
+   - The time steps are the cheapest setting that held the flip-flop: one breakpoint an edge in
+     place of a 100 ps grid (389 against 435 points a period), and trtol 1, since trtol 2 left
+     2 flips in about 2,900 edges on the flip-flop alone.
+
+   The loop benches still hold about 15,000 periods (loop_tone's 4,524 and loop_overload's 3,072
+   among them), and the whole run is estimated at 3.5 to 4 CPU-hours. Listed as ci_time in
+   signoff/pending with the CI run's measured figure.

@@ -89,7 +89,10 @@ make test
 ```
 
 `make signoff` runs `signoff run` on every configuration in signoff/, as CI does. `make tone-long`
-runs the 2^14-period tone record on transistors, which is too long for CI.
+runs the 2^14-period tone record on transistors, which is too long for CI. `make crossings` runs
+each block's shortest bench at the crossings of the ranges (doc/crossings.rst), and `make devices`
+the per-device current sigma of INT1's input devices (doc/design_review.rst, R1); neither is in
+CI.
 
 The project needs these tools:
 
