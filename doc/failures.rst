@@ -19,11 +19,12 @@ Gain read from an operating point hides an over-cancelled pair
    With the cross-coupled pair 10% wider than the diode, int1's .ac gain still read
    26.3 dB and the step sign was right, while the voltage-forced sweep gave -0.71 uS.
    The operating point had settled in a state where the positive feedback looks stable.
-   Fix: g_in is taken only from the voltage-forced sweep. The case was kept as a planted fault on
-   INT1 until INT1 was drawn; hip_mirror.toml now simulates INT1 from its layout, where a
-   schematic patch does not reach, so the same slip is planted in INT2 (int2_overcancel, 10%
-   wider pair, g_in -0.79 to -0.85 uS over the three corners, signoff sim) and INT1's drawing
-   carries a layout fault of its own.
+   Fix: g_in is taken only from the voltage-forced sweep. The case is kept as planted faults:
+   int1_overcancel widens INT1's pair to 2.2 um in the netlist and in the drawing alike, so
+   LVS and DRC still pass, and is rebuilt with make layout, because hip_mirror.toml simulates
+   INT1 from its layout (g_in -0.66 to -0.72 uS and .ac gain 26.1 to 27.3 dB over the three
+   corners, extracted, signoff sim); int2_overcancel plants the same slip in INT2 (g_in -0.79
+   to -0.85 uS). INT1's drawing also carries a wiring fault of its own for LVS.
 
 Start-up bench started from its own nodeset
    The first start-up transient used ``tran uic`` with ``.nodeset`` on the reference, and

@@ -108,7 +108,7 @@ The project needs these tools:
 
 signoff/hip_mirror.limits.toml and signoff/integrator1.limits.toml are copies of the locked limits
 and are never edited. signoff/hip_mirror.toml includes the first and adds the benches, the leaf
-blocks as cells (INT1 with its layout), the project's own rows and two planted faults.
+blocks as cells (INT1 with its layout), the project's own rows and three planted faults.
 signoff/integrator1.toml, of kind analog, holds the drawn INT1 alone: DRC, LVS, extraction, the
 int1 bench on the extracted netlist at every corner and sample, and a planted layout fault. The
 benches are plain ngspice decks in benches/. The loop benches share benches/loop_stimulus.spice
