@@ -162,3 +162,22 @@ CI over 3 CPU-hours
    The loop benches still hold about 15,000 periods (loop_tone's 4,524 and loop_overload's 3,072
    among them), and the whole run is estimated at 3.5 to 4 CPU-hours. Listed as ci_time in
    signoff/pending with the CI run's measured figure.
+
+INT1's input noise over its budget
+   int1.inoise_pa, the input-referred noise of INT1 with DAC1 in 10 kHz, is 352 pA at tt and up to
+   399 pA at ff_hot against the 300 pA budget (int1 bench, schematic). Per-device .noise at tt
+   (schematic) puts two thirds of the output noise power in the diodes and the cross devices,
+   almost all flicker, then the DAC1 current devices (17%), the common-mode actuators (10%) and
+   the PMOS sources (7%). At a fixed current and W/L the flicker current noise falls as 1/L^2,
+   and L is already 20 um, the longest the model bins allow. Attempts:
+
+   - L = 20 um on every input-node device in place of shorter ones (the plan's 25 um is outside
+     the models' range).
+   - Diodes and cross devices each drawn as two series devices of twice the width, which keeps
+     W/L and gm and quadruples the gate area: 272 pA at tt and 304 pA at ff, 85 C, 1.8 V, with
+     the gain (30.3 dB), the pole (1.30 kHz) and g_in (0.43 uS) unchanged at tt (int1 bench on a
+     scratch copy of the netlist, schematic). Not applied yet, because it redraws INT1's
+     common-centroid NMOS array.
+
+   Listed as input_noise in signoff/pending.
+
