@@ -498,6 +498,63 @@ loop_tone with e1 at tt (signoff sim, INT1 extracted, the other blocks schematic
 gives 61.7 dB at -6.03 dBFS (4,096 points, bin 7), against 36.8 dB with c1. The in-band floor
 lies near -85 dBFS a bin between 4 and 10 kHz, and HD2 (bins 13 to 15) sums to -77.4 dBFS with
 the single-ended sensor. The run took 4,524 periods in 49 minutes of wall time with seven other
-loop runs on the machine, 0.65 s a period. TONE_REF
+loop runs on the machine, 0.65 s a period.
 
+SNDR against a tighter setting
+------------------------------
+
+loop_tone's whole record at tt was run with e1 and with the reference setting of the table above
+(reltol 1e-4, chgtol 1e-17), each also with the tone's amplitude scaled by a few parts in 10^4,
+which changes the level by under 0.002 dB but sends the loop along another trajectory. These are
+ngspice runs of loop_tone's run.sp from tone_E with only the options line or the amplitude
+changed (INT1 extracted, one core each, scratch runs tone_ref and convstat):
+
+.. list-table::
+   :header-rows: 1
+
+   * - setting
+     - amplitude scale
+     - SNDR (dB)
+     - HD2 / HD3 (dBFS)
+     - CPU
+   * - e1 (tone_E)
+     - 1
+     - 61.67
+     - -77.2 / -78.8
+     - 0.65 s a period
+   * - e1
+     - 1.0001
+     - 63.89
+     - -75.3 / -78.0
+     - 0.67 s a period
+   * - e1
+     - 0.9999
+     - 64.30
+     - -77.4 / -77.3
+     - 0.67 s a period
+   * - e1
+     - 1.0002
+     - 65.57
+     - -77.3 / -76.9
+     - 0.67 s a period
+   * - reference
+     - 1
+     - 66.37
+     - -76.8 / -79.6
+     - 1.72 s a period
+   * - reference
+     - 1.0001
+     - 64.51
+     - -77.2 / -85.6
+     - 1.72 s a period
+
+The bitstreams of the two settings part after 310 and 209 recorded periods. One 4,096-point
+record varies by 1.6 dB (one standard deviation over e1's four) with the trajectory alone,
+because most of the in-band noise lies in the top third of the band, in a few bins whose level
+follows the bit pattern. Pooled over the records, e1 gives 63.6 dB and the reference 65.3 dB. The
+difference of 1.7 dB carries a standard error of about 1.4 dB, so these six records show e1
+neither within 1 dB of the reference nor outside it. Deciding it needs more reference records,
+at 2.2 hours of one core each, or the 2^14-point record. HD2 and HD3 agree within 2 dB except
+in one reference record's HD3. Every record meets the 56 dB of tone_sndr, and CI's 61.7 dB is
+the lowest of the six. The open item is loop_convergence in signoff/pending.
 

@@ -23,14 +23,17 @@ row gives a newer run. "Not run yet" says why.
      - High
      - Full scale 2 uA. INT1's diode, pair and PMOS sources are long and wide (L = 20 um, 200 um2 a
        source unit) and the sources have their own 1.5 uA bias branch.
-     - Row offset (loop_zero, 20 samples at tt, CI run). The int1 bench prints INT1's whole
-       input offset (ioffset_na): 19.7 nA sigma over 30 samples at tt, schematic. Per-device
-       current sigma at INT1's operating point (make devices: 60 instances of each device at its
-       tt terminal voltages, three mismatch draws, schematic devices): PMOS source unit 3.3 to
-       4.0 nA, diode 4.5 to 4.8 nA, cross device 4.1 to 4.6 nA, common-mode actuator 7.2 to
-       9.6 nA (8.3 nA pooled) against the budget of about 8 nA. Summed over one side (two source
-       units, diode, cross device and actuator) and both sides, they give 17 nA of differential
-       input offset, near the block's 19.7 nA.
+     - Row offset (loop_zero, 20 samples at tt, CI run of ba9ed47): -1.59 to +1.54% FS. The int1
+       bench prints INT1's whole input offset (ioffset_na): 19.7 nA sigma over 30 samples at tt,
+       schematic. Per-device current sigma at INT1's operating point (make devices: 1,000
+       instances of each device at its tt terminal voltages, three mismatch draws, schematic
+       devices, pooled over the draws): PMOS source unit 4.08 nA, diode 4.53 nA, cross device
+       4.49 nA, common-mode actuator 7.64 nA, each within the budget of about 8 nA. The
+       actuator's 7.64 nA equals gm sigma(V_T) = 10.2 uS x 0.73 mV within 3%. An earlier run with
+       60 instances read 7.2 to 9.6 nA for the actuator, the spread of the estimate itself.
+       A split that moves most of the actuator's current into an extra half source unit gives
+       3.1 nA (scratch netlist, schematic), but raises the common-mode impedance by 14 to 18%,
+       which F2 set, so it is not applied.
    * - R2
      - Full scale does not cover ±1 uA when the bias falls at ss_cold.
      - High
@@ -53,7 +56,8 @@ row gives a newer run. "Not run yet" says why.
      - Medium
      - Budgets on the poles. INT1's pair is 0.96 of the diode width.
      - Rows int1_gain (29.6 to 31.4 dB over 3 corners and 30 samples) and int1_pole (1.18 to
-       1.46 kHz, p1 T = 0.0058 to 0.0072 against a 0.005 target, still open). Row int2_gain, 22.6
+       1.46 kHz, p1 T = 0.0058 to 0.0072 against a 0.005 target, still open; three attempts in
+       doc/failures.rst). Row int2_gain, 22.6
        to 23.5 dB. The model's SNDR is not run yet, because the model is not built.
    * - L1
      - The comparator's diode pair starves at ss_cold.
@@ -79,10 +83,11 @@ row gives a newer run. "Not run yet" says why.
      - INT2's output paths at unequal drain voltages put systematic current on the comparator node.
      - Medium
      - The comparator bench ramps about the measured trip current. The flip PMOS is 40/0.5 um.
-     - comparator.trip_na in the CI run is +3.5 nA at tt, +36.9 nA at ss_cold and -44.6 nA at
-       ff_hot, over the 10 nA target. Still open and listed. A flip PMOS of the pair's length made it worse
-       (+134 and -251 nA), because the pair's current follows its long NMOS and the flip's
-       follows the bias.
+     - comparator.trip_na in the CI run of ba9ed47 is +4.9 nA at tt, +40.4 nA at ss_cold and
+       -44.8 nA at ff_hot, over the 10 nA target, from INT2's uncascoded output PMOS. Three
+       attempts are in doc/failures.rst. The best, INT2's flip devices at 160/2 um, gives +5.1 to
+       +9.5 nA at the three corners and 15.6 nA at a crossing (scratch netlist, schematic), and
+       is not applied, since it misses at two crossings. Still open and listed.
    * - L5
      - INT2's gain in the loop is lower than from an ideal source, because INT1's outputs load it.
      - Medium
@@ -95,7 +100,9 @@ row gives a newer run. "Not run yet" says why.
      - L = 20 um on every INT1 input-node device, the longest the kit's model bins allow (the plan's
        25 um is out of the models' range).
      - Input-referred .noise of int1 with DAC1 in 10 kHz, CI run: 349 pA at tt, 314 pA at
-       ss_cold, 391 pA at ff_hot, above the 300 pA budget. Still open and listed.
+       ss_cold, 391 pA at ff_hot, above the 300 pA budget. Three attempts are in
+       doc/failures.rst; four series devices on the diodes and cross devices give 242 to 277 pA
+       (scratch netlist, schematic), not applied until INT1 is redrawn. Still open and listed.
    * - B2
      - A floating DAC source stores charge and stretches the loop delay.
      - Medium
@@ -106,9 +113,10 @@ row gives a newer run. "Not run yet" says why.
      - Whole-loop transients overrun CI.
      - Medium
      - Loop benches sized from the measured cost per clock period.
-     - With both clock edges resolved, 0.15 s a clock period at tt on one core of a lightly loaded
-       machine (doc/convergence.rst), so loop_tone runs 2^12 periods in CI and 2^14 in
-       ``make tone-long``. The CI wall and CPU time are in the README (F6).
+     - With the flip-flop's steps resolved, 0.55 to 0.65 s a clock period at tt on one core of
+       the busy 8-core machine (doc/convergence.rst), so loop_tone runs 2^12 periods in CI and
+       2^14 in ``make tone-long``. In the CI run of ba9ed47 the spec check took 3,865 s of wall
+       time and its runs 15,376 s in sum, over the 3 CPU-hours (ci_time in signoff/pending).
    * - S1
      - A ±1 uA sensor current overloads the loop while every row scales its input.
      - High
@@ -143,8 +151,9 @@ row gives a newer run. "Not run yet" says why.
        the reltol and the charge tolerance bit for bit over the first 1,006 recorded periods;
        loop_zero's means equal those of the finer setting r2 within 0.003% FS in 7 records (run
        zero_E). Own row ff_steps_late at every corner, with the planted fault
-       loop_steps_default_tolerance. The SNDR against the tighter setting over the whole tone
-       record is not run to its end (loop_convergence in signoff/pending). Rows tone_sndr and
+       loop_steps_default_tolerance. Over the whole tone record, four e1 records and two with the
+       tighter setting pool to 63.6 and 65.3 dB, with 1.6 dB of spread between records, so the
+       1 dB test is undecided (loop_convergence in signoff/pending). Rows tone_sndr and
        offset, CI run.
    * - F2
      - The single-ended sensor's common mode moves INT1's common-mode voltage with the signal and
@@ -185,5 +194,5 @@ row gives a newer run. "Not run yet" says why.
      - The DC benches' records were cut to 100 + 256 periods (loop_dc, loop_abs) and 100 + 128
        (loop_zero, 21 runs), whose means lie within 0.055% FS of 300 + 1,024 in 11 records at
        three corners (doc/convergence.rst). CPU time is printed by .ci/run.
-     - CI wall and CPU time in the README. The whole run is still estimated over 3 CPU-hours
-       (ci_time in signoff/pending).
+     - CI wall time in the README: 4,815 s for the whole run of ba9ed47 on 8 cores, over the
+       30-minute aim and the 3 CPU-hours (ci_time in signoff/pending).

@@ -145,6 +145,41 @@ Slow recovery from a negative overload at ss_cold
    ss_cold in 67 and 59 periods, with the means afterwards at -0.75 and +0.82% FS (signoff sim,
    INT1 extracted, run corners_E).
 
+Comparator trip current over its 10 nA target
+   comparator.trip_na is +4.9 nA at tt, +40.4 nA at ss_cold and -44.8 nA at ff_hot (CI run of
+   ba9ed47, INT1 extracted, other blocks schematic) against the plan's 10 nA. Almost all of it
+   is INT2's output PMOS (xmfo, 40/0.5 um), which has no cascode and sits at a different V_sd
+   from its flip diode (xmfd), so its output conductance turns the difference into current. The
+   comparator pair holds its input near vdd - 0.9 V at every corner, because its current swings
+   from 0.30 to 6.8 uA, while the flip node's V_sg moves from 1.03 to 0.81 V. V(in) - V(flip) is
+   +11, +117 and -76 mV at tt, ss_cold and ff_hot (hand deck of the comparator bench's netlist,
+   operating point, which gives signoff's trip within 0.2 nA). Attempts, each with the
+   comparator bench and the int2 bench at tt, ss_cold and ff_hot (signoff sim, no mismatch,
+   scratch netlists):
+
+   - Every comparator PMOS made a replica of the flip device (10/0.5 um in place of
+     0.5/0.19 um): -15.0, +26.5 and -62.4 nA, with delays of 60 to 394 ns and 0.15 uA of
+     standing current at ss_cold. The NMOS diode still sets the pair's current, which moves
+     about 40 times over the corners against 1.85 times for the flip current.
+   - INT2's flip devices xmfd and xmfo at 160/2 um in place of 40/0.5 um: +5.1, +9.5 and
+     +0.8 nA, with every comparator and int2 row met (delays at most 48.2 ns, int2 gain 23.0
+     to 23.8 dB). At the crossings of doc/crossings.rst it reads +11.9 nA (ff_hot_low) and
+     +15.6 nA (ss_cold_fastpass). The flip node's gate capacitance rises from 78 fF to 1.21 pF
+     a device, which a hand .ac puts at 12 to 15 degrees more phase lag at 1.28 MHz, about 26 to
+     32 ns of the 78 ns loop-delay budget. loop_tone at tt gives 64.1 dB at -6.03 dBFS, and
+     loop_overload at ss_cold and ff_hot recovers in 68 / 58 and 31 / 22 periods with the means
+     afterwards within 0.71% FS (signoff sim, INT1 extracted, runs trip_a2_tone and trip_a2_ovl).
+     Not applied, because it still misses at two crossings and loop_dc, loop_abs and loop_zero
+     have not run with it.
+   - The comparator's input biased from vbn_dac (a 2/20 um NMOS sink of about 0.5 uA and
+     5.25/0.5 um PMOS at the flip device's current density, repeated in each stage): +1.5,
+     -0.5 and +4.5 nA, but delays of 133 to 269 ns, and int2's gain row fails because the
+     input can take only the 0.5 uA of its sink. It also adds a port to the comparator.
+
+   The best is the second, within 10 nA at the three corners and 15.6 nA at the crossings.
+   Listed as trip_current in signoff/pending. A cascode on xmfo alone, or a class-AB input that
+   follows the flip node, are the next candidates.
+
 CI over 3 CPU-hours
    The whole signoff run must stay under 3 CPU-hours so that CI lands on a 2-core machine within
    120 minutes. Resolving the flip-flop's steps raised a loop period from 0.15 to 0.26 s to 0.55
@@ -160,8 +195,21 @@ CI over 3 CPU-hours
      2 flips in about 2,900 edges on the flip-flop alone.
 
    The loop benches still hold about 15,000 periods (loop_tone's 4,524 and loop_overload's 3,072
-   among them), and the whole run is estimated at 3.5 to 4 CPU-hours. Listed as ci_time in
-   signoff/pending with the CI run's measured figure.
+   among them). In the CI run of ba9ed47 (clean clone, 8 cores) the spec check's runs took
+   15,376 s of wall time summed over runs, from their run folders' times: loop_zero 3,946 s
+   (21 runs), loop_tone 2,887 s (one run, started at 972 s, so the check took 3,865 s), int2
+   2,269 s (93 runs), loop_overload 1,767 s, loop_dc 1,504 s, loop_abs 1,379 s and int1 982 s.
+   With the faults check (833 s of wall time) the whole run is over the 3 CPU-hours. That run's
+   CPU line read zero, because ``times`` ran in a pipe; .ci/run now prints the signoff CPU time.
+
+   Two cheaper settings were measured and not yet applied. KLU in place of the default sparse
+   solver takes a loop period from 0.64 to 0.56 s (278 periods of loop_tone at tt, one run each
+   on a quiet machine), but solves another operating point for the flip-flop, so every
+   bitstream moves. In the int2 bench the two ±1 V g_in sweeps take 18 of its 19 s: every point
+   needs about 190 Newton iterations, at 20, 10 and 5 mV steps alike and whatever itl2, gmin or
+   rshunt. Without the comparator, or without INT1, a point takes 2 iterations, and the
+   comparator's input pair with its first inverter alone converges as fast, so the cause lies
+   in the comparator's later inverters with INT1 in place. It is not found yet.
 
 INT1's input noise over its budget
    int1.inoise_pa, the input-referred noise of INT1 with DAC1 in 10 kHz, is 352 pA at tt and up to
@@ -169,15 +217,51 @@ INT1's input noise over its budget
    (schematic) puts two thirds of the output noise power in the diodes and the cross devices,
    almost all flicker, then the DAC1 current devices (17%), the common-mode actuators (10%) and
    the PMOS sources (7%). At a fixed current and W/L the flicker current noise falls as 1/L^2,
-   and L is already 20 um, the longest the model bins allow. Attempts:
+   and L is already 20 um, the longest the model bins allow.
 
-   - L = 20 um on every input-node device in place of shorter ones (the plan's 25 um is outside
-     the models' range).
+   The CI run of ba9ed47 gives 353 pA at tt, 315 pA at ss_cold and 400 pA at ff_hot with INT1
+   extracted. Attempts, each with the int1 bench at tt, ss_cold and ff_hot (signoff sim, no
+   mismatch, scratch netlists, schematic, against 352, 314 and 399 pA for the present netlist on
+   the schematic):
+
    - Diodes and cross devices each drawn as two series devices of twice the width, which keeps
-     W/L and gm and quadruples the gate area: 272 pA at tt and 304 pA at ff, 85 C, 1.8 V, with
-     the gain (30.3 dB), the pole (1.30 kHz) and g_in (0.43 uS) unchanged at tt (int1 bench on a
-     scratch copy of the netlist, schematic). Not applied yet, because it redraws INT1's
-     common-centroid NMOS array.
+     W/L and gm and quadruples the gate area: 272, 244 and 307 pA, with gain (30.0 to 30.4 dB),
+     pole and g_in unchanged. With the output units and the reference diode stacked as well,
+     268, 238 and 306 pA.
+   - Four series devices of four times the width on the diodes, cross devices, output units and
+     reference diode (16 times the gate area), with C1 cut from 78 to 70 um squares to bring the
+     unity-gain frequency back to 43.7 kHz from 37.6 kHz: 242, 214 and 277 pA, gain 31.3 to
+     31.5 dB, pole 1.04 to 1.33 kHz. Each side's NMOS gate area grows from about 200 to
+     3,100 um2.
+   - Two series devices as in the first, plus the DAC unit's current device and the reference's
+     DAC diodes as two series devices and the actuators at 16/16 um: 228, 204 and 258 pA, but the
+     larger actuator gates put a low pole on the common-mode loop's gate line, which gave 55%
+     overshoot on a 200 nA common-mode step against 3.3% today (hand deck at tt).
 
-   Listed as input_noise in signoff/pending.
+   The four-device stack meets the budget at every corner. Together with the cross devices at
+   0.975 of the diode (next entry) it gives 244, 215 and 279 pA, a pole of 829, 741 and 961 Hz,
+   34.0 to 34.5 dB and g_in of at least 0.131 uS over 30 samples at each corner (schematic).
+   It is not applied, because it redraws INT1's common-centroid NMOS array and C1, and neither
+   the extracted INT1, the start-up bench nor a loop bench has run with it. Listed as
+   input_noise in signoff/pending.
+
+INT1's pole over its target
+   int1.f_pole_hz is 1.25, 1.14 and 1.44 kHz at tt, ss_cold and ff_hot (CI run of ba9ed47, INT1
+   extracted), p1 T = 0.0056 to 0.0071, against the plan's p1 T = 0.005, that is 1.02 kHz.
+   Attempts with the int1 bench (signoff sim, scratch netlists, schematic, 30 mismatch samples at
+   each corner where it says so, against 1.31, 1.18 and 1.51 kHz for the present netlist on the
+   schematic):
+
+   - Deeper cancellation, the cross devices at 1.95 in place of 1.92 um (0.975 of the diode):
+     952, 851 and 1,118 Hz with 33.0 to 33.2 dB, and g_in of at least 0.140 uS over 30 samples
+     at each corner. 1.94 um gave 1,071 Hz at tt and 1.96 um 833 Hz.
+   - C1 from 78 to 90 um squares: 1,011, 911 and 1,170 Hz with the gain unchanged, because the
+     unity-gain frequency falls by 23%, so p1 T = w1 T / A1 does not improve.
+   - The diodes at 1.0 uA in place of 1.43 uA (sources 6.67/20 um, a third output unit a side,
+     C1 at 88 um squares to hold 44 kHz): 865, 771 and 1,222 Hz, 34.2 to 32.4 dB, and 310, 276
+     and 352 pA of noise, but over 30 samples at ff_hot the gain falls to 28.8 dB.
+
+   The best alone is the first, still 1.12 kHz at ff_hot. With the four-device stacks of the
+   entry above it meets 1.02 kHz at every corner (schematic), and is not applied for the same
+   reasons. Listed as int1_pole_target in signoff/pending.
 

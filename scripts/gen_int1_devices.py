@@ -10,7 +10,7 @@ currents over the instances is that device's current sigma at its bias.
 import sys
 from pathlib import Path
 
-INSTANCES = 60
+INSTANCES = 1000
 
 # Terminal voltages of INT1's operating point, int1 bench at tt on the schematic (op).
 V_INPUT = 0.892059      # in_p = in_n

@@ -33,41 +33,43 @@ bitstream mean in ±1 coding equals the input current over full scale.
 
 ## Results
 
-Figures from `signoff sim` runs of single benches made while the present design was closed,
-named in the last column. "Extracted" means INT1 from its extracted layout (capacitance only)
-with every other block on the transistor schematic; "schematic" means every block on the
-schematic (kit models, junction areas and estimated wire loads). No figure comes from the model,
-which is not built yet. Rows marked "clean-clone CI run" come from .ci/run on a clean clone of an
-earlier commit of this design, whose loop benches and circuits are the present ones; that run
-ended its spec check OPEN (19 of 35 items passed and the other 16 are in signoff/pending, after
-3,655 s of wall time) and was then stopped in its faults check, because its planted INT1 fault no
-longer reached the drawn INT1 (doc/failures.rst). The CI run of `signoff run` repeats every row at every corner
-and sample and prints its own table. The open items are in signoff/pending.
+Every figure below comes from the CI run of .ci/run on a clean clone of commit ba9ed47, whose
+circuits, layout script and CI benches the present commit keeps unchanged. In that run INT1 is
+simulated from its extracted layout (capacitance only) in every bench, and every other block from
+its transistor schematic (kit models, junction areas and estimated wire loads). No figure comes
+from the model, which is not built yet. The run ended hip_mirror's spec check OPEN, with 25 of 36
+items passed and every failed item in signoff/pending, and integrator1 PASS.
 
-| row | limit | figure | run |
+| row | limit | figure | bench, corners |
 | --- | --- | --- | --- |
-| INT1 DC current gain | at least 26 dB | 29.4 to 30.8 dB | int1, 3 corners x 30 samples, extracted, clean-clone CI run |
-| INT1 least input conductance, ±1 V, common mode held and free | above 0 | 0.16 uS | int1, 3 corners x 30 samples, extracted, clean-clone CI run (5 mV steps) |
-| INT2 DC current gain | at least 20 dB | 22.8 to 23.5 dB | int2, three corners, clean-clone CI run |
-| INT2 least input conductance, ±1 V | above 0 | 0.23 uS | int2, 3 corners x 30 samples, clean-clone CI run (5 mV steps) |
-| INT1 / INT2 pole | at most 2.55 / 20 kHz | 1.14 to 1.44 / 9.2 to 13.0 kHz | int1 (extracted), int2, three corners, clean-clone CI run |
-| bitstream error at +0.5 / -0.5 FS | within ±2% FS | -0.87 / +0.69% FS worst | loop_dc, three corners, extracted, clean-clone CI run |
-| bitstream error at a fixed +1 / -1 uA | within ±2% FS | -1.18 / +0.67% FS worst | loop_abs, three corners, extracted, clean-clone CI run |
-| full scale in the running loop | 1.25 to 3.2 uA | 1.52 to 2.72 uA | loop_dc, three corners, extracted, clean-clone CI run |
-| zero-input mean, 20 mismatch samples | within ±5% FS | -1.67 to +1.00% FS | loop_zero, tt, extracted, clean-clone CI run |
-| comparator delay, rise / fall | at most 60 ns | 36.9 / 41.1 ns worst | comparator, three corners, clean-clone CI run |
-| bias start-up t90 | at most 20 us | 12.2 to 18.0 us | bias_startup, 3 corners x 2 temperatures x 3 supplies, clean-clone CI run |
-| total power | at most 120 uW | 86.5 uW | loop_zero, tt, extracted, clean-clone CI run |
-| tone level | -6.2 to -5.8 dBFS | -6.03 dBFS | loop_tone, tt, extracted, run tone_E |
-| SNDR at -6 dBFS, 2^12 points | at least 56 dB | 61.7 dB, HD2 at -77.4 dBFS | loop_tone, tt, extracted, run tone_E |
-| recovery after ±2 FS, 100 us | at most 128 periods | 67 / 59 at ss_cold, 32 / 23 at ff_hot | loop_overload, ss_cold and ff_hot, extracted, run corners_E |
-| mean after the overload | within ±2% FS | -0.75 / +0.82% FS at ss_cold, -0.72 / +0.72% FS at ff_hot | loop_overload, ss_cold and ff_hot, extracted, run corners_E |
+| INT1 DC current gain | at least 26 dB | 29.44 to 30.84 dB | int1, 3 corners x 30 samples |
+| INT1 least input conductance, ±1 V, common mode held and free | above 0 | 0.161 uS | int1, 3 corners x 30 samples |
+| INT2 DC current gain | at least 20 dB | 22.84 to 23.49 dB | int2, 3 corners |
+| INT2 least input conductance, ±1 V | above 0 | 0.234 uS | int2, 3 corners x 30 samples |
+| INT1 / INT2 pole | at most 2.55 / 20 kHz | 1.14 to 1.44 / 9.25 to 12.96 kHz | int1, int2, 3 corners |
+| bitstream error at +0.5 / -0.5 FS | within ±2% FS | -0.71 / +0.77% FS worst | loop_dc, 3 corners |
+| bitstream error at a fixed +1 / -1 uA | within ±2% FS | -0.90 / +0.95% FS worst | loop_abs, 3 corners |
+| full scale in the running loop | 1.25 to 3.2 uA | 1.52 to 2.72 uA | loop_dc, 3 corners |
+| zero-input mean, 20 mismatch samples | within ±5% FS | -1.59 to +1.54% FS | loop_zero, tt |
+| total power | at most 120 uW | 86.8 uW | loop_zero, tt |
+| tone level | -6.2 to -5.8 dBFS | -6.03 dBFS | loop_tone, tt |
+| SNDR at -6 dBFS, 2^12 points | at least 56 dB | 61.7 dB | loop_tone, tt |
+| comparator delay, rise / fall | at most 60 ns | 36.9 / 41.1 ns worst | comparator, 3 corners |
+| bias start-up t90 | at most 20 us | 12.2 to 18.0 us | bias_startup, 3 corners x 2 temperatures x 3 supplies |
+| recovery after +2 / -2 FS for 100 us | at most 128 periods | 67 / 59 periods worst | loop_overload, 3 corners |
+| mean after the overload, +0.5 / -0.5 FS | within ±2% FS | -0.75 / +0.82% FS worst | loop_overload, 3 corners |
+| flip-flop Q edges off the clock edge | 0 | 0 | ff_steps, 3 corners |
 
-doc/spectrum_tt.png is the spectrum of run tone_E. The flat in-band floor near -55 dBFS a bin of
-earlier runs was the benches': ngspice flipped the flip-flop's slave between clock edges, and the
-charge tolerance and trtol of benches/loop_steps.spice mend it (doc/failures.rst,
-doc/convergence.rst). Runs tone_E and corners_E are `signoff sim` runs of the present benches and
-circuits at tt and at ss_cold and ff_hot.
+The same run printed these figures that have no row of their own, against the plan's design
+targets: INT1's input noise in 10 kHz is 353 pA at tt, 315 pA at ss_cold and 400 pA at ff_hot
+(target 300 pA), and the comparator's trip current is +4.9 nA at tt, +40.4 nA at ss_cold and
+-44.8 nA at ff_hot (target 10 nA). Both are open in signoff/pending.
+
+doc/spectrum_tt.png is the spectrum of loop_tone at tt from `signoff sim` run tone_E, with the
+same circuits and benches (61.7 dB, HD2 at -77.4 dBFS). The flat in-band floor near -55 dBFS a bin
+of earlier runs was the benches': ngspice flipped the flip-flop's slave between clock edges, and
+the charge tolerance and trtol of benches/loop_steps.spice mend it (doc/failures.rst,
+doc/convergence.rst). The SNDR of these settings against tighter ones is in doc/convergence.rst.
 
 INT1 drawn (layout/integrator1.tcl, doc/integrator1_layout.png) is 342.6 x 237.2 um and passes
 the kit's DRC and LVS in signoff/integrator1.toml. Its extraction adds 5.27 pF of wiring
@@ -120,14 +122,15 @@ spectrum.
 ## CPU time
 
 With the flip-flop's steps resolved (doc/convergence.rst), one clock period of the whole loop
-costs 0.55 to 0.65 s of one core at tt on a tone with five to eight runs on the machine, and
-0.83 s at zero input with one other run (447 time points a period). loop_dc and loop_abs run 100
-settling and 256 recorded periods, loop_zero 100 + 128, averaged with a triangular window: their
-means lie within 0.055% FS of the plan's 300 + 1,024 (doc/convergence.rst). loop_tone runs
-128 + 300 + 4,096 periods and took 49 minutes of wall time in run tone_E. The 2^14-period record
+costs 0.55 to 0.65 s of one core at tt with five to eight runs on the machine. loop_dc and
+loop_abs run 100 settling and 256 recorded periods, loop_zero 100 + 128, averaged with a
+triangular window, and their means lie within 0.055% FS of the plan's 300 + 1,024
+(doc/convergence.rst). loop_tone runs 128 + 300 + 4,096 periods. The 2^14-period record
 (`make tone-long`) is too long for CI and has no recorded result on the present circuit.
 
-The earlier design's clean-clone CI run on the 8-core machine took 3,655 s of wall time in its spec
-check. The whole signoff run of the present design is estimated at 3.5 to 4 CPU-hours, over the 3
-that a 2-core machine allows (ci_time in signoff/pending). .ci/run prints the wall time as "CI:
-signoff wall time" and the CPU time of its children after it.
+In the CI run of ba9ed47 on the 8-core machine, `make signoff` took 4,815 s of wall time, and the
+spec check of hip_mirror 3,865 s of it, because loop_tone's single 2,887 s run starts after the
+int benches. Its runs lasted 15,376 s in sum, one core each. The whole run is therefore over the
+3 CPU-hours that a 2-core machine allows and over the 30-minute aim (ci_time in signoff/pending,
+doc/failures.rst). .ci/run prints the signoff wall time and its CPU time (user and system) as
+"CI: signoff wall time" and "CI: signoff CPU time".
