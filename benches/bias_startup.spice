@@ -3,6 +3,8 @@
 .include ../circuits/bias_ref.spice
 .include ../circuits/integrator1.spice
 .include ../circuits/integrator2.spice
+.include ../circuits/dac_source.spice
+.include ../circuits/dac_switch.spice
 .include ../circuits/dac_unit.spice
 .include ../circuits/comparator.spice
 .include $PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
@@ -51,6 +53,14 @@ xe1 vdd 0 y1n y1p bith bitl vbn_dac vcas dac_unit
 xe2 vdd 0 y1n y1p bitl bith vbn_dac vcas dac_unit
 xe3 vdd 0 y1n y1p bith bitl vbn_dac vcas dac_unit
 
+* INT1'S DIODE CURRENT
+* INT1 is simulated from its layout, whose devices are renumbered, so a copy of its in_p diode
+* (2/20 um) sits on a bench-only buffer of in_p and carries the diode's current without loading
+* the node.
+ecopy dcopy 0 in_p 0 1
+vmdiode dcopy drep 0
+xmrep drep drep 0 0 sky130_fd_pr__nfet_01v8 w=2 l=20 ad=0.58 as=0.58 pd=4.58 ps=4.58
+
 * ESTIMATED WIRE LOADS
 * INT1's input nodes carry their wiring in INT1's extracted netlist.
 cwyp y1p 0 30f
@@ -69,7 +79,7 @@ cwcs vcas 0 100f
 .ic v(xbias.vbn)=0 v(xbias.vbp)=0 v(xbias.su)=0 v(vbn_dac)=0 v(vcas)=0
 
 .control
-save i(vsup) i(vmib1) i(vmib2) i(vmdac) v(in_p)
+save i(vsup) i(vmib1) i(vmib2) i(vmdac) i(vmdiode) v(in_p)
 save @m.xbias.xms3.msky130_fd_pr__nfet_01v8[id] @m.xbias.xmbs.msky130_fd_pr__nfet_01v8[id]
 
 * LIVE VALUES AT THE FINAL SUPPLY
@@ -78,12 +88,13 @@ let live_int1_ua = i(vmib1) * 1e6
 let live_int2_ua = i(vmib2) * 1e6
 let live_dac_ua = i(vmdac) * 1e6
 let live_inp_v = v(in_p)
+let live_diode_ua = i(vmdiode) * 1e6
 let live_supply_ua = -i(vsup) * 1e6
-print live_int1_ua live_int2_ua live_dac_ua live_inp_v live_supply_ua
+print live_int1_ua live_int2_ua live_dac_ua live_inp_v live_diode_ua live_supply_ua
 set live_int1 = $&live_int1_ua
 set live_int2 = $&live_int2_ua
 set live_dac = $&live_dac_ua
-set live_inp = $&live_inp_v
+set live_diode = $&live_diode_ua
 
 * RAMP FROM ZERO
 tran 20n 60u uic
@@ -91,13 +102,15 @@ let int1 = i(vmib1) * 1e6
 let int2 = i(vmib2) * 1e6
 let dac = i(vmdac) * 1e6
 let inp = v(in_p)
+let diode = i(vmdiode) * 1e6
 let last = length(inp) - 1
 let end_int1_ua = int1[last]
 let end_int2_ua = int2[last]
 let end_dac_ua = dac[last]
 let end_inp_v = inp[last]
+let end_diode_ua = diode[last]
 let end_supply_ua = -i(vsup)[last] * 1e6
-print end_int1_ua end_int2_ua end_dac_ua end_inp_v end_supply_ua
+print end_int1_ua end_int2_ua end_dac_ua end_inp_v end_diode_ua end_supply_ua
 
 * START-UP PATHS AT THE END
 let istart = abs(@m.xbias.xms3.msky130_fd_pr__nfet_01v8[id]) + abs(@m.xbias.xmbs.msky130_fd_pr__nfet_01v8[id])
@@ -111,20 +124,20 @@ print istartup_na
 let thr_int1 = 0.9 * $live_int1
 let thr_int2 = 0.9 * $live_int2
 let thr_dac = 0.9 * $live_dac
-let thr_inp = 0.9 * $live_inp
+let thr_diode = 0.9 * $live_diode
 let t_int1 = -1
 let t_int2 = -1
 let t_dac = -1
-let t_inp = -1
+let t_diode = -1
 meas tran t_int1 when int1 = $&thr_int1 cross=last
 meas tran t_int2 when int2 = $&thr_int2 cross=last
 meas tran t_dac when dac = $&thr_dac cross=last
-meas tran t_inp when inp = $&thr_inp cross=last
-let reached = (end_int1_ua ge thr_int1) and (end_int2_ua ge thr_int2) and (end_dac_ua ge thr_dac) and (end_inp_v ge thr_inp)
-let crossed = (t_int1 gt 0) and (t_int2 gt 0) and (t_dac gt 0) and (t_inp gt 0)
+meas tran t_diode when diode = $&thr_diode cross=last
+let reached = (end_int1_ua ge thr_int1) and (end_int2_ua ge thr_int2) and (end_dac_ua ge thr_dac) and (end_diode_ua ge thr_diode)
+let crossed = (t_int1 gt 0) and (t_int2 gt 0) and (t_dac gt 0) and (t_diode gt 0)
 let released = istartup_na lt 10
 if reached and crossed and released
-  compose crossings values $&t_int1 $&t_int2 $&t_dac $&t_inp
+  compose crossings values $&t_int1 $&t_int2 $&t_dac $&t_diode
   let t90_us = 1e6 * vecmax(crossings)
   print t90_us
 else

@@ -3,6 +3,8 @@
 .include ../circuits/bias_ref.spice
 .include ../circuits/integrator1.spice
 .include ../circuits/integrator2.spice
+.include ../circuits/dac_source.spice
+.include ../circuits/dac_switch.spice
 .include ../circuits/dac_unit.spice
 .include ../circuits/comparator.spice
 .include $PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
@@ -80,6 +82,18 @@ let vtp_v = abs(@m.xdut.xmpd.msky130_fd_pr__pfet_01v8[vth])
 let vt_sum_v = vtn_v + vtp_v
 let vt_margin_v = v(vdd) - vt_sum_v
 print vin_v vflip_v istand_ua icomp_ua vtn_v vtp_v vt_sum_v vt_margin_v
+
+* WARM-STARTED SWEEPS
+* ngspice in HSPICE compatibility solves every dc point from scratch, and from scratch each point
+* of this bench fell back to gmin stepping. A placeholder circuit read with the compatibility
+* unset clears that run-time mode (doc/convergence.rst); setcirc returns to this circuit, whose
+* models stay bound as read. The tighter reltol keeps solver noise out of the trip.
+unset ngbehavior
+circbyline * placeholder
+circbyline rplaceholder placeholder 0 1
+circbyline .end
+setcirc 2
+option reltol=1e-4
 
 * TRIP CURRENT
 dc iinj -500n 500n 1n

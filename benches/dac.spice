@@ -3,6 +3,8 @@
 .include ../circuits/bias_ref.spice
 .include ../circuits/integrator1.spice
 .include ../circuits/integrator2.spice
+.include ../circuits/dac_source.spice
+.include ../circuits/dac_switch.spice
 .include ../circuits/dac_unit.spice
 .include ../circuits/comparator.spice
 .include $PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
@@ -44,21 +46,26 @@ xdrv clkr 0 0 vdd vdd bit sky130_fd_sc_hd__inv_1
 xinv bit 0 0 vdd vdd bit_b sky130_fd_sc_hd__inv_1
 xout bit 0 0 vdd vdd dout sky130_fd_sc_hd__buf_1
 
-* DAC1: 8 UNITS
-* Unit 1 has its own ammeters for the unit and off-path figures.
-xd1 vdd 0 u1p u1n bit bit_b vbn_dac vcas dac_unit
-xd2 vdd 0 d1p d1n bit bit_b vbn_dac vcas dac_unit
-xd3 vdd 0 d1p d1n bit bit_b vbn_dac vcas dac_unit
-xd4 vdd 0 d1p d1n bit bit_b vbn_dac vcas dac_unit
-xd5 vdd 0 d1p d1n bit bit_b vbn_dac vcas dac_unit
-xd6 vdd 0 d1p d1n bit bit_b vbn_dac vcas dac_unit
-xd7 vdd 0 d1p d1n bit bit_b vbn_dac vcas dac_unit
-xd8 vdd 0 d1p d1n bit bit_b vbn_dac vcas dac_unit
+* LONE UNIT
+* Its own ammeters give the unit and off-path figures, and the groups are held to it.
+xunit vdd 0 u1p u1n bit bit_b vbn_dac vcas dac_unit
 
-* DAC2: 3 UNITS
-xe1 vdd 0 d2p d2n bit bit_b vbn_dac vcas dac_unit
-xe2 vdd 0 d2p d2n bit bit_b vbn_dac vcas dac_unit
-xe3 vdd 0 d2p d2n bit bit_b vbn_dac vcas dac_unit
+* DAC1: 8 UNITS ON ONE 8-FINGER SWITCH, AS IN THE MODULATOR
+xs1_1 m1 vbn_dac 0 dac_source
+xs1_2 m1 vbn_dac 0 dac_source
+xs1_3 m1 vbn_dac 0 dac_source
+xs1_4 m1 vbn_dac 0 dac_source
+xs1_5 m1 vbn_dac 0 dac_source
+xs1_6 m1 vbn_dac 0 dac_source
+xs1_7 m1 vbn_dac 0 dac_source
+xs1_8 m1 vbn_dac 0 dac_source
+xd1 vdd 0 d1p d1n bit bit_b m1 vcas dac_switch fingers=8
+
+* DAC2: 3 UNITS ON ONE 3-FINGER SWITCH
+xs2_1 m2 vbn_dac 0 dac_source
+xs2_2 m2 vbn_dac 0 dac_source
+xs2_3 m2 vbn_dac 0 dac_source
+xd2 vdd 0 d2p d2n bit bit_b m2 vcas dac_switch fingers=3
 
 * ESTIMATED WIRE LOADS
 cwu1p u1p 0 50f
@@ -74,6 +81,8 @@ cwcs vcas 0 100f
 cwy2 y2 0 15f
 cwb1 ib1 0 20f
 cwb2 ib2 0 20f
+cwm1 m1 0 5f
+cwm2 m2 0 2f
 
 * The trapezoidal method leaves a slowly decaying error in the ammeter
 * currents after the switched nodes step, which reads as a false settling tail.
@@ -93,14 +102,17 @@ op
 let hold_v = v(hold)
 let iunit_on_na = i(vm1p) * 1e9
 let ioff_pa = i(vm1n) * 1e12
-let ifs_ua = (i(vm1p) + i(vmdp)) * 1e6
+let ifs_ua = i(vmdp) * 1e6
 let idac2_ua = i(vm2p) * 1e6
 let ratio_pct = 100 * idac2_ua / ifs_ua
-print hold_v iunit_on_na ioff_pa ifs_ua idac2_ua ratio_pct
+* Each group against as many lone units; unit and group devices are drawn apart in mismatch samples.
+let dac1_units_pct = 100 * (ifs_ua / (8e-3 * iunit_on_na) - 1)
+let dac2_units_pct = 100 * (idac2_ua / (3e-3 * iunit_on_na) - 1)
+print hold_v iunit_on_na ioff_pa ifs_ua idac2_ua ratio_pct dac1_units_pct dac2_units_pct
 
 * OUTPUT CURRENT OVER THE NODE RANGE
 dc vhold 0.85 1.0 0.01
-let ifs = (i(vm1p) + i(vmdp)) * 1e6
+let ifs = i(vmdp) * 1e6
 let ifs_span_ppm = 1e6 * (ifs[15] - ifs[0]) / ifs[0]
 print ifs_span_ppm
 
@@ -108,8 +120,8 @@ print ifs_span_ppm
 * Second falling and rising edges of bit; each settles against the value just
 * before the next edge, within 1% of the step.
 tran 0.1n 3.2u
-let ip = (i(vm1p) + i(vmdp)) * 1e6
-let in = (i(vm1n) + i(vmdn)) * 1e6
+let ip = i(vmdp) * 1e6
+let in = i(vmdn) * 1e6
 let idiff = ip - in
 let bit_mid = vecmax(v(bit)) / 2
 meas tran tfall when v(bit) = $&bit_mid fall=2

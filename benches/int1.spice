@@ -3,6 +3,8 @@
 .include ../circuits/bias_ref.spice
 .include ../circuits/integrator1.spice
 .include ../circuits/integrator2.spice
+.include ../circuits/dac_source.spice
+.include ../circuits/dac_switch.spice
 .include ../circuits/dac_unit.spice
 .include ../circuits/comparator.spice
 
@@ -13,8 +15,10 @@ vsup vdd 0 {vdd}
 xbias vdd 0 ib1 ib2 vbn vcas bias_ref
 
 * SENSOR SOURCE
-* 5 pF shunt on in_p, an equal 5 pF on in_n; a 100 nA step at 50 us gives the sign.
+* 5 pF shunt on in_p, an equal 5 pF on in_n; a 100 nA step at 50 us gives the sign. iinn stays
+* at zero until the common-mode step.
 iinp 0 in_p dc 0 ac 1 pulse(0 100n 50u 1u 1u 1 1)
+iinn 0 in_n dc 0 pulse(0 0 50u 1u 1u 1 1)
 csrcp in_p 0 5p
 csrcn in_n 0 5p
 
@@ -109,6 +113,17 @@ print step_sign
 * first about the solved common mode, then with the common mode left to the circuit, which
 * shows any second stable state as a zero or a negative slope away from the origin. Steps of
 * 20 mV read g_in within 0.3% of 5 mV steps at tt, at a third of the cost.
+* WARM-STARTED SWEEPS
+* ngspice in HSPICE compatibility solves every dc point from scratch, and from scratch each point
+* of this bench fell back to gmin stepping. A placeholder circuit read with the compatibility
+* unset clears that run-time mode (doc/convergence.rst); setcirc returns to this circuit, whose
+* models stay bound as read. The tighter reltol keeps solver noise out of the swept slopes.
+unset ngbehavior
+circbyline * placeholder
+circbyline rplaceholder placeholder 0 1
+circbyline .end
+setcirc 2
+option reltol=1e-4
 alter vcm dc = $vcm_value
 alter rforcep = 1
 alter rforcen = 1
@@ -132,6 +147,23 @@ let gin_free_us = vecmin(gin_free) * 1e6
 let gin_fixed_us = $gin_fixed_value
 let gin_min_us = (gin_fixed_us + gin_free_us - abs(gin_fixed_us - gin_free_us)) / 2
 print gin_fixed_us gin_free_us gin_min_us
+
+* COMMON-MODE STEP
+* 100 nA into each input with 100 ns edges moves the common mode by under 1 mV, so the
+* tolerance is tightened for this run alone.
+option reltol=1e-5
+alter @iinp[pulse] = [ 0 100n 10u 100n 100n 1 1 ]
+alter @iinn[pulse] = [ 0 100n 10u 100n 100n 1 1 ]
+tran 20n 30u
+let vcm = (v(in_p) + v(in_n)) / 2
+meas tran cm_before find vcm at=9.9u
+meas tran cm_final find vcm at=30u
+let cm_change = cm_final - cm_before
+let cm_beyond = (vcm - cm_final) * cm_change / abs(cm_change)
+meas tran cm_peak max cm_beyond from=10u to=30u
+let cm_change_mv = cm_change * 1e3
+let cm_overshoot_pct = 100 * (cm_peak + abs(cm_peak)) / (2 * abs(cm_change))
+print cm_change_mv cm_overshoot_pct
 .endc
 
 .end

@@ -3,6 +3,8 @@
 .include ../circuits/bias_ref.spice
 .include ../circuits/integrator1.spice
 .include ../circuits/integrator2.spice
+.include ../circuits/dac_source.spice
+.include ../circuits/dac_switch.spice
 .include ../circuits/dac_unit.spice
 .include ../circuits/comparator.spice
 
@@ -116,6 +118,17 @@ print step_sign
 * first about the solved common mode, then with the common mode left to the circuit, which
 * shows any second stable state as a zero or a negative slope away from the origin. Steps of
 * 20 mV read g_in within 0.3% of 5 mV steps at tt, at a third of the cost.
+* WARM-STARTED SWEEPS
+* ngspice in HSPICE compatibility solves every dc point from scratch, and from scratch each point
+* of this bench fell back to gmin stepping. A placeholder circuit read with the compatibility
+* unset clears that run-time mode (doc/convergence.rst); setcirc returns to this circuit, whose
+* models stay bound as read. The tighter reltol keeps solver noise out of the swept slopes.
+unset ngbehavior
+circbyline * placeholder
+circbyline rplaceholder placeholder 0 1
+circbyline .end
+setcirc 2
+option reltol=1e-4
 alter vcm dc = $vcm_value
 alter rforcep = 1
 alter rforcen = 1

@@ -3,7 +3,8 @@
 .include bias_ref.spice
 .include integrator1.spice
 .include integrator2.spice
-.include dac_unit.spice
+.include dac_source.spice
+.include dac_switch.spice
 .include comparator.spice
 .include $PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
 
@@ -27,20 +28,22 @@ xout bit vss vss vdd vdd dout sky130_fd_sc_hd__buf_1
 * Zero-volt sense sources in DAC1's output lines, so a bench reads full scale from the running loop.
 vsense_d1p iin_p d1p 0
 vsense_d1n iin_n d1n 0
-xdac1_1 vdd vss d1p d1n bit bit_b vbn_dac vcas dac_unit
-xdac1_2 vdd vss d1p d1n bit bit_b vbn_dac vcas dac_unit
-xdac1_3 vdd vss d1p d1n bit bit_b vbn_dac vcas dac_unit
-xdac1_4 vdd vss d1p d1n bit bit_b vbn_dac vcas dac_unit
-xdac1_5 vdd vss d1p d1n bit bit_b vbn_dac vcas dac_unit
-xdac1_6 vdd vss d1p d1n bit bit_b vbn_dac vcas dac_unit
-xdac1_7 vdd vss d1p d1n bit bit_b vbn_dac vcas dac_unit
-xdac1_8 vdd vss d1p d1n bit bit_b vbn_dac vcas dac_unit
+xdac1_1 m1 vbn_dac vss dac_source
+xdac1_2 m1 vbn_dac vss dac_source
+xdac1_3 m1 vbn_dac vss dac_source
+xdac1_4 m1 vbn_dac vss dac_source
+xdac1_5 m1 vbn_dac vss dac_source
+xdac1_6 m1 vbn_dac vss dac_source
+xdac1_7 m1 vbn_dac vss dac_source
+xdac1_8 m1 vbn_dac vss dac_source
+xdac1 vdd vss d1p d1n bit bit_b m1 vcas dac_switch fingers=8
 
 * DAC2: 3 UNITS, CROSSED
 * Each integrator inverts, so DAC2 sinks from INT2 in_n when bit = 1.
-xdac2_1 vdd vss y1n y1p bit bit_b vbn_dac vcas dac_unit
-xdac2_2 vdd vss y1n y1p bit bit_b vbn_dac vcas dac_unit
-xdac2_3 vdd vss y1n y1p bit bit_b vbn_dac vcas dac_unit
+xdac2_1 m2 vbn_dac vss dac_source
+xdac2_2 m2 vbn_dac vss dac_source
+xdac2_3 m2 vbn_dac vss dac_source
+xdac2 vdd vss y1n y1p bit bit_b m2 vcas dac_switch fingers=3
 
 * ESTIMATED WIRE LOADS
 * INT1's input nodes carry their wiring in INT1's extracted netlist.
@@ -55,6 +58,8 @@ cw_bit bit vss 60f
 cw_bitb bit_b vss 60f
 cw_ib1 ib1 vss 20f
 cw_ib2 ib2 vss 20f
+cw_m1 m1 vss 5f
+cw_m2 m2 vss 2f
 cw_vbn vbn_dac vss 80f
 cw_vcas vcas vss 100f
 

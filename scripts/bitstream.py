@@ -386,6 +386,8 @@ def dc_figures(mean_pos, mean_neg, iin_pos_a, ifs_pos_a, iin_neg_a, ifs_neg_a):
         "error_pos_pct": 100 * (mean_pos - iin_pos_a / ifs_pos_a),
         "error_neg_pct": 100 * (mean_neg - iin_neg_a / ifs_neg_a),
         "fs_ua": 1e6 * (ifs_pos_a + ifs_neg_a) / 2,
+        "level_pos": iin_pos_a / ifs_pos_a,
+        "level_neg": -iin_neg_a / ifs_neg_a,
     }
 
 

@@ -12,6 +12,7 @@ from bitstream import BitstreamError
 COMMON = ("clock_period_s", "vdd_v")
 RECORD = ("settle_periods", "record_periods")
 DC_CURRENTS = ("ifs_pos_a", "iin_pos_a", "ifs_neg_a", "iin_neg_a")
+SEGMENT_STARTS = ("pos_from_periods", "neg_from_periods")
 TONE_FIGURES = ("tone_bin", "amplitude_a", "ifs_a")
 OVERLOAD_PERIODS = ("overload_periods", "after_periods", "mean_periods")
 
@@ -43,6 +44,23 @@ def dc(folder, values, period, vdd):
     ifs_pos, iin_pos, ifs_neg, iin_neg = bitstream.require(values, DC_CURRENTS)
     mean_pos = bitstream.windowed_mean(load_bits(folder / "bits_pos.txt", period, vdd), settle, record)
     mean_neg = bitstream.windowed_mean(load_bits(folder / "bits_neg.txt", period, vdd), settle, record)
+    return bitstream.dc_figures(mean_pos, mean_neg, iin_pos, ifs_pos, iin_neg, ifs_neg)
+
+
+def dc_run(folder, values, period, vdd):
+    """Both levels from one transient, each segment starting at its own period."""
+    settle, record = record_counts(values)
+    starts = bitstream.require(values, SEGMENT_STARTS)
+    pos_from, neg_from = (bitstream.as_count(value, name, 0)
+                          for value, name in zip(starts, SEGMENT_STARTS))
+    if neg_from < pos_from + settle + record:
+        raise BitstreamError(
+            f"neg_from_periods {neg_from} starts inside the positive segment, which ends at "
+            f"period {pos_from + settle + record}")
+    ifs_pos, iin_pos, ifs_neg, iin_neg = bitstream.require(values, DC_CURRENTS)
+    bits = load_bits(folder / "bits_dc.txt", period, vdd)
+    mean_pos = bitstream.windowed_mean(bits, pos_from + settle, record)
+    mean_neg = bitstream.windowed_mean(bits, neg_from + settle, record)
     return bitstream.dc_figures(mean_pos, mean_neg, iin_pos, ifs_pos, iin_neg, ifs_neg)
 
 
@@ -80,7 +98,7 @@ def overload(folder, values, period, vdd):
                                       mean_length)
 
 
-MODES = {"dc": dc, "zero": zero, "tone": tone, "overload": overload}
+MODES = {"dc": dc, "dc_run": dc_run, "zero": zero, "tone": tone, "overload": overload}
 
 
 def main(argv=None):

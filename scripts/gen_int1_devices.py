@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""Writes benches/int1_devices.spice: INT1's input devices repeated at fixed terminal voltages.
+"""Writes build/int1_devices.spice: INT1's input devices repeated at fixed terminal voltages.
 
 Each device of INT1 that sets current on an input node is repeated INSTANCES times with its own
 zero-volt sense source, at the terminal voltages of INT1's operating point in the int1 bench at
@@ -62,7 +62,8 @@ def deck():
 
 
 def main():
-    out = Path(__file__).resolve().parents[1] / "benches" / "int1_devices.spice"
+    out = Path(__file__).resolve().parents[1] / "build" / "int1_devices.spice"
+    out.parent.mkdir(exist_ok=True)
     out.write_text(deck())
     print(f"wrote {out}")
     return 0

@@ -89,7 +89,8 @@ def dc_folder(folder, log, positive, negative):
 def test_dc(tmp_path, dc_streams):
     folder = dc_folder(tmp_path, "run_dc.log", *dc_streams)
     result = figures(run(POST, "dc", folder=folder))
-    assert set(result) == {"mean_pos", "mean_neg", "error_pos_pct", "error_neg_pct", "fs_ua"}
+    assert set(result) == {"mean_pos", "mean_neg", "error_pos_pct", "error_neg_pct", "fs_ua",
+                           "level_pos", "level_neg"}
     assert abs(result["error_pos_pct"]) < 0.5
     assert abs(result["error_neg_pct"]) < 0.5
     assert result["mean_pos"] == pytest.approx(0.5, abs=5e-3)
@@ -146,6 +147,76 @@ def test_dc_step_not_clock_period(tmp_path, dc_streams, capsys, monkeypatch):
     completed = run_here(bitstream_post, ["dc"], capsys, monkeypatch, folder=folder)
     assert completed.returncode != 0
     assert "not the clock period" in completed.stderr
+
+
+# DC, BOTH LEVELS IN ONE RECORD
+
+RUN_SETTLE = 100
+RUN_RECORD = 256
+RUN_SEGMENT = RUN_SETTLE + RUN_RECORD
+# Unequal currents, so a level taken from the wrong full scale or sign shows.
+RUN_CURRENTS = {"ifs_pos_a": 2.02e-6, "iin_pos_a": 0.995e-6,
+                "ifs_neg_a": 1.98e-6, "iin_neg_a": -1.0e-6}
+
+
+def dc_run_folder(folder, first, second, **starts):
+    starts = {"pos_from_periods": 0, "neg_from_periods": RUN_SEGMENT, **starts}
+    write_log(folder, settle=RUN_SETTLE, record=RUN_RECORD, **RUN_CURRENTS, **starts)
+    levels = np.concatenate([np.full(RUN_SEGMENT, first), np.full(RUN_SEGMENT, second)])
+    modulator.write_wrdata(folder / "bits_dc.txt", modulator.modulate(levels))
+    return folder
+
+
+def test_dc_run(tmp_path, capsys, monkeypatch):
+    folder = dc_run_folder(tmp_path, 0.995 / 2.02, -1.0 / 1.98)
+    result = figures(run_here(bitstream_post, ["dc_run"], capsys, monkeypatch, folder=folder))
+    assert abs(result["error_pos_pct"]) < 0.5
+    assert abs(result["error_neg_pct"]) < 0.5
+    assert result["level_pos"] == pytest.approx(0.995 / 2.02)
+    assert result["level_neg"] == pytest.approx(1.0 / 1.98)
+    assert result["fs_ua"] == pytest.approx(2.0)
+
+
+def test_dc_run_segments_swapped(tmp_path, capsys, monkeypatch):
+    folder = dc_run_folder(tmp_path, -0.5, 0.5)
+    result = figures(run_here(bitstream_post, ["dc_run"], capsys, monkeypatch, folder=folder))
+    assert result["error_pos_pct"] == pytest.approx(-99, abs=1.5)
+    assert result["error_neg_pct"] == pytest.approx(100, abs=1.5)
+
+
+def test_dc_run_later_start(tmp_path, capsys, monkeypatch):
+    # A zero-input lead-in of 128 periods, as a deck that holds its full-scale segment in the record
+    write_log(tmp_path, settle=RUN_SETTLE, record=RUN_RECORD, **RUN_CURRENTS,
+              pos_from_periods=128, neg_from_periods=128 + RUN_SEGMENT)
+    levels = np.concatenate([np.zeros(128), np.full(RUN_SEGMENT, 0.5), np.full(RUN_SEGMENT, -0.5)])
+    modulator.write_wrdata(tmp_path / "bits_dc.txt", modulator.modulate(levels))
+    result = figures(run_here(bitstream_post, ["dc_run"], capsys, monkeypatch, folder=tmp_path))
+    assert result["mean_pos"] == pytest.approx(0.5, abs=5e-3)
+    assert result["mean_neg"] == pytest.approx(-0.5, abs=5e-3)
+
+
+def test_dc_run_overlapping_segments(tmp_path, capsys, monkeypatch):
+    folder = dc_run_folder(tmp_path, 0.5, -0.5, neg_from_periods=RUN_SEGMENT - 1)
+    completed = run_here(bitstream_post, ["dc_run"], capsys, monkeypatch, folder=folder)
+    assert completed.returncode != 0
+    assert "starts inside the positive segment" in completed.stderr
+
+
+def test_dc_run_truncated_record(tmp_path, capsys, monkeypatch):
+    folder = dc_run_folder(tmp_path, 0.5, -0.5)
+    bits = modulator.modulate(np.full(2 * RUN_SEGMENT - 1, 0.5))
+    modulator.write_wrdata(folder / "bits_dc.txt", bits)
+    completed = run_here(bitstream_post, ["dc_run"], capsys, monkeypatch, folder=folder)
+    assert completed.returncode != 0
+    assert "record truncated" in completed.stderr
+
+
+def test_dc_run_start_missing(tmp_path, capsys, monkeypatch):
+    write_log(tmp_path, settle=RUN_SETTLE, record=RUN_RECORD, **RUN_CURRENTS, pos_from_periods=0)
+    modulator.write_wrdata(tmp_path / "bits_dc.txt", modulator.modulate(np.zeros(2 * RUN_SEGMENT)))
+    completed = run_here(bitstream_post, ["dc_run"], capsys, monkeypatch, folder=tmp_path)
+    assert completed.returncode != 0
+    assert "neg_from_periods (not printed)" in completed.stderr
 
 
 # ZERO

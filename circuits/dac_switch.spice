@@ -1,0 +1,33 @@
+* DAC steering switch: complementary cascodes switched at their sources, one finger per unit
+
+* One finger per unit. A group of units that always switch together (DAC1's
+* eight, DAC2's three) shares one switch of that many fingers on its units'
+* joined current devices: each finger keeps the unit's width, so the switch
+* carries the repeated unit switches' currents at one device evaluation a time
+* point, and every current device stays a unit with its own mismatch. The kit
+* scales a device's corner threshold shift by its total width, so at ss and ff
+* a finger's V_t sits up to 40 mV nearer typical than a lone unit's; the
+* current is set by the current devices, and the dac bench holds each group to
+* its units.
+.subckt dac_switch vdd vss out_p out_n bit bit_b m vcas fingers=1
+
+* P PATH, ON WHEN BIT = 1
+xmsp sp bit m vss sky130_fd_pr__nfet_01v8 w={0.42*fingers} l=0.15 nf={fingers}
++ ad={0.122*fingers} as={0.122*fingers} pd={1.42*fingers} ps={1.42*fingers}
+* Small cascode: little charge on sp, and less reverse leakage when off.
+xmcp out_p vcas sp vss sky130_fd_pr__nfet_01v8 w={0.42*fingers} l=1 nf={fingers}
++ ad={0.122*fingers} as={0.122*fingers} pd={1.42*fingers} ps={1.42*fingers}
+* Off: the cascode's source is pulled above the output, so the cascode is
+* cut off at once instead of creeping to cut-off with a subthreshold tail.
+xmup vdd bit_b sp vss sky130_fd_pr__nfet_01v8 w={0.42*fingers} l=0.15 nf={fingers}
++ ad={0.122*fingers} as={0.122*fingers} pd={1.42*fingers} ps={1.42*fingers}
+
+* N PATH, ON WHEN BIT = 0
+xmsn sn bit_b m vss sky130_fd_pr__nfet_01v8 w={0.42*fingers} l=0.15 nf={fingers}
++ ad={0.122*fingers} as={0.122*fingers} pd={1.42*fingers} ps={1.42*fingers}
+xmcn out_n vcas sn vss sky130_fd_pr__nfet_01v8 w={0.42*fingers} l=1 nf={fingers}
++ ad={0.122*fingers} as={0.122*fingers} pd={1.42*fingers} ps={1.42*fingers}
+xmun vdd bit sn vss sky130_fd_pr__nfet_01v8 w={0.42*fingers} l=0.15 nf={fingers}
++ ad={0.122*fingers} as={0.122*fingers} pd={1.42*fingers} ps={1.42*fingers}
+
+.ends dac_switch
