@@ -14,8 +14,9 @@ line has to change. The settings now in use, called e1 below, are:
   parasitics, which its netlist does not carry.
 
 With e1 the error control resolves both clock edges and every switching of the flip-flop's
-master on its own, in steps of a few ps. The records are 100 settling and 256 averaged periods
-for the DC benches, and 100 settling and 4,096 recorded periods for loop_tone. The sections
+master on its own, in steps of a few ps. The records are 100 settling and 128 averaged periods
+for each level of the DC benches (50 + 128 for loop_zero), and 300 settling and 4,096 recorded
+periods for loop_tone. The sections
 "Slave flips in the clock-low phase" and "Runs with e1" give the runs that chose them. The
 sections between them record the earlier setting c1 (a 100 ps breakpoint grid through each
 edge, default charge tolerance and trtol) and its study, whose figures carried slave flips that
@@ -487,9 +488,10 @@ corners_E) gave means of +48.837 / -48.761% FS and +49.193 / -49.206% FS. Agains
 window, 100 + 256 differs by at most 0.020% FS in these four records and 100 + 128 by at most
 0.055% FS.
 
-loop_dc and loop_abs therefore take 100 + 256 periods. loop_zero, which runs 21 times for the
-offset row, takes 100 + 128, within 0.029% FS at zero input. loop_tone keeps 300 settling
-periods before its 4,096-period record, and loop_overload its 320 periods after the overload.
+loop_dc and loop_abs then took 100 + 256 periods, and loop_zero, which runs 21 times for the
+offset row, 100 + 128. The section "Records on the DAC groups" below shortens them again from new
+long records. loop_tone keeps 300 settling periods before its 4,096-period record, and
+loop_overload its 320 periods after the overload.
 
 The tone with e1
 ----------------
@@ -557,4 +559,118 @@ neither within 1 dB of the reference nor outside it. Deciding it needs more refe
 at 2.2 hours of one core each, or the 2^14-point record. HD2 and HD3 agree within 2 dB except
 in one reference record's HD3. Every record meets the 56 dB of tone_sndr, and CI's 61.7 dB is
 the lowest of the six. The open item is loop_convergence in signoff/pending.
+
+DAC groups on fingered switches
+-------------------------------
+
+A loop period evaluates every device at each of its 390 to 450 time points, and DAC1's eight
+units and DAC2's three, which always switch together, were 77 of about 210 devices. Each group
+now keeps its units' current devices (circuits/dac_source.spice, one a unit) and shares one
+switch (circuits/dac_switch.spice) with a finger per unit: every switch device has ``nf`` equal
+to the unit count at the unit's finger width. A lone device of eight 0.42/1 um fingers carries
+the current of eight 0.42/1 um devices to within 1 ppm at tt (dc sweep of the gate, one device
+each), while one 3.36/1 um device without fingers carries 2 to 8% more. The kit scales a
+device's corner shift of V_t by its total width, so at ss and ff a finger's V_t sits up to 40
+mV nearer typical than a lone unit's; the current devices are untouched, so the group current
+still equals its units' (rows dac1_units and dac2_units, at most 0.04% apart at the three
+corners, dac bench).
+
+The 60-period deck of the loop at tt (loop_zero netlist, INT1 extracted, three runs at a time on
+the 8-core machine) gave these counts, and the two bitstreams were equal bit for bit:
+
+.. list-table::
+   :header-rows: 1
+
+   * - DACs
+     - accepted / rejected points
+     - Newton iterations
+     - device load time
+     - CPU
+   * - repeated units
+     - 25,006 / 9,213
+     - 102,571
+     - 31.4 s
+     - 43.7 s
+   * - units on fingered switches
+     - 25,425 / 9,282
+     - 103,769
+     - 20.0 s
+     - 27.2 s
+
+The step count is unchanged and the cost falls with the devices, to 0.62 of the repeated units'.
+KLU on top of the groups took 27.5 s against 29.2 s in a pair of runs side by side, under 6%,
+and is not used. ``bypass=1`` nearly doubled the points (45,163) and took longer, and is not
+used either.
+
+loop_dc at ss_cold and ff_hot (signoff sim, 100 + 256 periods, INT1 extracted) read -0.686 /
++0.767% FS and -0.708 / +0.711% FS with the repeated units (levels from the operating point's full
+scale) and -0.684 / +0.770% FS and -0.711 / +0.726% FS with the groups (levels from the running
+loop's full scale, section below).
+
+Records on the DAC groups
+-------------------------
+
+loop_zero with the groups and the plan's 300 + 1,024 periods at tt, mismatch samples 1 to 6
+(signoff sim of a scratch copy of the deck, INT1 extracted, run zero_long), read -1.297, -0.909,
++0.539, -0.479, -0.552 and -1.567% FS, within 0.003 to 0.033% FS of zero_E's repeated units in
+the same samples. Shorter windows of the same bitstreams differ from the long one by:
+
+.. list-table::
+   :header-rows: 1
+
+   * - settle + record (periods)
+     - largest difference over the 6 runs (% FS)
+   * - 100 + 512
+     - 0.007
+   * - 100 + 256
+     - 0.016
+   * - 50 + 256
+     - 0.009
+   * - 100 + 128
+     - 0.047
+   * - 50 + 128
+     - 0.051
+   * - 25 + 128
+     - 0.094
+   * - 0 + 128
+     - 0.784
+
+The 128-period record sets the spread, and 50 periods of settling from the level start are as
+good as 100. loop_zero therefore takes 50 + 128 periods, within 0.051% FS against the ±5% FS of
+the offset row, and loop_dc and loop_abs take 100 + 128 for each level, which corners_E above
+shows within 0.055% FS against the ±2% FS of their rows.
+
+loop_dc reads full scale in the running loop at zero input over periods 64 to 128, as loop_tone
+does, then runs +0.5 FS and -0.5 FS in one transient, each level with its own settling. At the
+three corners the applied levels were 0.4989 to 0.4994 of their records' full scale (rows
+dc_level_positive and dc_level_negative): DAC1's current is about 0.2% higher at ±0.5 FS than
+at zero input. A first try that halted one transient with ``stop when`` and went on with
+``resume`` after each change of level printed "Too many iterations without convergence" at the
+first halt, and was dropped.
+
+Warm-started sweeps
+-------------------
+
+signoff runs ngspice in HSPICE compatibility (``ngbehavior=hsa``), in which ngspice 45 solves
+every point of a ``dc`` sweep as a new operating point instead of starting Newton from the point
+before. From that cold start Newton fails in INT1's common-mode sense pair (its tail nodes went
+to -22 V between iterations), so every point of the int1, int2 and comparator sweeps fell back
+to gmin stepping, at about 190 iterations a point. The int2 sweeps took 18 of the bench's 19 s
+and the comparator's 1,001-point trip sweep 91 s a run. The earlier reading that the
+comparator's inverters caused it was wrong: without both comparators the int2 sweep still
+stepped gmin at every point, and without INT1 it did not.
+
+ngspice sets the mode when it reads a netlist. Before their sweeps these benches read a
+placeholder circuit with ``ngbehavior`` unset (``circbyline``), which clears the run-time mode,
+and ``setcirc 2`` returns to the bench's circuit, whose models were bound in HSPICE mode and
+stay so. Each point then starts from the one before, as the sweeps were written to do: a
+continuous sweep follows one branch, so a second stable state shows as a zero or negative slope
+rather than as a jump between solutions. The sweeps also run at reltol 1e-4, which keeps solver
+noise out of the slopes. In the int2 deck at tt the gmin steps fell from 205 to 0 in the
+sweeps, its CPU time from 18 to 1.1 s, and gin_min_us moved by 3e-6 of its value (0.83174 uS);
+the int1 deck at three corners and the comparator's trip at three corners read as before to the
+printed digits (int1 gin_min_us 0.44373, 0.21213, 0.46936; trip +4.86, +40.43, -44.82 nA). A
+.nodeset on the common-mode loop alone left 10 to 133 of 203 points stepping gmin. Should a later
+ngspice stop clearing the mode this way, the sweeps fall back to gmin stepping and only get
+slower.
 
