@@ -133,6 +133,10 @@ meas tran ip_low find ip at=$&tfall_end
 meas tran ip_high find ip at=$&trise_end
 meas tran in_high find in at=$&tfall_end
 meas tran in_low find in at=$&trise_end
+let ip2 = i(vm2p) * 1e6
+let in2 = i(vm2n) * 1e6
+meas tran i2p_high find ip2 at=$&trise_end
+meas tran i2n_high find in2 at=$&tfall_end
 let band = 0.01 * (ip_high - ip_low)
 let err_p_fall = abs(ip - ip_low) - band
 let err_n_fall = abs(in - in_high) - band

@@ -183,7 +183,7 @@ Comparator trip current over its 10 nA target
 CI over 3 CPU-hours
    The whole signoff run must stay under 3 CPU-hours so that CI lands on a 2-core machine within
    120 minutes. Resolving the flip-flop's steps raised a loop period from 0.15 to 0.26 s to 0.55
-   to 0.83 s of one core. Three attempts so far:
+   to 0.83 s of one core. The first three attempts:
 
    - The int1 and int2 g_in sweeps went from 5 to 20 mV steps, within 0.3% of the finer figure
      at tt, for a third of their cost (about 8 and 20 s a run, 279 runs).
@@ -194,22 +194,42 @@ CI over 3 CPU-hours
      place of a 100 ps grid (389 against 435 points a period), and trtol 1, since trtol 2 left
      2 flips in about 2,900 edges on the flip-flop alone.
 
-   The loop benches still hold about 15,000 periods (loop_tone's 4,524 and loop_overload's 3,072
-   among them). In the CI run of ba9ed47 (clean clone, 8 cores) the spec check's runs took
-   15,376 s of wall time summed over runs, from their run folders' times: loop_zero 3,946 s
-   (21 runs), loop_tone 2,887 s (one run, started at 972 s, so the check took 3,865 s), int2
-   2,269 s (93 runs), loop_overload 1,767 s, loop_dc 1,504 s, loop_abs 1,379 s and int1 982 s.
-   With the faults check (833 s of wall time) the whole run is over the 3 CPU-hours. That run's
-   CPU line read zero, because ``times`` ran in a pipe; .ci/run now prints the signoff CPU time.
+   The CI run of 2ca11da still took 19,806 s of signoff CPU time (5.5 CPU-hours) on the 8-core
+   machine. Two causes were found and mended:
 
-   Two cheaper settings were measured and not yet applied. KLU in place of the default sparse
-   solver takes a loop period from 0.64 to 0.56 s (278 periods of loop_tone at tt, one run each
-   on a quiet machine), but solves another operating point for the flip-flop, so every
-   bitstream moves. In the int2 bench the two ±1 V g_in sweeps take 18 of its 19 s: every point
-   needs about 190 Newton iterations, at 20, 10 and 5 mV steps alike and whatever itl2, gmin or
-   rshunt. Without the comparator, or without INT1, a point takes 2 iterations, and the
-   comparator's input pair with its first inverter alone converges as fast, so the cause lies
-   in the comparator's later inverters with INT1 in place. It is not found yet.
+   - Every point of the int1, int2 and comparator dc sweeps fell back to gmin stepping at about
+     190 Newton iterations, because signoff runs ngspice in HSPICE compatibility, where each dc
+     point is solved from scratch, and from scratch Newton fails in INT1's common-mode sense
+     pair. The earlier reading, the comparator's inverters, was wrong: the int2 sweep still
+     stepped gmin with both comparators removed. Fix: the benches read a placeholder circuit
+     with the compatibility unset before their sweeps, so each point starts from the one
+     before (doc/convergence.rst). The int2 sweeps fell from 18 to 1.1 s and the comparator
+     bench from 91 s to a few s a run, with every figure as before to the printed digits.
+   - DAC1's eight units and DAC2's three, which switch together, were 77 of about 210 devices
+     evaluated at every time point of a loop period. Fix: each group keeps its units' current
+     devices on one switch with a finger per unit, which carries the same currents; a loop
+     period costs 0.62 of what it did.
+
+   With the records shortened again where new long records show them to hold (loop_zero 50 +
+   128, the DC benches 100 + 128 a level), the CI run of this design is in the README.
+   KLU (under 6% with the groups) and ``bypass`` (twice the time points) were measured and not
+   used.
+
+DC rows' levels set from the operating point
+   loop_dc set its input to half of DAC1's current at the operating point, which holds the bit
+   static, and judged the error against the running loop's full scale. In the CI run of 2ca11da
+   the rows therefore ran at 0.4977, 0.4952 and 0.4992 FS at tt, ss_cold and ff_hot. Fix: the
+   levels come from full scale read at zero input in the running loop, and the own rows
+   dc_level_positive and dc_level_negative hold them between 0.495 and 0.505 of the record's own
+   full scale (0.4989 to 0.4994 at the three corners, signoff sim).
+
+Start-up judged INT1's input node by its voltage
+   bias_startup took INT1's consumer at 90% of in_p's live voltage, where the diode carries
+   about 59% of its current. Fix: a copy of the in_p diode on a bench-only buffer of in_p gives
+   the diode's current without loading the node, and t90 is read on it. The diode reaches 90% of
+   its current at 9.3 to 13.3 us over the 18 corners, temperatures and supplies (signoff sim), so
+   it is never the slowest consumer: the worst t90 stays 18.0 us, from INT1's bias line at
+   ss_cold, 85 C and 1.62 V.
 
 INT1's input noise over its budget
    int1.inoise_pa, the input-referred noise of INT1 with DAC1 in 10 kHz, is 352 pA at tt and up to

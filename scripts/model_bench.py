@@ -1,0 +1,100 @@
+#!/usr/bin/env python3
+"""Command bench model: characterises the blocks at signoff's corner and runs the model's tone."""
+
+import argparse
+import math
+import sys
+from pathlib import Path
+
+import bitstream
+import model_blocks
+import model_fit
+import model_run
+from model_blocks import ModelError
+
+TONE_POINTS = 2 ** 14
+TONE_BIN = 29               # prime, with its third harmonic (87) inside the 128-bin band
+SETTLE_PERIODS = 512
+TONE_LEVEL = 0.5            # of full scale, -6 dBFS
+NOISE_SEED = 20261224       # fixed, so every corner and run draws the same sequence
+FIT_LIMIT_DB = 1.0          # largest magnitude error of a fit up to FIT_CHECK_HZ
+FIT_LIMIT_DEG = 10.0
+
+
+def characterise(env):
+    """Model parameters at the corner, and figures that describe how they were found."""
+    frequency, h1, noise_frequency, noise_density = model_blocks.integrator1(env)
+    frequency2, h2 = model_blocks.integrator2(env)
+    levels = model_blocks.dac(env)
+    quantizer = model_blocks.comparator(env)
+    clock_to_q_ns = model_blocks.flip_flop(env)
+
+    fits = {"int1": model_fit.fit_integrator(frequency, h1, "INT1"),
+            "int2": model_fit.fit_integrator(frequency2, h2, "INT2")}
+    parameters = {}
+    figures = {}
+    for block, fit in fits.items():
+        for name in ("gain", "p1_hz", "p2_hz", "z1_hz", "z2_hz"):
+            parameters[f"{block}_{name}"] = fit[name]
+        figures[f"{block}_gain_db"] = 20 * math.log10(fit["gain"])
+        figures[f"{block}_p1_hz"] = fit["p1_hz"]
+        figures[f"{block}_p2_hz"] = fit["p2_hz"]
+        figures[f"{block}_fit_error_db"] = fit["fit_error_db"]
+        figures[f"{block}_fit_error_deg"] = fit["fit_error_deg"]
+        if fit["fit_error_db"] > FIT_LIMIT_DB or fit["fit_error_deg"] > FIT_LIMIT_DEG:
+            raise ModelError(
+                f"{block}: two poles and two zeros miss its .ac by {fit['fit_error_db']:.2f} dB "
+                f"and {fit['fit_error_deg']:.1f} deg up to {model_fit.FIT_CHECK_HZ:.3g} Hz")
+
+    parameters.update(levels)
+    parameters["dac_delay_ns"] = clock_to_q_ns + levels["dac_delay_ns"]
+    parameters.update(quantizer)
+    figures.update({
+        "fs_ua": 1e6 * (levels["dac1_p_a"] + levels["dac1_n_a"]) / 2,
+        "clock_to_q_ns": clock_to_q_ns,
+        "loop_delay_ns": parameters["dac_delay_ns"],
+        "cmp_delay_ns": quantizer["cmp_delay_ns"],
+        "cmp_trip_na": 1e9 * quantizer["cmp_trip_a"],
+        "noise_pa": 1e12 * model_fit.band_rms(noise_frequency, noise_density, 1.0,
+                                              bitstream.BAND_HZ),
+    })
+    return parameters, figures, (noise_frequency, noise_density)
+
+
+def write_noise(folder, noise, periods):
+    sequence = model_fit.noise_sequence(noise[0], noise[1], periods, model_run.FS_HZ, NOISE_SEED)
+    return model_run.write_noise(folder, sequence)
+
+
+def tone(folder, parameters, noise):
+    periods = SETTLE_PERIODS + TONE_POINTS
+    noise_file = write_noise(folder, noise, periods)
+    model_run.write_parameters(folder, parameters, noise_file, NOISE_SEED)
+    full_scale = (parameters["dac1_p_a"] + parameters["dac1_n_a"]) / 2
+    tone_hz = TONE_BIN / (TONE_POINTS * model_run.PERIOD_S)
+    bits = model_run.run_model(folder, "tone", periods, tone_a=TONE_LEVEL * full_scale,
+                               tone_hz=tone_hz)
+    bitstream.check_tone_bin(TONE_BIN, TONE_POINTS, model_run.FS_HZ, bitstream.BAND_HZ)
+    result = bitstream.spectrum(bits[-TONE_POINTS:], model_run.FS_HZ, bitstream.BAND_HZ, TONE_BIN)
+    bitstream.write_spectrum_csv(Path(folder) / "spectrum.csv", result)
+    return {"sndr_db": result.sndr_db, "tone_dbfs": result.tone_dbfs, "tone_bin": TONE_BIN,
+            "noise_seed": NOISE_SEED}
+
+
+def main(argv=None):
+    argparse.ArgumentParser(description=__doc__).parse_args(argv)
+    try:
+        env = model_blocks.environment()
+        folder = Path(env["SIGNOFF_DIR"])
+        parameters, figures, noise = characterise(env)
+        figures.update(tone(folder, parameters, noise))
+    except (ModelError, OSError) as error:
+        print(f"model: {error}", file=sys.stderr)
+        return 1
+    for name, value in figures.items():
+        print(f"{name} = {value}" if isinstance(value, int) else f"{name} = {value:.6g}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
