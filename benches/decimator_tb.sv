@@ -31,7 +31,7 @@ module decimator_tb;
 
   always #(PERIOD_NS / 2) clk = ~clk;
 
-  standin_modulator modulator (
+  hip_mirror_model modulator (
     .clk  (clk),
     .iin_a(iin_a),
     .dout (model_dout),
@@ -95,33 +95,6 @@ module decimator_tb;
     end
     $fclose(out_file);
     $finish;
-  end
-
-endmodule
-
-// STAND-IN MODULATOR
-// Ideal second-order loop with the ports of hip_mirror_model, until the model is in place.
-module standin_modulator (
-  input  logic clk,
-  input  real  iin_a,
-  output logic dout,
-  output real  ifs_a
-);
-
-  real state1 = 0.0;
-  real state2 = 0.0;
-  real feedback;
-
-  initial begin
-    ifs_a = 2e-6;
-    dout = 1'b0;
-  end
-
-  always @(posedge clk) begin
-    feedback = dout ? 1.0 : -1.0;
-    state2 = state2 + 0.5 * (state1 - feedback);
-    state1 = state1 + 0.5 * (iin_a / ifs_a - feedback);
-    dout <= (state2 >= 0.0);
   end
 
 endmodule

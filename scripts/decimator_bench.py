@@ -11,7 +11,7 @@ import numpy as np
 
 ROOT = Path(__file__).resolve().parents[1]
 RTL = ["rtl/sinc3_decimator.sv"]
-BENCH = ["benches/decimator_tb.sv"]
+BENCH = ["benches/decimator_tb.sv", "model/hip_mirror.sv"]
 RESET_BENCH = ["benches/decimator_reset_tb.sv"]
 
 RATIO = 32
