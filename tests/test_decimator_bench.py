@@ -97,8 +97,7 @@ def test_word_one_edge_off_fails(tmp_path, shift, extra):
 def test_bits_one_edge_off_fail(tmp_path):
     bits = np.random.default_rng(7).integers(0, 2, 257)
     words_at = {edge: word for edge, word in aligned(bits[1:]).items()}
-    failures, _, _ = bench.compare(*bench.read_log(write_log(tmp_path / "log.txt", bits[:256], words_at), 256))
-    assert failures >= 6
+    assert bench.compare(*bench.read_log(write_log(tmp_path / "log.txt", bits[:256], words_at), 256)) == (8, 8, 8)
 
 
 # LOG FILES
