@@ -3,7 +3,8 @@ CONFIG := signoff/hip_mirror.toml
 TONE_OUT := build/tone
 TONE_LONG_OUT := build/tone_long
 
-.PHONY: setup tone tone-long devices crossings test signoff layout clean
+.PHONY: setup tone tone-long devices crossings model-sweep dc-transfer datasheet-plots power \
+	decimator decimator-flow test signoff layout clean
 
 # SET-UP
 setup:
@@ -35,6 +36,34 @@ crossings: setup layout
 	@rm -rf build/crossings
 	signoff sim signoff/crossings/crossings.toml int1 int2 dac comparator bias_startup \
 	  --corner ff_hot_low,ss_cold_fastpass,ff_hot_slowpass --samples 0 --out build/crossings
+
+# MODEL'S LONG RECORDS AT THREE CORNERS, TOO LONG FOR CI (doc/model.rst)
+model-sweep: setup layout
+	@rm -rf build/model_sweep
+	signoff sim $(CONFIG) model_sweep --corner tt,ss_cold,ff_hot --out build/model_sweep
+
+# DC TRANSFER ON TRANSISTORS, NINE LEVELS AT THREE CORNERS, TOO LONG FOR CI (doc/model.rst)
+dc-transfer: setup layout
+	@rm -rf build/dc_transfer
+	signoff sim $(CONFIG) loop_transfer --corner tt,ss_cold,ff_hot --out build/dc_transfer
+
+# DATASHEET CURVES FROM THE RUNS ALREADY IN build/, NO SIMULATION
+datasheet-plots:
+	$(PYTHON) scripts/plot_datasheet.py model-sweep build/model_sweep doc/model_sndr_level.png
+	$(PYTHON) scripts/plot_datasheet.py dc-transfer build/dc_transfer doc/dc_transfer.png
+	$(PYTHON) scripts/plot_datasheet.py decimator doc/decimator_response.png
+
+# SUPPLY POWER BY BLOCK AT TYPICAL, FOR THE DATASHEET
+power: setup layout
+	@rm -rf build/power
+	signoff sim $(CONFIG) power_split --corner tt --out build/power
+
+# DECIMATOR: ICARUS BENCH AND RESET TEST, THEN THE STOCK OPENROAD FLOW
+decimator:
+	$(PYTHON) scripts/decimator_bench.py
+
+decimator-flow:
+	bash flow/decimator.sh
 
 # TESTS
 test: setup

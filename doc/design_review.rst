@@ -4,7 +4,7 @@ Design review
 The plan was reviewed before design work by reviewers who had only the requirements and the plan.
 Each finding below is a failing case they could show, with the fix now in the design and the bench,
 row or run that answers it. A second review of the plan added cases S1 to S3, and the review of
-the first loop added F1 to F6. Figures come from ``signoff sim`` runs of the schematic (kit
+the first loop added F1 to F6, and the review of the drawn loop G1 to G7. Figures come from ``signoff sim`` runs of the schematic (kit
 models, estimated wire loads) or, where it says so, with INT1 extracted. Rows marked "CI run" were
 met or missed in the CI run of ``signoff run`` of the first loop, on the schematic, unless an F
 row gives a newer run. "Not run yet" says why.
@@ -196,3 +196,58 @@ row gives a newer run. "Not run yet" says why.
        three corners (doc/convergence.rst). CPU time is printed by .ci/run.
      - CI wall time in the README: 4,815 s for the whole run of ba9ed47 on 8 cores, over the
        30-minute aim and the 3 CPU-hours (ci_time in signoff/pending).
+   * - G1
+     - A DAC path that is off conducts backwards once its output falls, because its switched
+       source sits near vdd - V_t: one unit at ff, 85 C, 1.98 V sources 18.6 nA at 0.7 V and
+       182 nA at 0.6 V.
+     - Medium
+     - Not mended yet: the unit's off path is redesigned together with INT1's redraw, since
+       both change what loop_overload's nodes reach.
+     - Open as dac_off_path in signoff/pending. The running loop holds INT1's nodes near
+       0.9 V and every overload row is met at every corner (CI run of 6c87c95).
+   * - G2
+     - loop_dc set its levels from full scale at the operating point: the rows ran at 0.4977,
+       0.4952 and 0.4992 FS.
+     - Medium
+     - Full scale read at zero input in the running loop (periods 64 to 128), then both levels
+       in one transient.
+     - Own rows dc_level_positive and dc_level_negative (0.495 to 0.505 FS of the record's own
+       full scale), CI run of 6c87c95: 0.4989 to 0.4994 at the three corners.
+   * - G3
+     - INT1's common-mode loop had no stability figure.
+     - Medium
+     - The int1 bench steps 100 nA with 100 ns edges into both inputs and prints
+       cm_overshoot_pct.
+     - Locked row int1_cm_stability at every corner and 30 samples, extracted INT1, CI run of
+       6c87c95: 0.54 to 11.9% against 20%, worst at ff_hot.
+   * - G4
+     - Start-up judged INT1's input node by 90% of its voltage, where its diode carries about
+       59% of its current.
+     - Medium
+     - A copy of the in_p diode on a bench-only buffer of in_p gives the diode's current, and t90
+       is read on it.
+     - Row startup, CI run of 6c87c95: the diode reaches 90% at 9.3 to 13.3 us, never the
+       slowest consumer; the worst t90 is 18.03 us, from INT1's bias line at ss_cold, 85 C,
+       1.62 V.
+   * - G5
+     - INT1's diode pair and cross pair stand as adjacent single devices, not common-centroid.
+     - Medium
+     - Not done yet: INT1 is redrawn with each pair interleaved ABBA, together with the input
+       noise and pole targets that the same redraw serves.
+     - Open as int1_common_centroid in signoff/pending.
+   * - G6
+     - CI was over what a 2-core machine can land: 19,806 s of signoff CPU time in the CI run of
+       2ca11da.
+     - High
+     - The dc sweeps of int1, int2 and the comparator start each point from the one before;
+       DAC1 and DAC2 share one fingered switch a group; records shortened where long records
+       show them to hold (doc/convergence.rst, doc/failures.rst).
+     - .ci/run on a clean clone of 6c87c95: signoff CPU time 8,296 s and signoff wall time
+       2,384 s, .ci/run 40 minutes in all; loop_tone took 36.7 minutes against its 90. The
+       30-minute aim stays open as ci_time.
+   * - G7
+     - A generated deck of 11,296 lines was committed.
+     - Low
+     - make devices writes it into build/.
+     - git ls-files holds no generated deck; benches/int1_devices.spice is gone.
+

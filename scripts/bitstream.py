@@ -405,6 +405,7 @@ def overload_figures(after_pos, after_neg, iin_pos_a, ifs_pos_a, iin_neg_a, ifs_
         figures[f"recovery_{name}_periods"] = recovery_periods(after, ideal)
         figures[f"mean_{name}"] = mean
         figures[f"error_{name}_pct"] = 100 * (mean - ideal)
+        figures[f"level_{name}"] = abs(ideal)
     figures["fs_ua"] = 1e6 * (ifs_pos_a + ifs_neg_a) / 2
     return figures
 

@@ -11,9 +11,12 @@ import model_blocks
 import model_run
 from model_blocks import BENCHES, CIRCUITS, ModelError
 
+# As loop_zero and loop_dc: 50 settling periods at zero input, 100 at each level, 128 averaged
+ZERO_SETTLE_PERIODS = 50
 SETTLE_PERIODS = 100
 RECORD_PERIODS = 128
 LEVEL = 0.5
+ZERO_SEGMENT = ZERO_SETTLE_PERIODS + RECORD_PERIODS
 SEGMENT = SETTLE_PERIODS + RECORD_PERIODS
 PERIOD_S = model_run.PERIOD_S
 
@@ -26,7 +29,8 @@ def loop_deck(env):
     circuit += model_blocks.circuit_of(BENCHES / "loop_steps.spice")
     circuit += model_blocks.circuit_of(BENCHES / "loop_stimulus.spice")
     circuit += ["iin 0 iin_p pwl(0 0 100u 0 100.001u 0)"]
-    zero_stop = SEGMENT * PERIOD_S
+    zero_stop = ZERO_SEGMENT * PERIOD_S
+    zero_from = ZERO_SETTLE_PERIODS * PERIOD_S
     record_from = SETTLE_PERIODS * PERIOD_S
     neg_start = SEGMENT * PERIOD_S
     neg_record = (SEGMENT + SETTLE_PERIODS) * PERIOD_S
@@ -39,8 +43,8 @@ def loop_deck(env):
         "* ZERO INPUT; FULL SCALE OVER ITS RECORD",
         f"tran 781.25n {zero_stop:.9g}",
         "let idac1 = i(v.xmod.vsense_d1p) + i(v.xmod.vsense_d1n)",
-        f"meas tran ifs_zero_a avg idac1 from={record_from:.9g} to={zero_stop:.9g}",
-        f"meas tran vdd_v avg v(vdd) from={record_from:.9g} to={zero_stop:.9g}",
+        f"meas tran ifs_zero_a avg idac1 from={zero_from:.9g} to={zero_stop:.9g}",
+        f"meas tran vdd_v avg v(vdd) from={zero_from:.9g} to={zero_stop:.9g}",
         "",
         "* +0.5 FS, THEN -0.5 FS",
         "* Set before linearize, which makes a new plot without these vectors.",
@@ -73,7 +77,7 @@ def transistor_means(env):
         bitstream.check_step(times, period)
         return bitstream.to_bits(volts, vdd)
 
-    zero = bitstream.windowed_mean(bits("loop_zero.txt"), SETTLE_PERIODS, RECORD_PERIODS)
+    zero = bitstream.windowed_mean(bits("loop_zero.txt"), ZERO_SETTLE_PERIODS, RECORD_PERIODS)
     dc = bits("loop_dc.txt")
     positive = bitstream.windowed_mean(dc, SETTLE_PERIODS, RECORD_PERIODS)
     negative = bitstream.windowed_mean(dc, SEGMENT + SETTLE_PERIODS, RECORD_PERIODS)
@@ -85,10 +89,10 @@ def transistor_means(env):
 def model_means(folder, parameters, noise, iin_pos, iin_neg):
     noise_file = model_bench.write_noise(folder, noise, 2 * SEGMENT)
     model_run.write_parameters(folder, parameters, noise_file, model_bench.NOISE_SEED)
-    zero = model_run.run_model(folder, "agree_zero", SEGMENT)
+    zero = model_run.run_model(folder, "agree_zero", ZERO_SEGMENT)
     dc = model_run.run_model(folder, "agree_dc", 2 * SEGMENT, level_a=iin_pos, step_a=iin_neg,
                              step_period=SEGMENT)
-    return {"zero": bitstream.windowed_mean(zero, SETTLE_PERIODS, RECORD_PERIODS),
+    return {"zero": bitstream.windowed_mean(zero, ZERO_SETTLE_PERIODS, RECORD_PERIODS),
             "pos": bitstream.windowed_mean(dc, SETTLE_PERIODS, RECORD_PERIODS),
             "neg": bitstream.windowed_mean(dc, SEGMENT + SETTLE_PERIODS, RECORD_PERIODS)}
 

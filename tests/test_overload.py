@@ -168,7 +168,7 @@ def test_post_overload(tmp_path, streams, capsys, monkeypatch):
     folder = overload_folder(tmp_path, *streams)
     result = figures(run_here(bitstream_post, ["overload"], capsys, monkeypatch, folder=folder))
     assert set(result) == {"recovery_pos_periods", "recovery_neg_periods", "mean_pos", "mean_neg",
-                           "error_pos_pct", "error_neg_pct", "fs_ua"}
+                           "error_pos_pct", "error_neg_pct", "fs_ua", "level_pos", "level_neg"}
     assert 25 - EARLY <= result["recovery_pos_periods"] <= 25
     assert 40 - EARLY <= result["recovery_neg_periods"] <= 40
     assert abs(result["error_pos_pct"]) < 0.1
@@ -213,3 +213,11 @@ def test_post_overload_garbled_file(tmp_path, streams, capsys, monkeypatch):
     completed = run_here(bitstream_post, ["overload"], capsys, monkeypatch, folder=folder)
     assert completed.returncode != 0
     assert "bits_pos.txt line 201" in completed.stderr
+
+
+def test_post_overload_levels(tmp_path, streams, capsys, monkeypatch):
+    # Unequal currents, so a level taken from the wrong side or sign shows
+    folder = overload_folder(tmp_path, *streams, ifs_pos_a=2.004e-6, iin_neg_a=-0.996e-6)
+    result = figures(run_here(bitstream_post, ["overload"], capsys, monkeypatch, folder=folder))
+    assert result["level_pos"] == pytest.approx(1 / 2.004, rel=1e-4)
+    assert result["level_neg"] == pytest.approx(0.498, rel=1e-4)
