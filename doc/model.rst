@@ -1,0 +1,195 @@
+Model and datasheet curves
+==========================
+
+The real-number model (model/hip_mirror.sv) runs the whole loop in Icarus at one corner. Each
+integrator is two poles and two zeros fitted to its own .ac, the DAC levels and the loop delay
+come from the dac and flip-flop benches, the comparator from its trip current and delay, and
+INT1's input noise from its .noise as a seeded sequence of one value a clock period. The command
+benches that fit it (model, model_agree, model_sweep) characterise the blocks through signoff's
+netlists, so INT1 is its extracted layout and every other block its schematic.
+
+SNDR against input level
+------------------------
+
+``make model-sweep`` runs bench model_sweep at tt, ss_cold and ff_hot into build/model_sweep.
+At each corner it fits the model, then applies a tone in bin 29 of 2^14 points (2.27 kHz) at
+-80 to 0 dBFS in 5 dB steps, each after 512 settling periods, and reads the SNDR in 10 kHz from
+a Blackman FFT of the last 2^14 bits. A level is left unmeasured when its largest in-band bin
+lies more than one bin from the tone, or the tone's centre more than 0.05 bin off bin 29.
+
+.. image:: model_sndr_level.png
+
+doc/model_sndr_level.png is from the model, run build/model_sweep of 2026-12-24 on commit
+64f55e0, fitted at each corner with INT1 extracted and the other blocks schematic.
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - full scale
+     - peak SNDR
+     - at
+     - lowest level with SNDR above 0 dB
+     - dynamic range
+     - low-level slope
+   * - tt
+     - 1.995 uA
+     - 62.8 dB
+     - -5 dBFS
+     - -65 dBFS (3.2 dB)
+     - at least 65 dB
+     - 1.04 dB/dB
+   * - ss_cold
+     - 1.525 uA
+     - 63.3 dB
+     - -5 dBFS
+     - -60 dBFS (2.4 dB)
+     - at least 60 dB
+     - 1.25 dB/dB
+   * - ff_hot
+     - 2.723 uA
+     - 63.9 dB
+     - -5 dBFS
+     - -55 dBFS (11.1 dB)
+     - at least 55 dB
+     - 1.11 dB/dB
+
+At 0 dBFS the loop overloads and the SNDR falls to 43.5 to 44.2 dB at every corner.
+
+We quote the dynamic range as the lowest level of the unbroken run down from the peak whose SNDR
+is above 0 dB, with an unmeasured level counted as below 0 dB. It is therefore a lower bound on a
+5 dB grid. A line of slope one through the low levels would give the level at which the SNDR
+reaches 0 dB, but the levels from -65 to -30 dBFS follow such a line only at tt. There it reaches
+0 dB at -68.1 dBFS, which agrees with the -6.7 dB measured at -75 dBFS. At ss_cold and ff_hot the
+SNDR rises 1.25 and 1.11 dB per dB over the same levels, because the in-band noise grows as the
+input falls (at ss_cold from -71.9 dBFS at a -30 dBFS input to -63.5 dBFS at -60 dBFS). At ff_hot
+a spur in bin 16 (1.25 kHz) is larger than the tone at -75 and -80 dBFS, and the -60 dBFS tone
+missed the centre check by 0.002 bin, so the 55 dB there is the most pessimistic of the three.
+The low-level points also scatter by up to 5 dB from one level to the next at tt (13.3 dB at
+-60 dBFS and 7.0 dB at -55 dBFS). We have not separated the cause, and idle tones of the
+second-order loop at small inputs are the likely one.
+
+``python3 scripts/plot_datasheet.py model-sweep build/model_sweep doc/model_sndr_level.png``
+prints these figures for each corner.
+
+DC transfer
+-----------
+
+The model
+~~~~~~~~~
+
+model_sweep also runs 21 DC inputs from -1.0 to +1.0 uA in 0.1 uA steps, each with 512 settling
+and 4,096 averaged periods (triangular window). The error is the bitstream mean less the input
+over the model's full scale. It is zero at zero input and grows linearly with the input, a gain
+error of -1.18% at tt and -1.20% at ss_cold and ff_hot, with offsets under 0.006% FS. The largest
+errors over ±1 uA, from dc_transfer.csv of the same run, are:
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - largest error
+     - at
+   * - tt
+     - -0.59% FS
+     - +1 uA
+   * - ss_cold
+     - +0.80% FS
+     - -1 uA
+   * - ff_hot
+     - -0.45% FS
+     - +1 uA
+
+The error in % FS is largest at ss_cold because ±1 uA is the largest fraction of its full
+scale there (0.66 FS).
+
+On transistors
+~~~~~~~~~~~~~~
+
+benches/loop_transfer.spice (bench loop_transfer) runs the whole modulator on transistors. It
+reads full scale at zero input in the running loop (64 settling and 64 averaged periods), then
+steps the sensor current through -1.0 to +1.0 uA in 0.25 uA steps in one transient, each level
+with 100 settling and 128 averaged periods, as loop_dc. Each level's error is its bitstream mean
+less the input over DAC1's current averaged over the same record. The post (``plot_datasheet.py
+transfer-post``) prints every level's error and the largest magnitude, and writes transfer.csv
+into the run folder. ``make dc-transfer`` runs it at tt, ss_cold and ff_hot into
+build/dc_transfer, about 20 minutes of one core a corner.
+
+.. image:: dc_transfer.png
+
+doc/dc_transfer.png is from transistors, INT1 extracted and the other blocks schematic, run
+build/dc_transfer of 2026-12-24 (signoff sim of loop_transfer on commit 64f55e0).
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - full scale at zero input
+     - error at -1 uA
+     - error at +1 uA
+     - gain error
+   * - tt
+     - 1.986 uA
+     - +0.73% FS
+     - -0.68% FS
+     - -1.45%
+   * - ss_cold
+     - 1.517 uA
+     - +1.00% FS
+     - -0.93% FS
+     - -1.49%
+   * - ff_hot
+     - 2.714 uA
+     - +0.52% FS
+     - -0.61% FS
+     - -1.48%
+
+The largest magnitudes are 0.73, 1.00 and 0.61% FS, all at the ends of the range and within the
+±2% FS of rows sensor_positive and sensor_negative. As in the model, the error is a gain error,
+with offsets under 0.04% FS from a straight-line fit, and it is about 0.3 points larger on
+transistors than in the model. Each level's full scale stays within 0.33% of the zero-input
+figure. Means of records this long lie within 0.055% FS of the plan's 300 + 1,024 periods at
+±0.5 FS (doc/convergence.rst).
+
+Decimator response
+------------------
+
+The sinc3 decimator (rtl/sinc3_decimator.sv) divides the 1.28 MHz bitstream by 32, so its
+magnitude response is
+
+.. math::
+
+   |H(f)| = \left| \frac{\sin(32 \pi f / f_s)}{32 \sin(\pi f / f_s)} \right|^3,
+   \qquad f_s = 1.28\ \mathrm{MHz}.
+
+.. image:: decimator_response.png
+
+The droop at the 10 kHz band edge is 2.73 dB. The first null is at the 40 kS/s output rate, and
+the 30 to 40 kHz that folds into the band is attenuated by at least 31.3 dB. The curve is also
+computed from the impulse response that the decimator bench checks every RTL word against in
+Icarus (three boxes of 32, 94 taps summing to 32,768, each word ending on the last bit of its
+block with no latency), and the two agree within 1e-11 dB. No separate impulse run of the RTL
+was made for this figure. ``python3 scripts/plot_datasheet.py decimator
+doc/decimator_response.png`` draws it and fails if the two disagree by more than 1e-6 dB.
+
+Spectrum at tt
+--------------
+
+.. image:: spectrum_tt.png
+
+doc/spectrum_tt.png is the loop_tone spectrum at tt from the CI run of .ci/run on a clean clone
+of commit 6c87c95, whose circuits and loop benches the present commit keeps unchanged. INT1 is
+simulated from its extracted layout and every other block from its schematic. The record is
+4,096 periods after 300 settling, with the tone in bin 7 (2.19 kHz) applied at -6.03 dBFS of the
+record's full scale. The SNDR in 10 kHz is 65.5 dB, and the lobes at the second and third
+harmonics sum to -78.8 and -74.2 dBFS, noise included. It was drawn by scripts/plot_spectrum.py
+from the clone's build/signoff/hip_mirror/spec/loop_tone/tt/spectrum.csv, with the title shown.
+Note that ``make tone`` writes doc/spectrum_tt.png from its own run.
+
+Redrawing
+---------
+
+``make datasheet-plots`` redraws doc/model_sndr_level.png, doc/dc_transfer.png and
+doc/decimator_response.png from build/model_sweep and build/dc_transfer without simulating, and
+fails if a corner's table is missing or malformed. ``make model-sweep`` and ``make dc-transfer``
+make those runs, and neither is in CI.
