@@ -58,7 +58,11 @@ row gives a newer run. "Not run yet" says why.
      - Rows int1_gain (29.6 to 31.4 dB over 3 corners and 30 samples) and int1_pole (1.18 to
        1.46 kHz, p1 T = 0.0058 to 0.0072 against a 0.005 target, still open; three attempts in
        doc/failures.rst). Row int2_gain, 22.6
-       to 23.5 dB. The model's SNDR is not run yet, because the model is not built.
+       to 23.5 dB. Row sndr (model, fitted at each corner with INT1 extracted, 2^14 points at
+       -6 dBFS with noise from .noise), CI run of 4367040: 62.7, 63.0 and 63.3 dB at tt, ss_cold
+       and ff_hot; the model's DC gain error of about -1.2% of reading is that of the fitted
+       integrator gains, and it agrees with the transistor loop within 0.12% FS at -0.5, 0 and
+       +0.5 FS (rows agree_*).
    * - L1
      - The comparator's diode pair starves at ss_cold.
      - High
@@ -107,8 +111,9 @@ row gives a newer run. "Not run yet" says why.
      - A floating DAC source stores charge and stretches the loop delay.
      - Medium
      - The switched source is pulled to cut-off when the path is off.
-     - dac bench at tt: the unit settles to 1% in 9.3 ns. The model's loop delay is not run yet,
-       because the model is not built.
+     - dac bench at tt: the unit settles to 1% in 9.2 ns. The model carries the flip-flop's
+       clock to Q plus the DAC's charge-equivalent delay, 3.9 ns at tt, 4.9 ns at ss_cold and
+       2.9 ns at ff_hot (bench model, CI run of 4367040).
    * - B3
      - Whole-loop transients overrun CI.
      - Medium
@@ -134,7 +139,10 @@ row gives a newer run. "Not run yet" says why.
      - High
      - Two's-complement output with +32768 saturated to +32767, full internal width, and
        constant-one and constant-zero bitstreams in the bench.
-     - Not built yet. The rule stands in the decimator's entry in signoff/pending.
+     - rtl/sinc3_decimator.sv saturates +32768 to +32767 with 17 bits inside. Row
+       decimator_bench (CI run of 4367040): 0 words off a numpy reference over the model at
+       -6 dBFS and at a DC input and over constant-one and constant-zero streams; the planted
+       fault decimator_no_saturation, which drops the saturation, is caught.
    * - F1
      - The loop benches stepped across the kit flip-flop's clock edges in 0.1 to 0.3 ns, so
        master and slave conducted together and Q followed D.

@@ -11,7 +11,7 @@ positive.
  iin_p (5 pF)  iin_n (5 pF)                                     clk 1.28 MHz
    |             |                                                   |
    v             v     y1 (diff)              y2 (single)            v
- [INT1 p|n] --------------------> [INT2 p|n] ------------> [COMP] --> [DFF] --> dout
+ [INT1 p|n] --------------------> [INT2 p|n] ------------> [COMP] --> [DFF] --> dout --> [SINC3 /32] --> data_out, valid
    ^   \__ DAC1, 8 units             ^   \__ DAC2, 3 units, crossed           |
    +---------------------------------+----------- bit, bit_b -----------------+
  [BIAS] beta multiplier with start-up feeds every block
@@ -27,56 +27,39 @@ bitstream mean in ±1 coding equals the input current over full scale.
 | bias reference | circuits/bias_ref.spice | NMOS beta multiplier on res_high_po, start-up that turns off, decoupled DAC gate lines |
 | first integrator | circuits/integrator1.spice, layout/integrator1.tcl | gm-cancelled mirror integrator, 48.7 pF of MIM a side, cascoded outputs, a common-mode loop on its sources and latch clamps; drawn in Magic |
 | second integrator | circuits/integrator2.spice | same technique, single-ended output into the comparator |
-| DAC unit | circuits/dac_unit.spice | complementary 0.25 uA cascoded sink, steered by switches at its cascodes' sources |
+| DAC | circuits/dac_source.spice, circuits/dac_switch.spice, circuits/dac_unit.spice | 0.25 uA current devices, one a unit; a complementary cascoded steering switch with a finger per unit, switched at its cascodes' sources; the unit is one of each |
 | comparator | circuits/comparator.spice | diode-connected CMOS pair, then three inverters |
-| modulator | circuits/modulator.spice | the loop, with sky130_fd_sc_hd__dfxtp_1, a clock buffer and 8 + 3 DAC units |
+| modulator | circuits/modulator.spice | the loop, with sky130_fd_sc_hd__dfxtp_1, a clock buffer, DAC1 (8 units on an 8-finger switch) and DAC2 (3 units, crossed) |
+| model | model/hip_mirror.sv | real-number SystemVerilog model of the loop, fitted at each corner by scripts/model_bench.py |
+| decimator | rtl/sinc3_decimator.sv, flow/decimator.sh | sinc3 decimator by 32 to 16-bit words at 40 kS/s, through the stock OpenROAD flow on sky130hd |
 
 ## Results
 
-Every figure below comes from the CI run of .ci/run on a clean clone of commit ba9ed47, whose
-circuits, layout script and CI benches the present commit keeps unchanged. In that run INT1 is
-simulated from its extracted layout (capacitance only) in every bench, and every other block from
-its transistor schematic (kit models, junction areas and estimated wire loads). No figure comes
-from the model, which is not built yet. The run ended hip_mirror's spec check OPEN, with 25 of 36
-items passed and every failed item in signoff/pending, and integrator1 PASS.
+The datasheet, doc/datasheet.md, holds every row with its figure, limit, corners and source,
+the pins, the operating range, power by block, the noise estimate and the decimator's droop. Its
+figures come from the CI run of .ci/run on a clean clone of commit 4367040, in which both
+configurations ended SIGNOFF PASS: hip_mirror with all 41 rows met and its 5 planted faults
+caught, integrator1 with DRC, LVS, extraction and its rows. INT1 is simulated from its extracted
+layout (capacitance only) in every bench, and every other block from its schematic (kit models,
+junction areas and estimated wire loads). The main figures of that run:
 
-| row | limit | figure | bench, corners |
+| row | limit | figure | source |
 | --- | --- | --- | --- |
-| INT1 DC current gain | at least 26 dB | 29.44 to 30.84 dB | int1, 3 corners x 30 samples |
-| INT1 least input conductance, ±1 V, common mode held and free | above 0 | 0.161 uS | int1, 3 corners x 30 samples |
-| INT2 DC current gain | at least 20 dB | 22.84 to 23.49 dB | int2, 3 corners |
-| INT2 least input conductance, ±1 V | above 0 | 0.234 uS | int2, 3 corners x 30 samples |
-| INT1 / INT2 pole | at most 2.55 / 20 kHz | 1.14 to 1.44 / 9.25 to 12.96 kHz | int1, int2, 3 corners |
-| bitstream error at +0.5 / -0.5 FS | within ±2% FS | -0.71 / +0.77% FS worst | loop_dc, 3 corners |
-| bitstream error at a fixed +1 / -1 uA | within ±2% FS | -0.90 / +0.95% FS worst | loop_abs, 3 corners |
-| full scale in the running loop | 1.25 to 3.2 uA | 1.52 to 2.72 uA | loop_dc, 3 corners |
-| zero-input mean, 20 mismatch samples | within ±5% FS | -1.59 to +1.54% FS | loop_zero, tt |
-| total power | at most 120 uW | 86.8 uW | loop_zero, tt |
-| tone level | -6.2 to -5.8 dBFS | -6.03 dBFS | loop_tone, tt |
-| SNDR at -6 dBFS, 2^12 points | at least 56 dB | 61.7 dB | loop_tone, tt |
-| comparator delay, rise / fall | at most 60 ns | 36.9 / 41.1 ns worst | comparator, 3 corners |
-| bias start-up t90 | at most 20 us | 12.2 to 18.0 us | bias_startup, 3 corners x 2 temperatures x 3 supplies |
-| recovery after +2 / -2 FS for 100 us | at most 128 periods | 67 / 59 periods worst | loop_overload, 3 corners |
-| mean after the overload, +0.5 / -0.5 FS | within ±2% FS | -0.75 / +0.82% FS worst | loop_overload, 3 corners |
-| flip-flop Q edges off the clock edge | 0 | 0 | ff_steps, 3 corners |
+| SNDR at -6 dBFS, tt | at least 56 dB | 65.5 dB (2^12 points) | transistors, noiseless |
+| SNDR at -6 dBFS, three corners | at least 56 dB | 62.7 to 63.3 dB (2^14 points) | model, noise from .noise |
+| model less transistors at -0.5, 0, +0.5 FS | within ±1% FS | -0.12 to +0.07% FS | model and transistors |
+| INT1 DC current gain | at least 26 dB | 29.46 to 30.85 dB over 3 corners x 30 samples | INT1 extracted |
+| INT2 DC current gain | at least 20 dB | 22.84 to 23.49 dB | schematic |
+| bitstream error at ±0.5 FS | within ±2% FS | -0.76 / +0.81% FS worst | transistors |
+| zero-input mean, 20 samples | within ±5% FS | -1.59 to +1.49% FS | transistors |
+| total power at tt | at most 120 uW | 86.9 uW | transistors |
+| comparator delay | at most 60 ns | 41.1 ns worst | schematic |
+| bias start-up | at most 20 us | 18.0 us worst | transistors |
+| decimator bench, reset, route, slack | 0, 0, 0, at least 0 ns | 0, 0, 0, 0.14 ns worst (hold, fast) | RTL, OpenROAD flow |
 
-The same run printed these figures that have no row of their own, against the plan's design
-targets: INT1's input noise in 10 kHz is 353 pA at tt, 315 pA at ss_cold and 400 pA at ff_hot
-(target 300 pA), and the comparator's trip current is +4.9 nA at tt, +40.4 nA at ss_cold and
--44.8 nA at ff_hot (target 10 nA). Both are open in signoff/pending.
-
-doc/spectrum_tt.png is the spectrum of loop_tone at tt from `signoff sim` run tone_E, with the
-same circuits and benches (61.7 dB, HD2 at -77.4 dBFS). The flat in-band floor near -55 dBFS a bin
-of earlier runs was the benches': ngspice flipped the flip-flop's slave between clock edges, and
-the charge tolerance and trtol of benches/loop_steps.spice mend it (doc/failures.rst,
-doc/convergence.rst). The SNDR of these settings against tighter ones is in doc/convergence.rst.
-
-INT1 drawn (layout/integrator1.tcl, doc/integrator1_layout.png) is 342.6 x 237.2 um and passes
-the kit's DRC and LVS in signoff/integrator1.toml. Its extraction adds 5.27 pF of wiring
-capacitance, almost all of it from in_p and in_n to vss at the MIM plates (doc/integrator1_layout.rst).
-
-The CI run's own figures, every corner and mismatch sample, land in
-build/signoff/hip_mirror/spec/table.md and build/signoff/integrator1/spec/table.md.
+doc/model.rst records the model's SNDR against input level and the DC transfer on the model and
+on transistors (`make model-sweep`, `make dc-transfer`). The figures of each bench, every corner
+and sample, land in build/signoff/hip_mirror/spec/table.md and values.csv of a run.
 
 ## Use
 
@@ -90,11 +73,14 @@ make tone
 make test
 ```
 
-`make signoff` runs `signoff run` on every configuration in signoff/, as CI does. `make tone-long`
-runs the 2^14-period tone record on transistors, which is too long for CI. `make crossings` runs
-each block's shortest bench at the crossings of the ranges (doc/crossings.rst), and `make devices`
-the per-device current sigma of INT1's input devices (doc/design_review.rst, R1); neither is in
-CI.
+`make signoff` runs `signoff run` on every configuration in signoff/, as CI does. These targets
+are not in CI: `make tone-long` runs the 2^14-period tone record on transistors; `make
+model-sweep` the model's SNDR against input level and its DC transfer at three corners, and `make
+dc-transfer` the DC transfer on transistors, whose curves `make datasheet-plots` draws
+(doc/model.rst); `make power` the supply power by block; `make crossings` each block's shortest
+bench at the crossings of the ranges (doc/crossings.rst); `make devices` the per-device current
+sigma of INT1's input devices (doc/design_review.rst, R1). `make decimator` and `make
+decimator-flow` run the decimator's bench and its OpenROAD flow on their own.
 
 The project needs these tools:
 
@@ -103,6 +89,8 @@ The project needs these tools:
   items in signoff/pending, which CI prints.
 - ngspice with the SKY130 kit under $PDK_ROOT.
 - Magic, Netgen and KLayout, for INT1's layout (`make layout`) and its DRC and LVS.
+- Icarus Verilog (iverilog, vvp) for the model and the decimator's benches, and OpenROAD with
+  Yosys and the OpenROAD flow scripts under $FLOW_HOME for the decimator's flow.
 - Python 3 with numpy, scipy, matplotlib and pytest (requirements.txt). All four are served by the
   package registry as named.
 
@@ -110,27 +98,51 @@ The project needs these tools:
 
 signoff/hip_mirror.limits.toml and signoff/integrator1.limits.toml are copies of the locked limits
 and are never edited. signoff/hip_mirror.toml includes the first and adds the benches, the leaf
-blocks as cells (INT1 with its layout), the project's own rows and three planted faults.
-signoff/integrator1.toml, of kind analog, holds the drawn INT1 alone: DRC, LVS, extraction, the
-int1 bench on the extracted netlist at every corner and sample, and a planted layout fault. The
-benches are plain ngspice decks in benches/. The loop benches share benches/loop_stimulus.spice
-and its time-step settings in benches/loop_steps.spice (bench-only breakpoints, charge tolerance,
-trtol and flip-flop node capacitance, doc/convergence.rst), which bench ff_steps checks on the kit
-flip-flop alone, and scripts/bitstream.py for the windowed mean, the running mean and the
-spectrum.
+blocks as cells (INT1 with its layout), the project's own rows and five planted faults (two in
+INT2 and INT1's pairs, one of them moving the model's SNDR, one in the loop's time steps and one
+in the decimator). signoff/integrator1.toml, of kind analog, holds the drawn INT1 alone: DRC,
+LVS, extraction, the int1 bench on the extracted netlist at every corner and sample, and a planted
+layout fault. The benches are plain ngspice decks in benches/, except the model's, the
+decimator's and power_split, which are command benches in scripts/ and flow/. The loop benches
+share benches/loop_stimulus.spice and its time-step settings in benches/loop_steps.spice
+(bench-only breakpoints, charge tolerance, trtol and flip-flop node capacitance,
+doc/convergence.rst), which bench ff_steps checks on the kit flip-flop alone, and
+scripts/bitstream.py for the windowed mean, the running mean and the spectrum. The model benches
+build their decks from the block benches themselves (scripts/model_blocks.py), so the model is
+fitted to the same drive and loads.
 
 ## CPU time
 
-With the flip-flop's steps resolved (doc/convergence.rst), one clock period of the whole loop
-costs 0.55 to 0.65 s of one core at tt with five to eight runs on the machine. loop_dc and
-loop_abs run 100 settling and 256 recorded periods, loop_zero 100 + 128, averaged with a
-triangular window, and their means lie within 0.055% FS of the plan's 300 + 1,024
-(doc/convergence.rst). loop_tone runs 128 + 300 + 4,096 periods. The 2^14-period record
-(`make tone-long`) is too long for CI and has no recorded result on the present circuit.
+One clock period of the whole loop costs 0.45 to 0.6 s of one core with eight runs on the
+machine, after the DAC groups cut it to 0.62 of the repeated units' (doc/convergence.rst). The DC
+benches run 100 settling and 128 averaged periods a level (loop_zero 50 + 128), within 0.055% FS
+of the plan's 300 + 1,024. loop_tone runs 128 + 300 + 4,096 periods and starts first. The dc
+sweeps of int1, int2 and the comparator start each point from the one before, which took int2's
+sweeps from 18 to 1.1 s (doc/failures.rst).
 
-In the CI run of ba9ed47 on the 8-core machine, `make signoff` took 4,815 s of wall time, and the
-spec check of hip_mirror 3,865 s of it, because loop_tone's single 2,887 s run starts after the
-int benches. Its runs lasted 15,376 s in sum, one core each. The whole run is therefore over the
-3 CPU-hours that a 2-core machine allows and over the 30-minute aim (ci_time in signoff/pending,
-doc/failures.rst). .ci/run prints the signoff wall time and its CPU time (user and system) as
-"CI: signoff wall time" and "CI: signoff CPU time".
+In .ci/run on a clean clone of 4367040 on the 8-core machine, the signoff run took 2,471 s of
+wall time and 9,806 s of CPU time (the lines "CI: signoff wall time" and "CI: signoff CPU time"),
+under the 3 CPU-hours that a 2-core machine allows, and .ci/run 42 minutes in all; loop_tone took
+about 36 minutes of its 90. The 30-minute aim is missed (ci_time in signoff/pending). The run
+folders' times, one core a run (scripts/run_times.py, which counts waiting on a loaded machine
+too, so its sum of 11,291 s exceeds the CPU time):
+
+| bench | runs | s |
+| --- | --- | --- |
+| loop_tone | 1 | 2,150 |
+| loop_zero | 21 | 1,819 |
+| loop_overload | 3 | 1,066 |
+| model_agree | 3 | 1,051 |
+| loop_dc | 3 | 777 |
+| loop_abs | 3 | 564 |
+| ff_steps | 3 | 263 |
+| int1 | 93 | 256 |
+| int2 | 93 | 198 |
+| model | 3 | 183 |
+| decimator_flow | 1 | 153 |
+| bias_startup, comparator, dac, decimator | 25 | 180 |
+| planted faults (builds and reruns) | | 2,351 |
+| integrator1: int1 | 90 | 280 |
+
+The earlier CI run of 6c87c95, before the model and the decimator, took 8,296 s of CPU and
+2,384 s of wall time; the run of 2ca11da took 19,806 s of CPU.
