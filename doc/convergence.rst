@@ -598,6 +598,9 @@ the 8-core machine) gave these counts, and the two bitstreams were equal bit for
      - 27.2 s
 
 The step count is unchanged and the cost falls with the devices, to 0.62 of the repeated units'.
+These two decks joined the units' current devices with no wire load of their own; the modulator
+puts an estimated 5 fF on DAC1's joined node and 2 fF on DAC2's, which every run below and every
+CI run carries.
 KLU on top of the groups took 27.5 s against 29.2 s in a pair of runs side by side, under 6%,
 and is not used. ``bypass=1`` nearly doubled the points (45,163) and took longer, and is not
 used either.

@@ -231,6 +231,22 @@ Start-up judged INT1's input node by its voltage
    it is never the slowest consumer: the worst t90 stays 18.0 us, from INT1's bias line at
    ss_cold, 85 C and 1.62 V.
 
+INT2's model fit stuck in a local minimum
+   The model's first fit of INT2's .ac, started from its -3 dB point with no zeros, missed it by
+   1.32 dB and 7.6 degrees up to 2 MHz (bench model at tt), over the model bench's 1 dB and 10
+   degree limits, so the bench failed. INT2 has a pole-zero doublet near 120 to 200 kHz that a
+   single start does not find, and the zeros' bounds clipped them above 167 kHz. Fix: starts with
+   a second pole and a zero tried over 10 kHz to 10 MHz in either half plane, the bounds on the
+   logarithmic parameters only, and a fit up to 10 MHz: 0.16 dB and 0.76 degrees at tt, and
+   at most 0.22 dB and 1.0 degree at the three corners (CI run of 4367040).
+
+One transient halted at each level change
+   A first loop_dc halted one transient with ``stop when`` at each change of level and went on
+   with ``resume``. ngspice printed "Too many iterations without convergence" at the first halt,
+   though the run went on, and the model_agree bench that reads such lines as failures would
+   have failed on it. Fix: a zero-input transient for full scale, then one transient whose PWL
+   input holds both levels, which costs the same periods.
+
 INT1's input noise over its budget
    int1.inoise_pa, the input-referred noise of INT1 with DAC1 in 10 kHz, is 352 pA at tt and up to
    399 pA at ff_hot against the 300 pA budget (int1 bench, schematic). Per-device .noise at tt
