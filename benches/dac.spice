@@ -22,11 +22,14 @@ csrcp a1p 0 5p
 csrcn a1n 0 5p
 
 * OUTPUT HOLDING VOLTAGE
-* INT1's input node is a 2/20 NMOS diode and pair device at 1.5 uA each, so
-* a replica diode at 1.5 uA gives its voltage at the corner (0.90 V at tt),
-* which vhold takes before the analyses below.
+* INT1's input node is a diode stack and a pair stack at 1.5 uA each, so a
+* replica of its diode stack at 1.5 uA gives its voltage at the corner (0.88 V
+* at tt), which vhold takes before the analyses below.
 ireplica 0 vrep 1.5u
-xmrep vrep vrep 0 0 sky130_fd_pr__nfet_01v8 w=2 l=20 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xmrepa vrep vrep r1 0 sky130_fd_pr__nfet_01v8 w=8 l=20 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xmrepb r1 vrep r2 0 sky130_fd_pr__nfet_01v8 w=8 l=20 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xmrepc r2 vrep r3 0 sky130_fd_pr__nfet_01v8 w=8 l=20 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xmrepd r3 vrep 0 0 sky130_fd_pr__nfet_01v8 w=8 l=20 ad=2.32 as=2.32 pd=16.58 ps=16.58
 vhold hold 0 0.9
 
 * Ammeters: current into each ammeter's first node is current sunk by the DAC.
@@ -40,7 +43,7 @@ vm2n hold d2n 0
 * CLOCK AND BIT DRIVERS
 * The bit toggles every clock period (781.25 ns), through 1 kohm and kit cells,
 * so bit_b lags bit by one inverter as in the modulator.
-vclk clk 0 pulse(0 {vdd} 0 1n 1n 780.25n 1562.5n)
+vclk clk 0 dc 0 pulse(0 {vdd} 0 1n 1n 780.25n 1562.5n)
 rclk clk clkr 1k
 xdrv clkr 0 0 vdd vdd bit sky130_fd_sc_hd__inv_1
 xinv bit 0 0 vdd vdd bit_b sky130_fd_sc_hd__inv_1
@@ -48,7 +51,7 @@ xout bit 0 0 vdd vdd dout sky130_fd_sc_hd__buf_1
 
 * LONE UNIT
 * Its own ammeters give the unit and off-path figures, and the groups are held to it.
-xunit vdd 0 u1p u1n bit bit_b vbn_dac vcas dac_unit
+xunit 0 u1p u1n bit bit_b vbn_dac vcas dac_unit
 
 * DAC1: 8 UNITS ON ONE 8-FINGER SWITCH, AS IN THE MODULATOR
 xs1_1 m1 vbn_dac 0 dac_source
@@ -59,13 +62,13 @@ xs1_5 m1 vbn_dac 0 dac_source
 xs1_6 m1 vbn_dac 0 dac_source
 xs1_7 m1 vbn_dac 0 dac_source
 xs1_8 m1 vbn_dac 0 dac_source
-xd1 vdd 0 d1p d1n bit bit_b m1 vcas dac_switch fingers=8
+xd1 0 d1p d1n bit bit_b m1 vcas dac_switch fingers=8
 
 * DAC2: 3 UNITS ON ONE 3-FINGER SWITCH
 xs2_1 m2 vbn_dac 0 dac_source
 xs2_2 m2 vbn_dac 0 dac_source
 xs2_3 m2 vbn_dac 0 dac_source
-xd2 vdd 0 d2p d2n bit bit_b m2 vcas dac_switch fingers=3
+xd2 0 d2p d2n bit bit_b m2 vcas dac_switch fingers=3
 
 * ESTIMATED WIRE LOADS
 cwu1p u1p 0 50f
@@ -89,7 +92,7 @@ cwm2 m2 0 2f
 .option method=gear
 
 .control
-save v(bit) v(hold) v(vrep) i(vm1p) i(vm1n) i(vmdp) i(vmdn) i(vm2p) i(vm2n)
+save v(vdd) v(bit) v(hold) v(vrep) i(vm1p) i(vm1n) i(vmdp) i(vmdn) i(vm2p) i(vm2n)
 
 * HOLDING VOLTAGE
 op
@@ -165,6 +168,30 @@ let charge_rise_fc = q_rise * 1e9
 let charge_fc = (charge_fall_fc + charge_rise_fc) / 2
 let delay_ns = -charge_fc / (ip_high - ip_low + in_high - in_low)
 print charge_fall_fc charge_rise_fc charge_fc delay_ns
+
+* PATHS OVER THE NODE RANGE
+* Every output held anywhere from ground to vdd, which holds every voltage that the integrators'
+* nodes reach in loop_overload (it prints their range), with the bit static at 1 and then at 0.
+* The lone unit's off path is the row; DAC1's group is printed beside it.
+let vdd_v = v(vdd)[0]
+set vdd_level = $&vdd_v
+dc vhold 0 $vdd_level 0.01
+let on_p_low_na = i(vm1p)[0] * 1e9
+let on_p_high_na = i(vm1p)[length(i(vm1p)) - 1] * 1e9
+let off_n_max_na = vecmax(abs(i(vm1n))) * 1e9
+let group_off_n_max_na = vecmax(abs(i(vmdn))) * 1e9
+print on_p_low_na on_p_high_na off_n_max_na group_off_n_max_na
+set off_n_max = $&off_n_max_na
+
+alter vclk dc = $vdd_level
+dc vhold 0 $vdd_level 0.01
+let on_n_low_na = i(vm1n)[0] * 1e9
+let on_n_high_na = i(vm1n)[length(i(vm1n)) - 1] * 1e9
+let off_p_max_na = vecmax(abs(i(vm1p))) * 1e9
+let group_off_p_max_na = vecmax(abs(i(vmdp))) * 1e9
+print on_n_low_na on_n_high_na off_p_max_na group_off_p_max_na
+let off_max_na = max(off_p_max_na, $off_n_max)
+print off_max_na
 .endc
 
 .end

@@ -48,6 +48,11 @@ let int1_vd = v(iin_p) - v(iin_n)
 let int2_vd = v(xmod.y1p) - v(xmod.y1n)
 meas tran int1_swing_pos_v max int1_vd
 meas tran int2_swing_pos_v max int2_vd
+* Node range of both integrators' inputs, which the DAC outputs share
+let node_low = vecmin(min(min(v(iin_p), v(iin_n)), min(v(xmod.y1p), v(xmod.y1n))))
+let node_high = vecmax(max(max(v(iin_p), v(iin_n)), max(v(xmod.y1p), v(xmod.y1n))))
+set node_low_pos = $&node_low
+set node_high_pos = $&node_high
 meas tran vdd_v avg v(vdd) from=$&mean_from_s to=$&stop_s
 linearize v(dout)
 wrdata bits_pos.txt v(dout)
@@ -61,6 +66,10 @@ let int1_vd = v(iin_p) - v(iin_n)
 let int2_vd = v(xmod.y1p) - v(xmod.y1n)
 meas tran int1_swing_neg_v min int1_vd
 meas tran int2_swing_neg_v min int2_vd
+let node_low_v = min(vecmin(min(min(v(iin_p), v(iin_n)), min(v(xmod.y1p), v(xmod.y1n)))), $node_low_pos)
+let node_high_v = max(vecmax(max(max(v(iin_p), v(iin_n)), max(v(xmod.y1p), v(xmod.y1n)))), $node_high_pos)
+let node_headroom_v = v(vdd)[0] - node_high_v
+print node_low_v node_high_v node_headroom_v
 linearize v(dout)
 wrdata bits_neg.txt v(dout)
 .endc

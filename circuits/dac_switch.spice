@@ -9,17 +9,20 @@
 * a finger's V_t sits up to 40 mV nearer typical than a lone unit's; the
 * current is set by the current devices, and the dac bench holds each group to
 * its units.
-.subckt dac_switch vdd vss out_p out_n bit bit_b m vcas fingers=1
+.subckt dac_switch vss out_p out_n bit bit_b m vcas fingers=1
 
 * P PATH, ON WHEN BIT = 1
 xmsp sp bit m vss sky130_fd_pr__nfet_01v8 w={0.42*fingers} l=0.15 nf={fingers}
 + ad={0.122*fingers} as={0.122*fingers} pd={1.42*fingers} ps={1.42*fingers}
-* Small cascode: little charge on sp, and less reverse leakage when off.
+* Small cascode: little charge on sp.
 xmcp out_p vcas sp vss sky130_fd_pr__nfet_01v8 w={0.42*fingers} l=1 nf={fingers}
 + ad={0.122*fingers} as={0.122*fingers} pd={1.42*fingers} ps={1.42*fingers}
-* Off: the cascode's source is pulled above the output, so the cascode is
-* cut off at once instead of creeping to cut-off with a subthreshold tail.
-xmup vdd bit_b sp vss sky130_fd_pr__nfet_01v8 w={0.42*fingers} l=0.15 nf={fingers}
+* Off: sp is shorted to the output, so the cascode carries nothing at any
+* output voltage. A pull-up to vdd here fed current back into a low output
+* through the cascode. The short has no supply behind it, and the charge it
+* moves onto sp returns at the next turn-on. Low V_t, so it still reaches the
+* output at 1.62 V and -20 C.
+xmbp out_p bit_b sp vss sky130_fd_pr__nfet_01v8_lvt w={0.42*fingers} l=0.15 nf={fingers}
 + ad={0.122*fingers} as={0.122*fingers} pd={1.42*fingers} ps={1.42*fingers}
 
 * N PATH, ON WHEN BIT = 0
@@ -27,7 +30,7 @@ xmsn sn bit_b m vss sky130_fd_pr__nfet_01v8 w={0.42*fingers} l=0.15 nf={fingers}
 + ad={0.122*fingers} as={0.122*fingers} pd={1.42*fingers} ps={1.42*fingers}
 xmcn out_n vcas sn vss sky130_fd_pr__nfet_01v8 w={0.42*fingers} l=1 nf={fingers}
 + ad={0.122*fingers} as={0.122*fingers} pd={1.42*fingers} ps={1.42*fingers}
-xmun vdd bit sn vss sky130_fd_pr__nfet_01v8 w={0.42*fingers} l=0.15 nf={fingers}
+xmbn out_n bit sn vss sky130_fd_pr__nfet_01v8_lvt w={0.42*fingers} l=0.15 nf={fingers}
 + ad={0.122*fingers} as={0.122*fingers} pd={1.42*fingers} ps={1.42*fingers}
 
 .ends dac_switch

@@ -39,6 +39,17 @@ DAC unit switched at the current device's source settled slowly
    the switches sit at the sources of the two cascodes, whose off source is pulled up to cut
    them off. The unit now settles in 6.6 to 10.3 ns.
 
+DAC off path fed a low output from vdd
+   The off path's switched source was pulled up to vdd - V_t to cut its cascode off. Once the
+   output node fell below about vcas - V_t, the output became the cascode's source and the
+   cascode passed the pull-up's current into the integrator's node. A lone unit held over
+   0.2 V to vdd - 0.2 V sourced up to 4.2 uA at ss_cold and 12.2 uA at ff_hot (dac bench,
+   schematic), where the running loop sits near 0.9 V but an overload drives INT1's nodes
+   lower. Fix: the pull-up is replaced by a low-V_t switch that shorts the off cascode's source
+   to its own output, so no supply stands behind the off path. Over the same range the off
+   path now carries at most 10 pA, turn-on is as fast as before, and the charge moved onto the
+   switched source at turn-off returns at the next turn-on.
+
 Trapezoidal integration gave a false tail in the DAC bench
    The ammeter currents showed a slow tail after the switched nodes stepped, which went away
    with Gear integration. Fix: the dac bench runs with ``method=gear``.

@@ -13,16 +13,17 @@ from pathlib import Path
 INSTANCES = 1000
 
 # Terminal voltages of INT1's operating point, int1 bench at tt on the schematic (op).
-V_INPUT = 0.892059      # in_p = in_n
-V_SOURCE_GATE = 0.472521  # ibias, the fixed PMOS sources' gate line
-V_ACTUATOR_GATE = 0.602416  # cmy, the common-mode actuators' gate line
+V_INPUT = 0.884045      # in_p = in_n
+V_SOURCE_GATE = 0.472544  # ibias, the fixed PMOS sources' gate line
+V_ACTUATOR_GATE = 0.600018  # cmy, the common-mode actuators' gate line
 
-# name, kind, w, l, gate node, source node, what the device is in circuits/integrator1.spice
+# name, kind, w, l, series devices, gate node, source node, what the device is in
+# circuits/integrator1.spice
 DEVICES = [
-    ("source", "pfet", 10, 20, "gsrc", "vdd", "one fixed PMOS source unit (xmsp1)"),
-    ("diode", "nfet", 2, 20, "nin", "0", "the diode (xmdp)"),
-    ("cross", "nfet", 1.92, 20, "nin", "0", "one device of the cross-coupled pair (xmxp)"),
-    ("actuator", "pfet", 8, 8, "gact", "vdd", "the common-mode actuator (xmap)"),
+    ("source", "pfet", 10, 20, 1, "gsrc", "vdd", "one fixed PMOS source unit (xmsp1)"),
+    ("diode", "nfet", 8, 20, 4, "nin", "0", "the diode stack (xmdpa to xmdpd)"),
+    ("cross", "nfet", 7.8, 20, 4, "nin", "0", "one stack of the cross-coupled pair (xmxpa to xmxpd)"),
+    ("actuator", "pfet", 8, 8, 1, "gact", "vdd", "the common-mode actuator (xmap)"),
 ]
 
 
@@ -38,16 +39,18 @@ def deck():
         f"vgact gact 0 {V_ACTUATOR_GATE}",
         "",
     ]
-    for name, kind, w, l, gate, source, what in DEVICES:
+    for name, kind, w, l, series, gate, source, what in DEVICES:
         area = 0.29 * w
         perimeter = 2 * w + 0.58
         body = source
         lines.append(f"* {what.upper()}, {INSTANCES} INSTANCES, DRAIN AT THE INPUT NODE")
         for k in range(INSTANCES):
             lines.append(f"v{name}{k} nin d{name}{k} 0")
-            lines.append(
-                f"x{name}{k} d{name}{k} {gate} {source} {body} sky130_fd_pr__{kind}_01v8 "
-                f"w={w:g} l={l:g} ad={area:.4g} as={area:.4g} pd={perimeter:.4g} ps={perimeter:.4g}")
+            nodes = [f"d{name}{k}"] + [f"s{name}{k}_{j}" for j in range(1, series)] + [source]
+            for j in range(series):
+                lines.append(
+                    f"x{name}{k}_{j} {nodes[j]} {gate} {nodes[j + 1]} {body} sky130_fd_pr__{kind}_01v8 "
+                    f"w={w:g} l={l:g} ad={area:.4g} as={area:.4g} pd={perimeter:.4g} ps={perimeter:.4g}")
         lines.append("")
     lines += [".control", "op"]
     for name, *_ in DEVICES:
