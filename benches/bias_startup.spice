@@ -55,11 +55,14 @@ xe3 0 y1n y1p bith bitl vbn_dac vcas dac_unit
 
 * INT1'S DIODE CURRENT
 * INT1 is simulated from its layout, whose devices are renumbered, so a copy of its in_p diode
-* (2/20 um) sits on a bench-only buffer of in_p and carries the diode's current without loading
-* the node.
-ecopy dcopy 0 in_p 0 1
-vmdiode dcopy drep 0
-xmrep drep drep 0 0 sky130_fd_pr__nfet_01v8 w=2 l=20 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* stack (four 8/20 um devices) sits on a bench-only buffer of in_p and carries the diode's
+* current without loading the node. Its channel current is read, because the stack's 5 pF of
+* gate charges at every DAC step and would swing an ammeter by 0.2 uA.
+ecopy drep 0 in_p 0 1
+xmrepa drep drep r1 0 sky130_fd_pr__nfet_01v8 w=8 l=20 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xmrepb r1 drep r2 0 sky130_fd_pr__nfet_01v8 w=8 l=20 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xmrepc r2 drep r3 0 sky130_fd_pr__nfet_01v8 w=8 l=20 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xmrepd r3 drep 0 0 sky130_fd_pr__nfet_01v8 w=8 l=20 ad=2.32 as=2.32 pd=16.58 ps=16.58
 
 * ESTIMATED WIRE LOADS
 * INT1's input nodes carry their wiring in INT1's extracted netlist.
@@ -79,7 +82,7 @@ cwcs vcas 0 100f
 .ic v(xbias.vbn)=0 v(xbias.vbp)=0 v(xbias.su)=0 v(vbn_dac)=0 v(vcas)=0
 
 .control
-save i(vsup) i(vmib1) i(vmib2) i(vmdac) i(vmdiode) v(in_p)
+save i(vsup) i(vmib1) i(vmib2) i(vmdac) v(in_p) @m.xmrepd.msky130_fd_pr__nfet_01v8[id]
 save @m.xbias.xms3.msky130_fd_pr__nfet_01v8[id] @m.xbias.xmbs.msky130_fd_pr__nfet_01v8[id]
 
 * LIVE VALUES AT THE FINAL SUPPLY
@@ -88,7 +91,7 @@ let live_int1_ua = i(vmib1) * 1e6
 let live_int2_ua = i(vmib2) * 1e6
 let live_dac_ua = i(vmdac) * 1e6
 let live_inp_v = v(in_p)
-let live_diode_ua = i(vmdiode) * 1e6
+let live_diode_ua = @m.xmrepd.msky130_fd_pr__nfet_01v8[id] * 1e6
 let live_supply_ua = -i(vsup) * 1e6
 print live_int1_ua live_int2_ua live_dac_ua live_inp_v live_diode_ua live_supply_ua
 set live_int1 = $&live_int1_ua
@@ -102,7 +105,7 @@ let int1 = i(vmib1) * 1e6
 let int2 = i(vmib2) * 1e6
 let dac = i(vmdac) * 1e6
 let inp = v(in_p)
-let diode = i(vmdiode) * 1e6
+let diode = @m.xmrepd.msky130_fd_pr__nfet_01v8[id] * 1e6
 let last = length(inp) - 1
 let end_int1_ua = int1[last]
 let end_int2_ua = int2[last]

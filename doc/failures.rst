@@ -59,6 +59,13 @@ Start-up pull-up drew current all the time
    operation. Fix: two long PMOS in series with their gates on the DAC gate line, which turn
    off once the core runs (0.2 nA at tt).
 
+Start-up read INT1's diode stack through an ammeter
+   With INT1's diodes as four-device stacks, the start-up bench's replica of the in_p diode
+   carried about 5 pF of gate, and its ammeter swung between 1.45 and 1.82 uA at every DAC step
+   while in_p stood still, so the last 90% crossing fell at the end of the record (59.99 us at
+   tt, 85 C, 1.8 V). Fix: the replica's channel current is read from the device, which gives
+   9.4 to 12.2 us for the diode at tt (schematic).
+
 INT1's input nodes made start-up slow
    After a late core start, 4 uA into INT1's 54 pF input nodes gave t90 of 23 to 29 us.
    Fix: a timed boost of four extra sink units on INT1's bias line for about 7 us, switched
