@@ -1,15 +1,16 @@
 # SIZES
-# type, w, l in um; every device of circuits/integrator1.spice, and the dummies
+# type, w, l in um; every device of circuits/integrator1.spice, and the dummies. The series
+# stacks are one entry each, for their four units a to d.
 array set size {
-    mdp   {n 2    20}
-    mdn   {n 2    20}
-    mxp   {n 1.92 20}
-    mxn   {n 1.92 20}
-    mop1  {n 2    20}
-    mop2  {n 2    20}
-    mon1  {n 2    20}
-    mon2  {n 2    20}
-    mdr   {n 2    20}
+    mdp   {n 8    20}
+    mdn   {n 8    20}
+    mxp   {n 7.8  20}
+    mxn   {n 7.8  20}
+    mop1  {n 8    20}
+    mop2  {n 8    20}
+    mon1  {n 8    20}
+    mon2  {n 8    20}
+    mdr   {n 8    20}
     mpb   {p 10   20}
     msp1  {p 10   20}
     msp2  {p 10   20}
@@ -35,18 +36,26 @@ array set size {
     map   {p 8    8}
     man   {p 8    8}
 }
-set cap_side 78                  ;# C1 unit, w = l
+set stacks {mdp mdn mxp mxn mop1 mop2 mon1 mon2 mdr}
+foreach stack $stacks {
+    foreach unit {a b c d} { set size($stack$unit) $size($stack) }
+}
+set cap_side 70                  ;# C1 unit, w = l
 set size(dumn) $size(mop1)
 set size(dump) $size(msp1)
 
 # CONNECTIVITY
 # drain gate source; the source of a device on its ring's net is strapped to the ring
 array set pins {
-    mdp  {in_p in_p vss}   mdn  {in_n in_n vss}
-    mxp  {in_p in_n vss}   mxn  {in_n in_p vss}
-    mop1 {csp in_p vss}    mop2 {csp in_p vss}
-    mon1 {csn in_n vss}    mon2 {csn in_n vss}
-    mdr  {vref vref vss}
+    mdpa  {in_p in_p dp1}    mdpb  {dp1 in_p dp2}      mdpc  {dp2 in_p dp3}      mdpd  {dp3 in_p vss}
+    mdna  {in_n in_n dn1}    mdnb  {dn1 in_n dn2}      mdnc  {dn2 in_n dn3}      mdnd  {dn3 in_n vss}
+    mxpa  {in_p in_n xp1}    mxpb  {xp1 in_n xp2}      mxpc  {xp2 in_n xp3}      mxpd  {xp3 in_n vss}
+    mxna  {in_n in_p xn1}    mxnb  {xn1 in_p xn2}      mxnc  {xn2 in_p xn3}      mxnd  {xn3 in_p vss}
+    mop1a {csp in_p op1_1}   mop1b {op1_1 in_p op1_2}  mop1c {op1_2 in_p op1_3}  mop1d {op1_3 in_p vss}
+    mop2a {csp in_p op2_1}   mop2b {op2_1 in_p op2_2}  mop2c {op2_2 in_p op2_3}  mop2d {op2_3 in_p vss}
+    mon1a {csn in_n on1_1}   mon1b {on1_1 in_n on1_2}  mon1c {on1_2 in_n on1_3}  mon1d {on1_3 in_n vss}
+    mon2a {csn in_n on2_1}   mon2b {on2_1 in_n on2_2}  mon2c {on2_2 in_n on2_3}  mon2d {on2_3 in_n vss}
+    mdra  {vref vref dr1}    mdrb  {dr1 vref dr2}      mdrc  {dr2 vref dr3}      mdrd  {dr3 vref vss}
     mpb  {ibias ibias vdd}
     msp1 {in_p ibias vdd}  msp2 {in_p ibias vdd}
     msn1 {in_n ibias vdd}  msn2 {in_n ibias vdd}
@@ -64,27 +73,40 @@ array set pins {
 }
 
 # FLOORPLAN
-# Rows from the bottom, each with its routing channel above it. In the NMOS array the
-# four devices of each side share one centroid, and so do the two output mirrors.
+# Rows from the bottom, each with its routing channel above it. The NMOS array is four rows of
+# stack units, point-symmetric about its centre: every stack, and each output mirror side, maps
+# onto itself under a half turn, so all pairs share one centroid. The p side sits on one
+# diagonal and the n side on the other, mirror images across the column of xmdr.
 set rows {
-    {array {dumn mop1 mon1 mdp mdn mdr mxn mxp mon2 mop2 dumn}}
-    {small {mcp mlp msa1 msa2 mta mtb msk mtc msb2 msb1 mln mcn | map mlx mdo mpt mly man}}
+    {array {dumn mop1a mop1b mxpa mdpa mdra mdna mxna mon1b mon1a dumn}}
+    {array {dumn mop1d mop1c mxpb mdpb mdrb mdnb mxnb mon1c mon1d dumn}}
+    {array {dumn mon2d mon2c mxnc mdnc mdrc mdpc mxpc mop2c mop2d dumn}}
+    {array {dumn mon2a mon2b mxnd mdnd mdrd mdpd mxpd mop2b mop2a dumn}}
+    {small {map mlx mdo | mcp mlp msa1 msa2 mta mtb msk mtc msb2 msb1 mln mcn | mpt mly man}}
     {array {dump msp1 msn1 mpb mpr msn2 msp2 dump}}
 }
 set ports {vdd vss in_p in_n out_p out_n ibias vcas}
-# Vertical spines on metal4 at the left; in_p and in_n run on metal5 to reach C1
-set spine_m4 {vss vdd ibias vref csp csn vcas out_p out_n}
-set core_x0 14.0
+set pairs {
+    diode  {mdp*}         {mdn*}
+    cross  {mxp*}         {mxn*}
+    mirror {mop1* mop2*}  {mon1* mon2*}
+}
+# Vertical spines on metal4, the n side's at the mirror image of the p side's on the right;
+# in_p and in_n run on metal5 at the left and right edges to reach C1
+set spine_m4 {vss vdd ibias vref vcas csp out_p}
+set spine_mirror {csn csp out_n out_p}
 set core_y0 84.0
-set cap_pitch 84.0
-set cap_x0 46.0
+set cap_pitch 76.0
+set cap_x0 42.0
 set track_pitch 0.9
+set riser_pitch 1.0
 
 # HELPERS
 proc ongrid {x} { return [format %.3f [expr {round($x / 0.005) * 0.005}]] }
 
 proc rect {layer x1 y1 x2 y2} {
-    box values [ongrid $x1]um [ongrid $y1]um [ongrid $x2]um [ongrid $y2]um
+    box values [ongrid [expr {min($x1, $x2)}]]um [ongrid [expr {min($y1, $y2)}]]um \
+        [ongrid [expr {max($x1, $x2)}]]um [ongrid [expr {max($y1, $y2)}]]um
     paint $layer
 }
 
@@ -161,35 +183,55 @@ proc stub {row net x y} {
     }
 }
 
-proc place {row name cx cy} {
-    global pins
+# A mirrored device has its drain on the left, so the n side is the p side's mirror image
+proc place {row name cx cy mirrored} {
+    global pins placed
     set g [geometry $name]
     dict with g {}
     set cell [device_cell $name]
     box values 0 0 0 0
     getcell $cell child 0 0 parent [ongrid $cx]um [ongrid $cy]um
+    set placed($name) [list [ongrid $cx] [ongrid $cy]]
     set ring [expr {$type eq "n" ? "vss" : "vdd"}]
+    set side [expr {$mirrored ? -1 : 1}]
 
     # ring strap and stub
-    stub $row $ring [expr {$cx - $rx}] [expr {$cy + $w / 2.0 + 0.45}]
+    stub $row $ring [expr {$cx - $side * $rx}] [expr {$cy + $w / 2.0 + 0.45}]
 
     # dummy, every terminal on its ring
     if {[string match dum* $name]} {
         rect m1 [expr {$cx - $rx}] [expr {$cy - $w / 2.0}] [expr {$cx - $sdx + 0.115}] [expr {$cy + $w / 2.0}]
         rect m1 [expr {$cx + $sdx - 0.115}] [expr {$cy - $w / 2.0}] [expr {$cx + $rx}] [expr {$cy + $w / 2.0}]
-        rect m1 [expr {$cx - $sdx - 0.115}] [expr {$cy + $w / 2.0 - 0.1}] \
-            [expr {$cx - $l / 2.0 + 0.3}] [expr {$cy + $gy + 0.115}]
+        rect m1 [expr {$cx - $side * ($sdx + 0.115)}] [expr {$cy + $w / 2.0 - 0.1}] \
+            [expr {$cx - $side * ($l / 2.0 - 0.3)}] [expr {$cy + $gy + 0.115}]
         return
     }
 
     lassign $pins($name) drain gate source
-    stub $row $drain [expr {$cx + $sdx}] $cy
+    stub $row $drain [expr {$cx + $side * $sdx}] $cy
     stub $row $gate $cx [expr {$cy + $gy}]
     if {$source eq $ring} {
-        rect m1 [expr {$cx - $rx}] [expr {$cy - $w / 2.0}] [expr {$cx - $sdx + 0.115}] [expr {$cy + $w / 2.0}]
+        rect m1 [expr {$cx - $side * $rx}] [expr {$cy - $w / 2.0}] \
+            [expr {$cx - $side * ($sdx - 0.115)}] [expr {$cy + $w / 2.0}]
     } else {
-        stub $row $source [expr {$cx - $sdx}] $cy
+        stub $row $source [expr {$cx - $side * $sdx}] $cy
     }
+}
+
+proc centroid {patterns} {
+    global placed
+    set count 0
+    set sum_x 0.0
+    set sum_y 0.0
+    foreach pattern $patterns {
+        foreach name [array names placed $pattern] {
+            lassign $placed($name) x y
+            set sum_x [expr {$sum_x + $x}]
+            set sum_y [expr {$sum_y + $y}]
+            incr count
+        }
+    }
+    return [format "%.3f %.3f" [expr {$sum_x / $count}] [expr {$sum_y / $count}]]
 }
 
 proc row_nets {members} {
@@ -212,8 +254,11 @@ proc row_nets {members} {
 load integrator1 -silent
 box values 0 0 0 0
 
+# Every row is centred on the middle of C1, between the in_p and in_n spines
+set axis [expr {$cap_x0 + 1.5 * $cap_pitch}]
 set y $core_y0
-set core_x1 $core_x0
+set core_x0 $axis
+set core_x1 $axis
 set index 0
 foreach row $rows {
     lassign $row style members
@@ -233,8 +278,10 @@ foreach row $rows {
     }
     set row_nets($index) $nets
 
-    set x $core_x0
+    # centres from the row's left edge
+    set x 0.0
     set previous ""
+    set slots {}
     foreach name $members {
         if {$name eq "|"} {
             set x [expr {$x + 3.0}]
@@ -250,11 +297,18 @@ foreach row $rows {
             if {$previous ne ""} { set x [expr {$x + $gap}] }
             set cx [expr {$x + [dict get $g hw]}]
         }
-        place $index $name $cx $cy
+        lappend slots $name $cx
         set x [expr {$cx + [dict get $g hw]}]
         set previous $name
     }
-    set core_x1 [expr {max($core_x1, $x)}]
+
+    set shift [ongrid [expr {$axis - $x / 2.0}]]
+    foreach {name cx} $slots {
+        set cx [expr {$cx + $shift}]
+        place $index $name $cx $cy [expr {$cx > $axis + 1.0}]
+    }
+    set core_x0 [expr {min($core_x0, $shift)}]
+    set core_x1 [expr {max($core_x1, $shift + $x)}]
     set y [expr {$top + 1.0 + $k * $track_pitch + 0.6}]
     incr index
 }
@@ -267,11 +321,66 @@ foreach net $spine_m4 {
     set spine_layer($net) m4
     set x [expr {$x + 1.0}]
 }
+foreach {net image} $spine_mirror {
+    set spine_x($net) [expr {2.0 * $axis - $spine_x($image)}]
+    set spine_layer($net) m4
+}
 set spine_x(in_p) 1.0
 set spine_layer(in_p) m5
-set spine_x(in_n) [expr {$cap_x0 + 3 * $cap_pitch + 44.0}]
+set spine_x(in_n) [expr {2.0 * $axis - $spine_x(in_p)}]
 set spine_layer(in_n) m5
 
+# RISERS
+# A net between two rows of the array climbs on metal4 from one track to the other. A riser
+# starts halfway between its ends and steps toward its lower end, clear of the risers before it.
+foreach key [array names track_span] {
+    lassign [split $key ,] row net
+    if {![info exists spine_x($net)]} { lappend net_rows($net) $row }
+}
+set wanted {}
+foreach net [array names net_rows] {
+    if {[llength $net_rows($net)] < 2} continue
+    set ends {}
+    foreach row [lsort -integer $net_rows($net)] {
+        lassign $track_span($row,$net) lo hi
+        lappend ends [expr {($lo + $hi) / 2.0}] $track_y($row,$net)
+    }
+    lassign [lrange $ends 0 1] x_low y_low
+    lassign [lrange $ends end-1 end] x_high y_high
+    set middle [expr {($x_low + $x_high) / 2.0}]
+    set direction [expr {$x_low < $middle - 0.01 ? -1 : ($x_low > $middle + 0.01 ? 1 : 0)}]
+    lappend wanted [list [expr {abs($x_high - $x_low)}] $net $middle $direction $y_low $y_high]
+}
+set risers {}
+foreach riser [lsort -real -index 0 [lsort -index 1 $wanted]] {
+    lassign $riser length net middle direction y_low y_high
+    for {set k 0} {1} {incr k} {
+        if {$direction == 0} {
+            set offset [expr {($k + 1) / 2 * ($k % 2 ? -1 : 1)}]
+        } else {
+            set offset [expr {$k * $direction}]
+        }
+        set x [ongrid [expr {$middle + $offset * $riser_pitch}]]
+        set clear 1
+        foreach other $risers {
+            lassign $other other_x other_low other_high
+            if {abs($other_x - $x) < $riser_pitch - 0.01 && $y_low < $other_high + 1.0 && $y_high > $other_low - 1.0} {
+                set clear 0
+                break
+            }
+        }
+        if {$clear} break
+    }
+    lappend risers [list $x $y_low $y_high]
+    foreach row $net_rows($net) {
+        lassign $track_span($row,$net) lo hi
+        set track_span($row,$net) [list [expr {min($lo, $x)}] [expr {max($hi, $x)}]]
+        via3 $x $track_y($row,$net)
+    }
+    rect m4 [expr {$x - 0.3}] [expr {$y_low - 0.3}] [expr {$x + 0.3}] [expr {$y_high + 0.3}]
+}
+
+# TRACKS
 foreach key [array names track_span] {
     lassign [split $key ,] row net
     lassign $track_span($key) lo hi
@@ -342,7 +451,7 @@ foreach {cy order direction} [list $bottom_cy {n p p n} -1 $top_cy {p n n p} 1] 
     lappend spine_y(vss) [expr {$cy - 8.0}] [expr {$cy + 8.0}]
 }
 
-foreach net [concat $spine_m4 {in_p in_n}] {
+foreach net [array names spine_x] {
     set ys [lsort -real $spine_y($net)]
     set lo [lindex $ys 0]
     set hi [lindex $ys end]
@@ -369,6 +478,10 @@ foreach net $ports {
 
 # OUTPUT
 puts [format "core: x %.2f to %.2f um, y %.2f to %.2f um" $core_x0 $core_x1 $core_y0 $core_y1]
+foreach {pair p_side n_side} $pairs {
+    puts "centroid $pair: p [centroid $p_side] um, n [centroid $n_side] um"
+}
+puts "centroid reference: [centroid mdr*] um"
 select top cell
 puts "integrator1 bounding box (internal units of 5 nm): [box values]"
 set out [expr {[info exists env(LAYOUT_DIR)] ? $env(LAYOUT_DIR) : "build/layout"}]
