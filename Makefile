@@ -1,10 +1,12 @@
 PYTHON ?= python3
+# A Python with KLayout's module, for the layout picture
+KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),python3)
 CONFIG := signoff/hip_mirror.toml
 TONE_OUT := build/tone
 TONE_LONG_OUT := build/tone_long
 
 .PHONY: setup tone tone-long devices crossings model-sweep dc-transfer datasheet-plots power \
-	decimator decimator-flow test signoff layout clean
+	decimator decimator-flow test signoff layout layout-plot clean
 
 # SET-UP
 setup:
@@ -82,6 +84,9 @@ layout:
 	rm -f build/layout/integrator1.gds
 	magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc layout/integrator1.tcl </dev/null
 	test -s build/layout/integrator1.gds
+
+layout-plot: layout
+	$(KLAYOUT_PYTHON) scripts/plot_int1_layout.py
 
 clean:
 	rm -rf build

@@ -20,10 +20,12 @@ Gain read from an operating point hides an over-cancelled pair
    26.3 dB and the step sign was right, while the voltage-forced sweep gave -0.71 uS.
    The operating point had settled in a state where the positive feedback looks stable.
    Fix: g_in is taken only from the voltage-forced sweep. The case is kept as planted faults:
-   int1_overcancel widens INT1's pair to 2.2 um in the netlist and in the drawing alike, so
-   LVS and DRC still pass, and is rebuilt with make layout, because hip_mirror.toml simulates
-   INT1 from its layout (g_in -0.66 to -0.72 uS and .ac gain 26.1 to 27.3 dB over the three
-   corners, extracted, signoff sim); int2_overcancel plants the same slip in INT2 (g_in -0.79
+   int1_overcancel widens every unit of INT1's cross stacks to 8.8 um, 1.1 times the diode,
+   in the netlist and in the drawing alike, so LVS and DRC still pass, and is rebuilt with make
+   layout, because hip_mirror.toml simulates INT1 from its layout (g_in -0.663 to -0.722 uS over
+   the three corners with 30 mismatch samples each, extracted, signoff sim; the .ac gain reads
+   27.1 dB at tt without mismatch, but 40 of the 90 samples read under 26 dB, down to
+   -46.2 dB); int2_overcancel plants the same slip in INT2 (g_in -0.79
    to -0.85 uS). INT1's drawing also carries a wiring fault of its own for LVS.
 
 Start-up bench started from its own nodeset
