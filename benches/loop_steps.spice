@@ -32,3 +32,8 @@ cff8 xmod.xdff.a_891_413# 0 2f
 cff9 xmod.xdff.a_975_413# 0 2f
 cff10 xmod.xdff.a_1017_47# 0 2f
 cff11 xmod.xdff.a_1059_315# 0 2f
+
+* SOLVER
+* KLU takes a loop period in 0.9 of the time of the default sparse solver, with the same time
+* points and bitstream (doc/convergence.rst). The block benches keep the default.
+.options klu
