@@ -602,13 +602,46 @@ These two decks joined the units' current devices with no wire load of their own
 puts an estimated 5 fF on DAC1's joined node and 2 fF on DAC2's, which every run below and every
 CI run carries.
 KLU on top of the groups took 27.5 s against 29.2 s in a pair of runs side by side, under 6%,
-and is not used. ``bypass=1`` nearly doubled the points (45,163) and took longer, and is not
+and was not used then. ``bypass=1`` nearly doubled the points (45,163) and took longer, and is not
 used either.
 
 loop_dc at ss_cold and ff_hot (signoff sim, 100 + 256 periods, INT1 extracted) read -0.686 /
 +0.767% FS and -0.708 / +0.711% FS with the repeated units (levels from the operating point's full
 scale) and -0.684 / +0.770% FS and -0.711 / +0.726% FS with the groups (levels from the running
 loop's full scale, section below).
+
+KLU with INT1's stacks
+----------------------
+
+With INT1's diodes, cross pair, output mirror and reference diode drawn as four-device stacks,
+the extracted INT1 holds 70 MOSFETs (10 of them dummies) in place of 37, and loop_zero at tt
+without mismatch (signoff sim, 50 + 128 periods, INT1 extracted, runs side by side) took 126 s
+against 106 s for the previous drawing, with fewer time points (74,782 against 81,251 rows).
+The cost follows the devices again. Three runs of the new circuit side by side gave:
+
+.. list-table::
+   :header-rows: 1
+
+   * - solver
+     - rows
+     - time
+     - mean
+   * - default (sparse)
+     - 74,782
+     - 114 s
+     - +0.098% FS
+   * - ``.options sparse``
+     - 74,782
+     - 111 s
+     - +0.098% FS
+   * - ``.options klu``
+     - 74,779
+     - 102 s
+     - +0.098% FS
+
+KLU's bitstream equals the default's bit for bit over the 179 periods, so benches/loop_steps.spice
+now sets KLU for every deck that includes it (the loop benches, ff_steps, model_agree's loop and
+power_split). ff_steps runs with it in every CI run.
 
 Records on the DAC groups
 -------------------------

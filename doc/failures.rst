@@ -48,9 +48,9 @@ DAC off path fed a low output from vdd
    0.2 V to vdd - 0.2 V sourced up to 4.2 uA at ss_cold and 12.2 uA at ff_hot (dac bench,
    schematic), where the running loop sits near 0.9 V but an overload drives INT1's nodes
    lower. Fix: the pull-up is replaced by a low-V_t switch that shorts the off cascode's source
-   to its own output, so no supply stands behind the off path. Over the same range the off
-   path now carries at most 10 pA, turn-on is as fast as before, and the charge moved onto the
-   switched source at turn-off returns at the next turn-on.
+   to its own output, so no supply stands behind the off path. Held anywhere from ground to vdd,
+   the off path now carries at most 11 pA, turn-on is as fast as before, and the charge moved
+   onto the switched source at turn-off returns at the next turn-on.
 
 Trapezoidal integration gave a false tail in the DAC bench
    The ammeter currents showed a slow tail after the switched nodes stepped, which went away
@@ -259,6 +259,15 @@ INT2's model fit stuck in a local minimum
    a second pole and a zero tried over 10 kHz to 10 MHz in either half plane, the bounds on the
    logarithmic parameters only, and a fit up to 10 MHz: 0.16 dB and 0.76 degrees at tt, and
    at most 0.22 dB and 1.0 degree at the three corners (CI run of 4367040).
+
+INT1's model fit missed the stacks' high-frequency roll-off
+   With INT1's four-device stacks, the internal nodes of each stack add poles above 1 MHz, and
+   INT1's phase reaches -140 degrees at 1 MHz and -180 at 2 MHz. Fitted up to 10 MHz, two poles
+   and two zeros missed its .ac by 3.5 to 3.8 dB and 7.5 to 10.8 degrees up to 2 MHz at the
+   three corners (bench model), and the bench failed on its 1 dB limit. Three poles and three
+   zeros over the same band still missed by 1.4 to 1.9 dB. Fix: the fit stops at 3 MHz, where
+   two poles and two zeros meet INT1's .ac within 0.17 to 0.22 dB and 1.1 to 1.4 degrees up to
+   2 MHz, and INT2's within 0.05 dB and 0.1 degree (same .ac data).
 
 One transient halted at each level change
    A first loop_dc halted one transient with ``stop when`` at each change of level and went on

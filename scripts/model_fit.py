@@ -8,7 +8,9 @@ from scipy import optimize
 from model_blocks import ModelError
 
 # Frequencies in Hz. A zero reached through 1/z may sit in either half plane; 1/z = 0 is none.
-FIT_BAND_HZ = (0.1, 10e6)
+# INT1's stacks bend its response above about 3 MHz in a way that two poles and two zeros can't
+# follow, and past that the fit loses accuracy below the clock, so the fit stops there.
+FIT_BAND_HZ = (0.1, 3e6)
 FIT_CHECK_HZ = 2e6          # fit errors are reported up to here, past the clock
 NONE_HZ = 1e15
 
