@@ -13,7 +13,7 @@ iin 0 iin_p dc 0 sin(0 0 1k 0)
 save v(dout) v(vdd) i(vsup) i(v.xmod.vsense_d1p) i(v.xmod.vsense_d1n)
 
 let clock_period_s = 781.25n
-let settle_periods = 300
+let settle_periods = 100
 let fs_settle_periods = 64
 let fs_periods = 64
 let tone_hz = tone_bin / (record_periods * clock_period_s)

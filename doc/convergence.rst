@@ -643,6 +643,14 @@ KLU's bitstream equals the default's bit for bit over the 179 periods, so benche
 now sets KLU for every deck that includes it (the loop benches, ff_steps, model_agree's loop and
 power_split). ff_steps runs with it in every CI run.
 
+Tone settling
+-------------
+
+loop_tone's record follows 100 settling periods, down from 300. In loop_tone's bitstream at tt
+with INT1's stacks (signoff sim, schematic, 300 + 4,096 periods), 4,096-period records starting
+at periods 25, 50, 100, 200 and 300 read 64.28, 64.27, 64.26, 64.27 and 64.32 dB; in the CI run
+of 4367040, records starting at 50, 100, 200 and 300 read 65.93, 65.87, 65.72 and 65.53 dB.
+
 Records on the DAC groups
 -------------------------
 

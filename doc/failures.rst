@@ -269,6 +269,18 @@ INT1's model fit missed the stacks' high-frequency roll-off
    two poles and two zeros meet INT1's .ac within 0.17 to 0.22 dB and 1.1 to 1.4 degrees up to
    2 MHz, and INT2's within 0.05 dB and 0.1 degree (same .ac data).
 
+Model agreement read one excursion of the noiseless loop
+   With INT1 stacked and the new DAC off path, model_agree at ss_cold read the transistors at
+   -48.51% FS for -0.5 FS against the model's -49.63%, 1.12% FS apart against the 1% row
+   (100 + 128 periods a level). The 64-period running mean of that transistor record sat at
+   -49.5% for 80 periods after the level step, fell to -46.1% about 110 periods after it and was
+   back by 140, so the 128-period window took most of one excursion. A record of 100 + 1,024
+   periods at each level at ss_cold and tt (signoff sim, scratch deck) never left -49.5 to
+   -49.6% in any 128-period window after its first 20 periods. The model runs with its input
+   noise, the transistor loop without. Fix: model_agree averages 256 periods at each level after
+   50 of settling, which halves such an excursion's weight; loop_dc keeps 100 + 128, whose rows
+   allow 2% FS (dc_negative read 1.49% FS at ss_cold in the same build).
+
 One transient halted at each level change
    A first loop_dc halted one transient with ``stop when`` at each change of level and went on
    with ``resume``. ngspice printed "Too many iterations without convergence" at the first halt,

@@ -11,12 +11,17 @@ import model_blocks
 import model_run
 from model_blocks import BENCHES, CIRCUITS, ModelError
 
-# As loop_zero and loop_dc: 50 settling periods at zero input, 100 at each level, 128 averaged
+# Zero input as loop_zero: 50 settling and 128 averaged periods. Each DC level settles for 50
+# periods and averages 256. The noiseless transistor loop at -0.5 FS once held an excursion of
+# about 3.5% FS for some 50 periods, which a 128-period window read as 1.1% FS, while the model
+# runs with its input noise (doc/failures.rst); the loop settles from a level step in about 20
+# periods.
 ZERO_SETTLE_PERIODS = 50
-SETTLE_PERIODS = 100
-RECORD_PERIODS = 128
+ZERO_RECORD_PERIODS = 128
+SETTLE_PERIODS = 50
+RECORD_PERIODS = 256
 LEVEL = 0.5
-ZERO_SEGMENT = ZERO_SETTLE_PERIODS + RECORD_PERIODS
+ZERO_SEGMENT = ZERO_SETTLE_PERIODS + ZERO_RECORD_PERIODS
 SEGMENT = SETTLE_PERIODS + RECORD_PERIODS
 PERIOD_S = model_run.PERIOD_S
 
@@ -77,7 +82,7 @@ def transistor_means(env):
         bitstream.check_step(times, period)
         return bitstream.to_bits(volts, vdd)
 
-    zero = bitstream.windowed_mean(bits("loop_zero.txt"), ZERO_SETTLE_PERIODS, RECORD_PERIODS)
+    zero = bitstream.windowed_mean(bits("loop_zero.txt"), ZERO_SETTLE_PERIODS, ZERO_RECORD_PERIODS)
     dc = bits("loop_dc.txt")
     positive = bitstream.windowed_mean(dc, SETTLE_PERIODS, RECORD_PERIODS)
     negative = bitstream.windowed_mean(dc, SEGMENT + SETTLE_PERIODS, RECORD_PERIODS)
@@ -92,7 +97,7 @@ def model_means(folder, parameters, noise, iin_pos, iin_neg):
     zero = model_run.run_model(folder, "agree_zero", ZERO_SEGMENT)
     dc = model_run.run_model(folder, "agree_dc", 2 * SEGMENT, level_a=iin_pos, step_a=iin_neg,
                              step_period=SEGMENT)
-    return {"zero": bitstream.windowed_mean(zero, ZERO_SETTLE_PERIODS, RECORD_PERIODS),
+    return {"zero": bitstream.windowed_mean(zero, ZERO_SETTLE_PERIODS, ZERO_RECORD_PERIODS),
             "pos": bitstream.windowed_mean(dc, SETTLE_PERIODS, RECORD_PERIODS),
             "neg": bitstream.windowed_mean(dc, SEGMENT + SETTLE_PERIODS, RECORD_PERIODS)}
 
