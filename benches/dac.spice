@@ -175,7 +175,7 @@ print charge_fall_fc charge_rise_fc charge_fc delay_ns
 * The lone unit's off path is the row; DAC1's group is printed beside it.
 let vdd_v = v(vdd)[0]
 set vdd_level = $&vdd_v
-dc vhold 0 $vdd_level 0.01
+dc vhold 0 $vdd_level 0.05
 let on_p_low_na = i(vm1p)[0] * 1e9
 let on_p_high_na = i(vm1p)[length(i(vm1p)) - 1] * 1e9
 let off_n_max_na = vecmax(abs(i(vm1n))) * 1e9
@@ -184,7 +184,7 @@ print on_p_low_na on_p_high_na off_n_max_na group_off_n_max_na
 set off_n_max = $&off_n_max_na
 
 alter vclk dc = $vdd_level
-dc vhold 0 $vdd_level 0.01
+dc vhold 0 $vdd_level 0.05
 let on_n_low_na = i(vm1n)[0] * 1e9
 let on_n_high_na = i(vm1n)[length(i(vm1n)) - 1] * 1e9
 let off_p_max_na = vecmax(abs(i(vm1p))) * 1e9

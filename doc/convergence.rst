@@ -643,6 +643,31 @@ KLU's bitstream equals the default's bit for bit over the 179 periods, so benche
 now sets KLU for every deck that includes it (the loop benches, ff_steps, model_agree's loop and
 power_split). ff_steps runs with it in every CI run.
 
+Zero-input records
+------------------
+
+loop_zero and model_agree's zero-input run average 96 periods after 32 of settling, down from
+50 + 128, to take out part of the cost that INT1's stacks added to every loop period. In the six
+long zero records of the DAC groups (zero_long, 300 + 1,024 periods, samples 1 to 6 at tt) the
+windows differ from the long record's mean by:
+
+.. list-table::
+   :header-rows: 1
+
+   * - settle + record (periods)
+     - largest difference over the 6 runs (% FS)
+   * - 50 + 128
+     - 0.051
+   * - 32 + 96
+     - 0.128
+   * - 50 + 96
+     - 0.048
+   * - 25 + 96
+     - 0.169
+
+In the 21 loop_zero runs of the CI run of 5badb9f (50 + 128 periods each), 32 + 96 differs from
+50 + 128 by at most 0.111% FS. The offset row allows ±5% FS and read -1.98 to +0.59% FS there.
+
 Tone settling
 -------------
 

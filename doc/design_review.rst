@@ -23,17 +23,17 @@ row gives a newer run. "Not run yet" says why.
      - High
      - Full scale 2 uA. INT1's diode, pair and PMOS sources are long and wide (L = 20 um, 200 um2 a
        source unit) and the sources have their own 1.5 uA bias branch.
-     - Row offset (loop_zero, 20 samples at tt, CI run of ba9ed47): -1.59 to +1.54% FS. The int1
-       bench prints INT1's whole input offset (ioffset_na): 19.7 nA sigma over 30 samples at tt,
-       schematic. Per-device current sigma at INT1's operating point (make devices: 1,000
-       instances of each device at its tt terminal voltages, three mismatch draws, schematic
-       devices, pooled over the draws): PMOS source unit 4.08 nA, diode 4.53 nA, cross device
-       4.49 nA, common-mode actuator 7.64 nA, each within the budget of about 8 nA. The
-       actuator's 7.64 nA equals gm sigma(V_T) = 10.2 uS x 0.73 mV within 3%. An earlier run with
-       60 instances read 7.2 to 9.6 nA for the actuator, the spread of the estimate itself.
-       A split that moves most of the actuator's current into an extra half source unit gives
-       3.1 nA (scratch netlist, schematic), but raises the common-mode impedance by 14 to 18%,
-       which F2 set, so it is not applied.
+     - Row offset (loop_zero, 20 samples at tt, CI run of 5badb9f): -1.98 to +0.59% FS. The int1
+       bench prints INT1's whole input offset (ioffset_na): 15.6 nA sigma over 30 samples at tt,
+       INT1 extracted. Per-device current sigma at INT1's operating point (make devices: 1,000
+       instances of each device at its tt terminal voltages, schematic devices, two mismatch
+       draws pooled, since the third run was stopped by the machine's memory): PMOS source unit
+       4.03 nA, diode stack 1.21 nA, cross stack 1.22 nA, common-mode actuator 7.87 nA, each
+       within the budget of about 8 nA. The stacks' 16 times the gate area cut
+       the diode and cross sigma from 4.5 nA. A split that moves most of the actuator's current
+       into an extra half source unit gave 3.1 nA (scratch netlist, schematic, before the
+       stacks), but raises the common-mode impedance by 14 to 18%, which F2 set, so it is not
+       applied.
    * - R2
      - Full scale does not cover ±1 uA when the bias falls at ss_cold.
      - High
@@ -54,15 +54,15 @@ row gives a newer run. "Not run yet" says why.
    * - R5
      - At the binding gains SQNR and DC accuracy are marginal.
      - Medium
-     - Budgets on the poles. INT1's pair is 0.96 of the diode width.
-     - Rows int1_gain (29.6 to 31.4 dB over 3 corners and 30 samples) and int1_pole (1.18 to
-       1.46 kHz, p1 T = 0.0058 to 0.0072 against a 0.005 target, still open; three attempts in
-       doc/failures.rst). Row int2_gain, 22.6
-       to 23.5 dB. Row sndr (model, fitted at each corner with INT1 extracted, 2^14 points at
-       -6 dBFS with noise from .noise), CI run of 4367040: 62.7, 63.0 and 63.3 dB at tt, ss_cold
-       and ff_hot; the model's DC gain error of about -1.2% of reading is that of the fitted
-       integrator gains, and it agrees with the transistor loop within 0.12% FS at -0.5, 0 and
-       +0.5 FS (rows agree_*).
+     - Budgets on the poles. INT1's cross stacks are 0.975 of the diode stacks' width.
+     - CI run of 5badb9f: rows int1_gain (28.69 to 34.62 dB over 3 corners and 30 samples, INT1
+       extracted) and int1_pole (798, 716 and 898 Hz at tt, ss_cold and ff_hot, p1 T = 0.0035 to 0.0044 against the
+       0.005 target, 1.02 kHz). Row int2_gain, 23.15 to 23.51 dB. Row sndr (model, fitted at each corner
+       with INT1 extracted, 2^14 points at -6 dBFS with noise from .noise): 65.1, 64.6 and 64.6 dB at tt,
+       ss_cold and ff_hot, against 62.7, 63.0 and 63.3 dB in the CI run of 4367040 before INT1's
+       stacks and the DAC's off-path switch. The model's DC gain error of about -0.75% of
+       reading is that of the fitted integrator gains, and it agrees with the transistor loop
+       within 0.15% FS at -0.5, 0 and +0.5 FS (rows agree_*).
    * - L1
      - The comparator's diode pair starves at ss_cold.
      - High
@@ -103,17 +103,18 @@ row gives a newer run. "Not run yet" says why.
      - Medium
      - L = 20 um on every INT1 input-node device, the longest the kit's model bins allow (the plan's
        25 um is out of the models' range).
-     - Input-referred .noise of int1 with DAC1 in 10 kHz, CI run: 349 pA at tt, 314 pA at
-       ss_cold, 391 pA at ff_hot, above the 300 pA budget. Three attempts are in
-       doc/failures.rst; four series devices on the diodes and cross devices give 242 to 277 pA
-       (scratch netlist, schematic), not applied until INT1 is redrawn. Still open and listed.
+     - Input-referred .noise of int1 with DAC1 in 10 kHz, CI run of 5badb9f (INT1 extracted):
+       244, 216 and 280 pA at tt, ss_cold and ff_hot, within the 300 pA budget. The diodes, cross pair,
+       output mirror and reference diode are stacks of four 8/20 um devices (7.8/20 um in the
+       cross pair), 16 times the gate area of a 2/20 um device at the same W/L.
    * - B2
      - A floating DAC source stores charge and stretches the loop delay.
      - Medium
-     - The switched source is pulled to cut-off when the path is off.
-     - dac bench at tt: the unit settles to 1% in 9.2 ns. The model carries the flip-flop's
-       clock to Q plus the DAC's charge-equivalent delay, 3.9 ns at tt, 4.9 ns at ss_cold and
-       2.9 ns at ff_hot (bench model, CI run of 4367040).
+     - The off path's switched source is shorted to its own output, so it never floats and no
+       supply stands behind it (G1).
+     - dac bench, CI run of 5badb9f: the unit settles to 1% in 7.4 ns at tt. The model
+       carries the flip-flop's clock to Q plus the DAC's charge-equivalent delay, 3.51, 5.64 and 1.95 ns at
+       tt, ss_cold and ff_hot (bench model, same run).
    * - B3
      - Whole-loop transients overrun CI.
      - Medium
@@ -205,14 +206,22 @@ row gives a newer run. "Not run yet" says why.
      - CI wall time in the README: 4,815 s for the whole run of ba9ed47 on 8 cores, over the
        30-minute aim and the 3 CPU-hours (ci_time in signoff/pending).
    * - G1
-     - A DAC path that is off conducts backwards once its output falls, because its switched
-       source sits near vdd - V_t: one unit at ff, 85 C, 1.98 V sources 18.6 nA at 0.7 V and
+     - A DAC path that is off conducted backwards once its output fell, because its switched
+       source sat near vdd - V_t: one unit at ff, 85 C, 1.98 V sourced 18.6 nA at 0.7 V and
        182 nA at 0.6 V.
      - Medium
-     - Not mended yet: the unit's off path is redesigned together with INT1's redraw, since
-       both change what loop_overload's nodes reach.
-     - Open as dac_off_path in signoff/pending. The running loop holds INT1's nodes near
-       0.9 V and every overload row is met at every corner (CI run of 6c87c95).
+     - The pull-up is replaced by a low-V_t switch that shorts the off cascode's source to its
+       own output, so no supply stands behind the off path (circuits/dac_switch.spice,
+       doc/failures.rst).
+     - Own row dac_off_path (dac bench, every output held from ground to vdd, both bits, at
+       every corner), CI run of 5badb9f: at most 11 pA against 1 nA; the old switch on the
+       same sweep gave 4.2 uA at ss_cold and 12.2 uA at ff_hot. loop_overload prints the
+       integrators' node range, 0.109 to 1.399 V in that run, inside the sweep. The unit settles
+       to 1% in 7.4, 9.9 and 5.3 ns at tt, ss_cold and ff_hot, against 9.2, 10.8 and 6.9 ns with
+       the old switch, so B2's fast turn-on holds. Overload recovery takes 22 to 80 periods
+       against 128 (24 to 67 in the CI run of 4367040); we attribute the change to the old off
+       path's backward current, which held the overloaded nodes up, and have not separated it
+       from INT1's redraw.
    * - G2
      - loop_dc set its levels from full scale at the operating point: the rows ran at 0.4977,
        0.4952 and 0.4992 FS.
@@ -238,11 +247,15 @@ row gives a newer run. "Not run yet" says why.
        slowest consumer; the worst t90 is 18.03 us, from INT1's bias line at ss_cold, 85 C,
        1.62 V.
    * - G5
-     - INT1's diode pair and cross pair stand as adjacent single devices, not common-centroid.
+     - INT1's diode pair and cross pair stood as adjacent single devices, not common-centroid.
      - Medium
-     - Not done yet: INT1 is redrawn with each pair interleaved ABBA, together with the input
-       noise and pole targets that the same redraw serves.
-     - Open as int1_common_centroid in signoff/pending.
+     - INT1 is redrawn with every diode, cross, mirror and reference device a stack of four
+       units, in four NMOS rows that map onto themselves under a half turn about the array's
+       centre, dummies at every row end and C1 split p n n p / n p p n
+       (doc/integrator1_layout.rst).
+     - signoff/integrator1.toml in the CI run of 5badb9f: DRC, LVS (68 devices) and extraction
+       pass, the printed centroids of both sides of each pair coincide at (156.000, 128.875) um,
+       and int1_gain_extracted and int1_gin_extracted are met over 3 corners x 30 samples.
    * - G6
      - CI was over what a 2-core machine can land: 19,806 s of signoff CPU time in the CI run of
        2ca11da.

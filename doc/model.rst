@@ -20,7 +20,7 @@ lies more than one bin from the tone, or the tone's centre more than 0.05 bin of
 .. image:: model_sndr_level.png
 
 doc/model_sndr_level.png is from the model, run build/model_sweep of 2026-12-24 on commit
-64f55e0, fitted at each corner with INT1 extracted and the other blocks schematic.
+e194a5c, fitted at each corner with INT1 extracted and the other blocks schematic.
 
 .. list-table::
    :header-rows: 1
@@ -31,43 +31,34 @@ doc/model_sndr_level.png is from the model, run build/model_sweep of 2026-12-24 
      - at
      - lowest level with SNDR above 0 dB
      - dynamic range
-     - low-level slope
    * - tt
      - 1.995 uA
-     - 62.8 dB
+     - 64.2 dB
      - -5 dBFS
-     - -65 dBFS (3.2 dB)
-     - at least 65 dB
-     - 1.04 dB/dB
+     - -70 dBFS (6.5 dB)
+     - at least 70 dB
    * - ss_cold
      - 1.525 uA
-     - 63.3 dB
+     - 63.6 dB
      - -5 dBFS
-     - -60 dBFS (2.4 dB)
-     - at least 60 dB
-     - 1.25 dB/dB
+     - -75 dBFS (1.6 dB)
+     - at least 75 dB
    * - ff_hot
      - 2.723 uA
-     - 63.9 dB
+     - 65.1 dB
      - -5 dBFS
-     - -55 dBFS (11.1 dB)
-     - at least 55 dB
-     - 1.11 dB/dB
+     - -60 dBFS (4.0 dB)
+     - at least 60 dB
 
-At 0 dBFS the loop overloads and the SNDR falls to 43.5 to 44.2 dB at every corner.
+At 0 dBFS the loop overloads and the SNDR falls to 42.2 to 43.1 dB at every corner.
 
 We quote the dynamic range as the lowest level of the unbroken run down from the peak whose SNDR
 is above 0 dB, with an unmeasured level counted as below 0 dB. It is therefore a lower bound on a
-5 dB grid. A line of slope one through the low levels would give the level at which the SNDR
-reaches 0 dB, but the levels from -65 to -30 dBFS follow such a line only at tt. There it reaches
-0 dB at -68.1 dBFS, which agrees with the -6.7 dB measured at -75 dBFS. At ss_cold and ff_hot the
-SNDR rises 1.25 and 1.11 dB per dB over the same levels, because the in-band noise grows as the
-input falls (at ss_cold from -71.9 dBFS at a -30 dBFS input to -63.5 dBFS at -60 dBFS). At ff_hot
-a spur in bin 16 (1.25 kHz) is larger than the tone at -75 and -80 dBFS, and the -60 dBFS tone
-missed the centre check by 0.002 bin, so the 55 dB there is the most pessimistic of the three.
-The low-level points also scatter by up to 5 dB from one level to the next at tt (13.3 dB at
--60 dBFS and 7.0 dB at -55 dBFS). We have not separated the cause, and idle tones of the
-second-order loop at small inputs are the likely one.
+5 dB grid. The low-level points scatter by up to 5.5 dB from one level to the next (17.8 dB at
+-55 dBFS and 17.3 dB at -50 dBFS at tt, 10.6 dB at -60 dBFS and 8.5 dB at -55 dBFS at ss_cold).
+We have not separated the cause, and idle tones of the second-order loop at small inputs are the
+likely one. The model before INT1's stacks and the DAC's off-path switch (run of commit 64f55e0)
+gave a peak of 62.8, 63.3 and 63.9 dB and a dynamic range of at least 65, 60 and 55 dB.
 
 ``python3 scripts/plot_datasheet.py model-sweep build/model_sweep doc/model_sndr_level.png``
 prints these figures for each corner.
@@ -81,8 +72,8 @@ The model
 model_sweep also runs 21 DC inputs from -1.0 to +1.0 uA in 0.1 uA steps, each with 512 settling
 and 4,096 averaged periods (triangular window). The error is the bitstream mean less the input
 over the model's full scale. It is zero at zero input and grows linearly with the input, a gain
-error of -1.18% at tt and -1.20% at ss_cold and ff_hot, with offsets under 0.006% FS. The largest
-errors over ±1 uA, from dc_transfer.csv of the same run, are:
+error of -0.75, -0.74 and -0.76% at tt, ss_cold and ff_hot, with offsets under 0.004% FS. The
+largest errors over ±1 uA, from dc_transfer.csv of the same run, are:
 
 .. list-table::
    :header-rows: 1
@@ -91,13 +82,13 @@ errors over ±1 uA, from dc_transfer.csv of the same run, are:
      - largest error
      - at
    * - tt
-     - -0.59% FS
+     - -0.38% FS
      - +1 uA
    * - ss_cold
-     - +0.80% FS
+     - +0.49% FS
      - -1 uA
    * - ff_hot
-     - -0.45% FS
+     - -0.28% FS
      - +1 uA
 
 The error in % FS is largest at ss_cold because ±1 uA is the largest fraction of its full
@@ -118,7 +109,7 @@ build/dc_transfer, about 20 minutes of one core a corner.
 .. image:: dc_transfer.png
 
 doc/dc_transfer.png is from transistors, INT1 extracted and the other blocks schematic, run
-build/dc_transfer of 2026-12-24 (signoff sim of loop_transfer on commit 64f55e0).
+build/dc_transfer of 2026-12-24 (signoff sim of loop_transfer on commit 0a5fe52).
 
 .. list-table::
    :header-rows: 1
@@ -129,27 +120,31 @@ build/dc_transfer of 2026-12-24 (signoff sim of loop_transfer on commit 64f55e0)
      - error at +1 uA
      - gain error
    * - tt
-     - 1.986 uA
-     - +0.73% FS
-     - -0.68% FS
-     - -1.45%
+     - 1.996 uA
+     - +0.50% FS
+     - -0.33% FS
+     - -0.80%
    * - ss_cold
-     - 1.517 uA
-     - +1.00% FS
-     - -0.93% FS
-     - -1.49%
+     - 1.525 uA
+     - +0.55% FS
+     - -0.38% FS
+     - -0.76%
    * - ff_hot
-     - 2.714 uA
-     - +0.52% FS
-     - -0.61% FS
-     - -1.48%
+     - 2.723 uA
+     - +0.37% FS
+     - -0.20% FS
+     - -0.77%
 
-The largest magnitudes are 0.73, 1.00 and 0.61% FS, all at the ends of the range and within the
-±2% FS of rows sensor_positive and sensor_negative. As in the model, the error is a gain error,
-with offsets under 0.04% FS from a straight-line fit, and it is about 0.3 points larger on
-transistors than in the model. Each level's full scale stays within 0.33% of the zero-input
-figure. Means of records this long lie within 0.055% FS of the plan's 300 + 1,024 periods at
-±0.5 FS (doc/convergence.rst).
+The largest magnitudes are 0.50, 0.59 (at -0.75 uA) and 0.37% FS, within the ±2% FS of rows
+sensor_positive and sensor_negative. As in the model, the error is mostly a gain error, with
+offsets of 0.08 to 0.13% FS from a straight-line fit and residuals under 0.09% FS, and the gain
+error is within 0.05 points of the model's. Each level's full scale stays within 0.01% of the
+zero-input figure. With the earlier DAC, whose off path fed current back into INT1's nodes, the
+same bench gave a gain error of -1.45 to -1.49% and full scale that moved by up to 0.33% between
+levels (commit 64f55e0). Means of records this long lay within 0.055% FS of the plan's
+300 + 1,024 periods at ±0.5 FS in the records of doc/convergence.rst, but one 128-period record
+of the present circuit at ss_cold read -48.5% FS at -0.5 FS where 1,024-period records read
+-49.5% (doc/failures.rst).
 
 Decimator response
 ------------------
@@ -178,13 +173,13 @@ Spectrum at tt
 .. image:: spectrum_tt.png
 
 doc/spectrum_tt.png is the loop_tone spectrum at tt from the CI run of .ci/run on a clean clone
-of commit 6c87c95, whose circuits and loop benches the present commit keeps unchanged. INT1 is
-simulated from its extracted layout and every other block from its schematic. The record is
-4,096 periods after 300 settling, with the tone in bin 7 (2.19 kHz) applied at -6.03 dBFS of the
-record's full scale. The SNDR in 10 kHz is 65.5 dB, and the lobes at the second and third
-harmonics sum to -78.8 and -74.2 dBFS, noise included. It was drawn by scripts/plot_spectrum.py
-from the clone's build/signoff/hip_mirror/spec/loop_tone/tt/spectrum.csv, with the title shown.
-Note that ``make tone`` writes doc/spectrum_tt.png from its own run.
+of commit 5badb9f. INT1 is simulated from its extracted layout and every other block from its
+schematic. The record is 4,096 periods after 100 settling, with the tone in bin 7 (2.19 kHz)
+applied at -6.02 dBFS of the record's full scale. The SNDR in 10 kHz is 61.6 dB, and the seven
+bins about the second and third harmonics sum to -74.2 and -75.4 dBFS, noise included. It was
+drawn by scripts/plot_spectrum.py from the clone's
+build/signoff/hip_mirror/spec/loop_tone/tt/spectrum.csv, with the title shown. Note that
+``make tone`` writes doc/spectrum_tt.png from its own run.
 
 Redrawing
 ---------

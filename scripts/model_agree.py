@@ -11,13 +11,13 @@ import model_blocks
 import model_run
 from model_blocks import BENCHES, CIRCUITS, ModelError
 
-# Zero input as loop_zero: 50 settling and 128 averaged periods. Each DC level settles for 50
+# Zero input as loop_zero: 32 settling and 96 averaged periods. Each DC level settles for 50
 # periods and averages 256. The noiseless transistor loop at -0.5 FS once held an excursion of
 # about 3.5% FS for some 50 periods, which a 128-period window read as 1.1% FS, while the model
 # runs with its input noise (doc/failures.rst); the loop settles from a level step in about 20
 # periods.
-ZERO_SETTLE_PERIODS = 50
-ZERO_RECORD_PERIODS = 128
+ZERO_SETTLE_PERIODS = 32
+ZERO_RECORD_PERIODS = 96
 SETTLE_PERIODS = 50
 RECORD_PERIODS = 256
 LEVEL = 0.5

@@ -25,9 +25,9 @@ bitstream mean in ±1 coding equals the input current over full scale.
 | block | file | function |
 | --- | --- | --- |
 | bias reference | circuits/bias_ref.spice | NMOS beta multiplier on res_high_po, start-up that turns off, decoupled DAC gate lines |
-| first integrator | circuits/integrator1.spice, layout/integrator1.tcl | gm-cancelled mirror integrator, 48.7 pF of MIM a side, cascoded outputs, a common-mode loop on its sources and latch clamps; drawn in Magic |
+| first integrator | circuits/integrator1.spice, layout/integrator1.tcl | gm-cancelled mirror integrator whose diodes, cross pair, output mirror and reference diode are stacks of four long devices, 39 pF of MIM a side, cascoded outputs, a common-mode loop on its sources and latch clamps; drawn in Magic as a two-dimensional common centroid |
 | second integrator | circuits/integrator2.spice | same technique, single-ended output into the comparator |
-| DAC | circuits/dac_source.spice, circuits/dac_switch.spice, circuits/dac_unit.spice | 0.25 uA current devices, one a unit; a complementary cascoded steering switch with a finger per unit, switched at its cascodes' sources; the unit is one of each |
+| DAC | circuits/dac_source.spice, circuits/dac_switch.spice, circuits/dac_unit.spice | 0.25 uA current devices, one a unit; a complementary cascoded steering switch with a finger per unit, switched at its cascodes' sources, whose off cascode is shorted to its own output; the unit is one of each |
 | comparator | circuits/comparator.spice | diode-connected CMOS pair, then three inverters |
 | modulator | circuits/modulator.spice | the loop, with sky130_fd_sc_hd__dfxtp_1, a clock buffer, DAC1 (8 units on an 8-finger switch) and DAC2 (3 units, crossed) |
 | model | model/hip_mirror.sv | real-number SystemVerilog model of the loop, fitted at each corner by scripts/model_bench.py |

@@ -58,8 +58,8 @@ Decimator (rtl/sinc3_decimator.sv), clocked by the same clk:
 
 ## Results
 
-Every figure below comes from the CI run of .ci/run on a clean clone of commit 4367040, in which
-both sign-off configurations ended SIGNOFF PASS (hip_mirror: 41 of 41 rows, 5 of 5 planted
+Every figure below comes from the CI run of .ci/run on a clean clone of commit 5badb9f, in which
+both sign-off configurations ended SIGNOFF PASS (hip_mirror: 42 of 42 rows, 5 of 5 planted
 faults caught; integrator1: DRC, LVS, extraction and its rows). In every simulation INT1 is its
 extracted layout (capacitance only) and every other block its schematic with junction areas and
 estimated wire loads; "transistors" means the whole modulator so built. Ranges run over the
@@ -68,27 +68,28 @@ offset).
 
 | row | limit | figure | corners | source |
 | --- | --- | --- | --- | --- |
-| SNDR in 10 kHz at -6 dBFS, 2^12 points | at least 56 dB | 65.5 dB | tt | transistors, noiseless |
-| SNDR in 10 kHz at -6 dBFS, 2^14 points | at least 56 dB (stretch 66) | 62.7, 63.0, 63.3 dB | tt, ss_cold, ff_hot | model, noise from .noise |
-| INT1 DC current gain | at least 26 dB | 29.46 to 30.85 dB | 3 x 30 samples | INT1 extracted |
-| INT1 least input conductance, ±1 V | above 0 | 0.158 uS | 3 x 30 samples | INT1 extracted |
-| INT1 common-mode step overshoot | at most 20% | 0.5 to 11.9% | 3 x 30 samples | INT1 extracted |
-| INT2 DC current gain | at least 20 dB | 22.84 to 23.49 dB | 3 corners | schematic, driven through INT1 |
-| INT2 least input conductance, ±1 V | above 0 | 0.230 uS | 3 x 30 samples | schematic |
-| INT1 / INT2 pole | at most 2.55 / 20 kHz | 1.14 to 1.44 / 9.25 to 12.96 kHz | 3 corners | extracted / schematic |
-| bitstream error at +0.5 / -0.5 FS | within ±2% FS | -0.76 / +0.81% FS worst | 3 corners | transistors |
-| applied level of the DC rows | 0.495 to 0.505 FS | 0.4989 to 0.4994 FS | 3 corners | transistors |
-| bitstream error at a fixed +1 / -1 uA | within ±2% FS | -0.80 / +1.00% FS worst | 3 corners | transistors |
-| full scale in the running loop | 1.25 to 3.2 uA | 1.52 to 2.72 uA | 3 corners | transistors |
-| zero-input mean before trim | within ±5% FS | -1.59 to +1.49% FS | tt x 20 samples | transistors |
-| total power | at most 120 uW (stretch 60) | 86.9 uW | tt | transistors |
-| comparator delay, rise / fall, 50 nA overdrive | at most 60 ns | 36.9 / 41.1 ns worst | 3 corners | schematic |
+| SNDR in 10 kHz at -6 dBFS, 2^12 points | at least 56 dB | 61.6 dB | tt | transistors, noiseless |
+| SNDR in 10 kHz at -6 dBFS, 2^14 points | at least 56 dB (stretch 66) | 65.1, 64.6, 64.6 dB | tt, ss_cold, ff_hot | model, noise from .noise |
+| INT1 DC current gain | at least 26 dB | 28.69 to 34.62 dB | 3 x 30 samples | INT1 extracted |
+| INT1 least input conductance, ±1 V | above 0 | 0.098 uS | 3 x 30 samples | INT1 extracted |
+| INT1 common-mode step overshoot | at most 20% | 0.3 to 9.3% | 3 x 30 samples | INT1 extracted |
+| INT2 DC current gain | at least 20 dB | 23.15 to 23.51 dB | 3 corners | schematic, driven through INT1 |
+| INT2 least input conductance, ±1 V | above 0 | 0.189 uS | 3 x 30 samples | schematic |
+| INT1 / INT2 pole | at most 2.55 / 20 kHz | 716 to 898 Hz / 9.21 to 11.87 kHz | 3 corners | extracted / schematic |
+| bitstream error at +0.5 / -0.5 FS | within ±2% FS | -0.32 / +1.49% FS worst | 3 corners | transistors |
+| applied level of the DC rows | 0.495 to 0.505 FS | 0.5000 FS | 3 corners | transistors |
+| bitstream error at a fixed +1 / -1 uA | within ±2% FS | -0.38 / +0.55% FS worst | 3 corners | transistors |
+| full scale in the running loop | 1.25 to 3.2 uA | 1.525 to 2.723 uA | 3 corners | transistors |
+| zero-input mean before trim | within ±5% FS | -1.98 to +0.59% FS | tt x 20 samples | transistors |
+| total power | at most 120 uW (stretch 60) | 86.8 uW | tt | transistors |
+| comparator delay, rise / fall, 50 nA overdrive | at most 60 ns | 36.7 / 41.4 ns worst | 3 corners | schematic |
 | bias start-up t90 | at most 20 us | 12.2 to 18.0 us | 3 corners x 2 temperatures x 3 supplies | transistors |
-| model less transistors, -0.5 / 0 / +0.5 FS | within ±1% FS | -0.12 to +0.07% FS | 3 corners | model and transistors |
-| tone level | -6.2 to -5.8 dBFS | -6.03 dBFS | tt | transistors |
-| recovery after +2 / -2 FS for 100 us | at most 128 periods | 67 / 57 periods worst | 3 corners | transistors |
-| mean after the overload, +0.5 / -0.5 FS | within ±2% FS | -0.75 / +0.76% FS worst | 3 corners | transistors |
+| model less transistors, -0.5 / 0 / +0.5 FS | within ±1% FS | -0.15 to -0.04% FS | 3 corners | model and transistors |
+| tone level | -6.2 to -5.8 dBFS | -6.02 dBFS | tt | transistors |
+| recovery after +2 / -2 FS for 100 us | at most 128 periods | 80 / 78 periods worst | 3 corners | transistors |
+| mean after the overload, +0.5 / -0.5 FS | within ±2% FS | -0.33 / +0.48% FS worst | 3 corners | transistors |
 | DAC1 / DAC2 group against its units | within ±0.5% | +0.037 / +0.029% worst | 3 corners | schematic |
+| DAC off path, output anywhere from ground to vdd | at most 1 nA | 11 pA worst | 3 corners | schematic |
 | flip-flop Q edges off the clock edge | 0 | 0 | 3 corners | kit cell, loop time steps |
 | integrator signs | +1 | +1 | tt | extracted / schematic |
 | decimator words off the reference | 0 | 0 | none | RTL in Icarus, model stimulus |
@@ -97,10 +98,16 @@ offset).
 | decimator setup / hold slack, slow corner, 5% derate | at least 0 ns | 760.0 / 0.64 ns | ss_n40C_1v60 | OpenROAD flow |
 | decimator setup / hold slack, fast corner, 5% derate | at least 0 ns | 773.9 / 0.14 ns | ff_n40C_1v95 | OpenROAD flow |
 
-The model's DC transfer over ±1 uA and its SNDR against input level (peak 62.8 to 63.9 dB at
--5 dBFS, dynamic range at least 55 to 65 dB on a 5 dB grid) are in doc/model.rst, from
+Before INT1's stacks and the DAC's off-path switch, the CI run of 4367040 read a model SNDR of
+62.7, 63.0 and 63.3 dB and a transistor SNDR of 65.5 dB at tt. The transistor figure is one
+noiseless trajectory, and records of the same circuit vary by about 1.6 dB with the trajectory
+alone (doc/convergence.rst); a loop_tone run of the present circuits with INT1 from its schematic
+(signoff sim on commit 25ca062, before KLU and the shorter settling) read 64.3 dB.
+
+The model's DC transfer over ±1 uA and its SNDR against input level (peak 63.6 to 65.1 dB at
+-5 dBFS, dynamic range at least 60 to 75 dB on a 5 dB grid) are in doc/model.rst, from
 `make model-sweep`, with the DC transfer on transistors from `make dc-transfer` (largest error
-0.73, 1.00 and 0.61% FS at tt, ss_cold and ff_hot over ±1 uA).
+0.50, 0.59 and 0.37% FS at tt, ss_cold and ff_hot over ±1 uA).
 
 ![Spectrum at tt](spectrum_tt.png)
 
@@ -111,33 +118,37 @@ The model's DC transfer over ±1 uA and its SNDR against input level (peak 62.8 
 ## Power by block
 
 Supply power of the running loop at zero input, tt, 1.8 V, 27 C (bench power_split, `make
-power`, 128 periods after 50 of settling; the modulator's own netlist with each block's vdd on a
-sense source). The DACs' steered currents come through the integrators' PMOS sources, so they
-count in INT1 and INT2; the DAC rows hold only their switches' pull-ups.
+power` on commit 0a5fe52, 128 periods after 50 of settling; the modulator's own netlist with each
+block's vdd on a sense source). The DACs' steered currents come through the integrators' PMOS
+sources, so they count in INT1 and INT2; the DAC switches draw nothing from vdd.
 
 | block | power |
 | --- | --- |
 | bias reference | 7.2 uW |
-| INT1 | 29.2 uW |
-| INT2 | 39.2 uW |
-| comparator | 10.8 uW |
-| DAC1 and DAC2 switches | 0.02 uW |
+| INT1 | 29.3 uW |
+| INT2 | 39.1 uW |
+| comparator | 11.0 uW |
+| DAC1 and DAC2 switches | 0 uW |
 | flip-flop, clock buffer, inverter and output buffer | 0.46 uW |
-| total | 86.9 uW |
+| total | 87.2 uW |
 
-The total equals the power row's 86.9 uW from loop_zero in the CI run.
+The total is within 0.4% of the power row's 86.8 uW from loop_zero in the CI run of 5badb9f.
 
 ## Noise
 
 ngspice's devices make no noise in a transient, so no transistor run carries noise. The noise
 figures are estimates from .noise: the int1 bench's input-referred noise of INT1 with DAC1 on its
 input and INT2, DAC2 and the comparator as its load, so INT2's input devices and DAC2 enter
-referred through INT1. In 10 kHz ngspice's integrated input noise (int1.inoise_pa) reads 353, 315 and 400 pA at tt,
-ss_cold and ff_hot in the CI run of 4367040, above the plan's 300 pA budget and listed as
-input_noise in the open items. The same spectrum integrated point by point over 1 Hz to 10 kHz,
-as the model bench does, gives 329, 292 and 376 pA; the difference lies in ngspice's own
-integration and was not traced further, so the larger figure is the one held to the budget; two thirds of it is flicker of INT1's diodes and cross
-devices. The model takes the same .noise spectrum at its corner and draws a sequence with a fixed
+referred through INT1. In 10 kHz ngspice's integrated input noise (int1.inoise_pa) reads 244, 216 and 280 pA at tt,
+ss_cold and ff_hot in the CI run of 5badb9f, within the plan's 300 pA budget. Over 30 mismatch
+samples a corner it reaches 318, 300 and 339 pA (signoff run of signoff/integrator1.toml on
+commit 341529a, INT1 extracted); the budget is held at the corners' nominal devices. The
+stacks of four devices on INT1's diodes, cross pair, output mirror and reference diode cut the
+flicker noise that set the earlier 353 to 400 pA. ngspice's figure runs 8 to 10% above the same
+spectrum integrated point by point over 1 Hz to 10 kHz, as the model bench does (224, 197 and
+259 pA in the same run); the difference lies in ngspice's
+own integration and was not traced further, so the larger figure is the one held to the budget.
+The model takes the same .noise spectrum at its corner and draws a sequence with a fixed
 seed (20261224) whose spectrum follows it, flicker slope included, one value a clock period added
 to the input current. The model's SNDR (row sndr) therefore includes this noise estimate.
 
@@ -152,16 +163,16 @@ the decimator; the next stage must correct it. Its first null sits at 40 kHz, an
 ## Curves
 
 - doc/spectrum_tt.png: the transistor spectrum at tt, loop_tone (INT1 extracted, other blocks
-  schematic), CI run of 6c87c95, whose circuits and loop benches 4367040 keeps unchanged (65.5 dB, as in the CI run of 4367040).
+  schematic), CI run of 5badb9f (61.6 dB).
 - doc/model_sndr_level.png: SNDR against input level from the model at tt, ss_cold and ff_hot
-  (make model-sweep, doc/model.rst).
+  (make model-sweep on commit e194a5c, doc/model.rst).
 - doc/dc_transfer.png: DC transfer error against input on transistors at the three corners
-  (make dc-transfer, doc/model.rst).
+  (make dc-transfer on commit 0a5fe52, doc/model.rst).
 - doc/integrator1_layout.png: INT1's layout (doc/integrator1_layout.rst).
 - doc/decimator_response.png: the decimator's magnitude response.
 
 Each is drawn by a committed script: scripts/plot_spectrum.py, scripts/plot_datasheet.py and
-layout/integrator1.tcl with its note.
+scripts/plot_int1_layout.py.
 
 ## Open items
 
