@@ -23,7 +23,7 @@ row gives a newer run. "Not run yet" says why.
      - High
      - Full scale 2 uA. INT1's diode, pair and PMOS sources are long and wide (L = 20 um, 200 um2 a
        source unit) and the sources have their own 1.5 uA bias branch.
-     - Row offset (loop_zero, 20 samples at tt, CI run of 5badb9f): -1.98 to +0.59% FS. The int1
+     - Row offset (loop_zero, 20 samples at tt, CI run of 64d09be): -1.91 to +0.61% FS. The int1
        bench prints INT1's whole input offset (ioffset_na): 15.6 nA sigma over 30 samples at tt,
        INT1 extracted. Per-device current sigma at INT1's operating point (make devices: 1,000
        instances of each device at its tt terminal voltages, schematic devices, two mismatch
@@ -55,14 +55,14 @@ row gives a newer run. "Not run yet" says why.
      - At the binding gains SQNR and DC accuracy are marginal.
      - Medium
      - Budgets on the poles. INT1's cross stacks are 0.975 of the diode stacks' width.
-     - CI run of 5badb9f: rows int1_gain (28.69 to 34.62 dB over 3 corners and 30 samples, INT1
+     - CI run of 64d09be: rows int1_gain (28.69 to 34.62 dB over 3 corners and 30 samples, INT1
        extracted) and int1_pole (798, 716 and 898 Hz at tt, ss_cold and ff_hot, p1 T = 0.0035 to 0.0044 against the
        0.005 target, 1.02 kHz). Row int2_gain, 23.15 to 23.51 dB. Row sndr (model, fitted at each corner
        with INT1 extracted, 2^14 points at -6 dBFS with noise from .noise): 65.1, 64.6 and 64.6 dB at tt,
        ss_cold and ff_hot, against 62.7, 63.0 and 63.3 dB in the CI run of 4367040 before INT1's
        stacks and the DAC's off-path switch. The model's DC gain error of about -0.75% of
        reading is that of the fitted integrator gains, and it agrees with the transistor loop
-       within 0.15% FS at -0.5, 0 and +0.5 FS (rows agree_*).
+       within 0.26% FS at -0.5, 0 and +0.5 FS (rows agree_*).
    * - L1
      - The comparator's diode pair starves at ss_cold.
      - High
@@ -103,7 +103,7 @@ row gives a newer run. "Not run yet" says why.
      - Medium
      - L = 20 um on every INT1 input-node device, the longest the kit's model bins allow (the plan's
        25 um is out of the models' range).
-     - Input-referred .noise of int1 with DAC1 in 10 kHz, CI run of 5badb9f (INT1 extracted):
+     - Input-referred .noise of int1 with DAC1 in 10 kHz, CI run of 64d09be (INT1 extracted):
        244, 216 and 280 pA at tt, ss_cold and ff_hot, within the 300 pA budget. The diodes, cross pair,
        output mirror and reference diode are stacks of four 8/20 um devices (7.8/20 um in the
        cross pair), 16 times the gate area of a 2/20 um device at the same W/L.
@@ -112,7 +112,7 @@ row gives a newer run. "Not run yet" says why.
      - Medium
      - The off path's switched source is shorted to its own output, so it never floats and no
        supply stands behind it (G1).
-     - dac bench, CI run of 5badb9f: the unit settles to 1% in 7.4 ns at tt. The model
+     - dac bench, CI run of 64d09be: the unit settles to 1% in 7.4 ns at tt. The model
        carries the flip-flop's clock to Q plus the DAC's charge-equivalent delay, 3.51, 5.64 and 1.95 ns at
        tt, ss_cold and ff_hot (bench model, same run).
    * - B3
@@ -214,7 +214,7 @@ row gives a newer run. "Not run yet" says why.
        own output, so no supply stands behind the off path (circuits/dac_switch.spice,
        doc/failures.rst).
      - Own row dac_off_path (dac bench, every output held from ground to vdd, both bits, at
-       every corner), CI run of 5badb9f: at most 11 pA against 1 nA; the old switch on the
+       every corner), CI run of 64d09be: at most 11 pA against 1 nA; the old switch on the
        same sweep gave 4.2 uA at ss_cold and 12.2 uA at ff_hot. loop_overload prints the
        integrators' node range, 0.109 to 1.399 V in that run, inside the sweep. The unit settles
        to 1% in 7.4, 9.9 and 5.3 ns at tt, ss_cold and ff_hot, against 9.2, 10.8 and 6.9 ns with
@@ -253,7 +253,7 @@ row gives a newer run. "Not run yet" says why.
        units, in four NMOS rows that map onto themselves under a half turn about the array's
        centre, dummies at every row end and C1 split p n n p / n p p n
        (doc/integrator1_layout.rst).
-     - signoff/integrator1.toml in the CI run of 5badb9f: DRC, LVS (68 devices) and extraction
+     - signoff/integrator1.toml in the CI run of 64d09be: DRC, LVS (68 devices) and extraction
        pass, the printed centroids of both sides of each pair coincide at (156.000, 128.875) um,
        and int1_gain_extracted and int1_gin_extracted are met over 3 corners x 30 samples.
    * - G6
@@ -264,8 +264,11 @@ row gives a newer run. "Not run yet" says why.
        DAC1 and DAC2 share one fingered switch a group; records shortened where long records
        show them to hold (doc/convergence.rst, doc/failures.rst).
      - .ci/run on a clean clone of 6c87c95: signoff CPU time 8,296 s and signoff wall time
-       2,384 s, .ci/run 40 minutes in all; loop_tone took 36.7 minutes against its 90. The
-       30-minute aim stays open as ci_time.
+       2,384 s, .ci/run 40 minutes in all; loop_tone took 36.7 minutes against its 90. With
+       INT1's stacks, KLU in the loop decks and 32 + 96 zero-input records, .ci/run on a clean
+       clone of 64d09be read 10,744 s of CPU and 2,704 s of wall time, 56 s under 3 CPU-hours,
+       while a run of 5badb9f on the same machine read 13,882 s, so the margin is not assured.
+       The 30-minute aim stays open as ci_time.
    * - G7
      - A generated deck of 11,296 lines was committed.
      - Low

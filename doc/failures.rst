@@ -319,7 +319,7 @@ INT1's input noise over its budget
    0.975 of the diode (next entry) it gives 244, 215 and 279 pA, a pole of 829, 741 and 961 Hz,
    34.0 to 34.5 dB and g_in of at least 0.131 uS over 30 samples at each corner (schematic).
    It is now applied, with INT1 redrawn around the stacks (doc/integrator1_layout.rst): the CI
-   run of 5badb9f reads 244, 216 and 280 pA at tt, ss_cold and ff_hot with INT1 extracted, and every
+   run of 64d09be reads 244, 216 and 280 pA at tt, ss_cold and ff_hot with INT1 extracted, and every
    int1, loop and model row is met.
 
 INT1's pole over its target
@@ -339,6 +339,6 @@ INT1's pole over its target
      and 352 pA of noise, but over 30 samples at ff_hot the gain falls to 28.8 dB.
 
    The best alone is the first, still 1.12 kHz at ff_hot. With the four-device stacks of the
-   entry above it meets 1.02 kHz at every corner, and it is now applied: the CI run of 5badb9f
+   entry above it meets 1.02 kHz at every corner, and it is now applied: the CI run of 64d09be
    reads 798, 716 and 898 Hz at tt, ss_cold and ff_hot with INT1 extracted.
 

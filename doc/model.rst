@@ -173,7 +173,7 @@ Spectrum at tt
 .. image:: spectrum_tt.png
 
 doc/spectrum_tt.png is the loop_tone spectrum at tt from the CI run of .ci/run on a clean clone
-of commit 5badb9f. INT1 is simulated from its extracted layout and every other block from its
+of commit 64d09be. INT1 is simulated from its extracted layout and every other block from its
 schematic. The record is 4,096 periods after 100 settling, with the tone in bin 7 (2.19 kHz)
 applied at -6.02 dBFS of the record's full scale. The SNDR in 10 kHz is 61.6 dB, and the seven
 bins about the second and third harmonics sum to -74.2 and -75.4 dBFS, noise included. It was

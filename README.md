@@ -37,25 +37,33 @@ bitstream mean in ±1 coding equals the input current over full scale.
 
 The datasheet, doc/datasheet.md, holds every row with its figure, limit, corners and source,
 the pins, the operating range, power by block, the noise estimate and the decimator's droop. Its
-figures come from the CI run of .ci/run on a clean clone of commit 4367040, in which both
-configurations ended SIGNOFF PASS: hip_mirror with all 41 rows met and its 5 planted faults
+figures come from the CI run of .ci/run on a clean clone of commit 64d09be, in which both
+configurations ended SIGNOFF PASS: hip_mirror with all 42 rows met and its 5 planted faults
 caught, integrator1 with DRC, LVS, extraction and its rows. INT1 is simulated from its extracted
 layout (capacitance only) in every bench, and every other block from its schematic (kit models,
-junction areas and estimated wire loads). The main figures of that run:
+junction areas and estimated wire loads). The main figures of that run, with those of the run of
+4367040 before INT1's stacks and the DAC's off-path switch:
 
-| row | limit | figure | source |
-| --- | --- | --- | --- |
-| SNDR at -6 dBFS, tt | at least 56 dB | 65.5 dB (2^12 points) | transistors, noiseless |
-| SNDR at -6 dBFS, three corners | at least 56 dB | 62.7 to 63.3 dB (2^14 points) | model, noise from .noise |
-| model less transistors at -0.5, 0, +0.5 FS | within ±1% FS | -0.12 to +0.07% FS | model and transistors |
-| INT1 DC current gain | at least 26 dB | 29.46 to 30.85 dB over 3 corners x 30 samples | INT1 extracted |
-| INT2 DC current gain | at least 20 dB | 22.84 to 23.49 dB | schematic |
-| bitstream error at ±0.5 FS | within ±2% FS | -0.76 / +0.81% FS worst | transistors |
-| zero-input mean, 20 samples | within ±5% FS | -1.59 to +1.49% FS | transistors |
-| total power at tt | at most 120 uW | 86.9 uW | transistors |
-| comparator delay | at most 60 ns | 41.1 ns worst | schematic |
-| bias start-up | at most 20 us | 18.0 us worst | transistors |
-| decimator bench, reset, route, slack | 0, 0, 0, at least 0 ns | 0, 0, 0, 0.14 ns worst (hold, fast) | RTL, OpenROAD flow |
+| row | limit | figure | before | source |
+| --- | --- | --- | --- | --- |
+| SNDR at -6 dBFS, tt | at least 56 dB | 61.6 dB (2^12 points) | 65.5 dB | transistors, noiseless |
+| SNDR at -6 dBFS, three corners | at least 56 dB | 65.1, 64.6, 64.6 dB (2^14 points) | 62.7, 63.0, 63.3 dB | model, noise from .noise |
+| model less transistors at -0.5, 0, +0.5 FS | within ±1% FS | -0.26 to -0.04% FS | -0.12 to +0.07% FS | model and transistors |
+| INT1 input noise in 10 kHz (budget) | 300 pA | 244, 216, 280 pA | 353, 315, 400 pA | INT1 extracted |
+| INT1 pole (target) | 1.02 kHz | 798, 716, 898 Hz | 1.25, 1.14, 1.44 kHz | INT1 extracted |
+| INT1 DC current gain | at least 26 dB | 28.69 to 34.62 dB over 3 corners x 30 samples | 29.46 to 30.85 dB | INT1 extracted |
+| INT2 DC current gain | at least 20 dB | 23.15 to 23.51 dB | 22.84 to 23.49 dB | schematic |
+| bitstream error at ±0.5 FS | within ±2% FS | -0.32 / +1.49% FS worst | -0.76 / +0.81% FS | transistors |
+| zero-input mean, 20 samples | within ±5% FS | -1.91 to +0.61% FS | -1.59 to +1.49% FS | transistors |
+| DAC off path, output from ground to vdd | at most 1 nA | 11 pA worst | (not measured) | schematic |
+| total power at tt | at most 120 uW | 86.9 uW | 86.9 uW | transistors |
+| comparator delay | at most 60 ns | 41.4 ns worst | 41.1 ns | schematic |
+| bias start-up | at most 20 us | 18.0 us worst | 18.0 us | transistors |
+| decimator bench, reset, route, slack | 0, 0, 0, at least 0 ns | 0, 0, 0, 0.14 ns worst (hold, fast) | the same | RTL, OpenROAD flow |
+
+The tone's transistor SNDR is one noiseless trajectory; records of one circuit vary by about
+1.6 dB with the trajectory alone (doc/convergence.rst), and the same circuits with INT1 from its
+schematic read 64.3 dB (signoff sim on commit 25ca062).
 
 doc/model.rst records the model's SNDR against input level and the DC transfer on the model and
 on transistors (`make model-sweep`, `make dc-transfer`). The figures of each bench, every corner
@@ -113,36 +121,41 @@ fitted to the same drive and loads.
 
 ## CPU time
 
-One clock period of the whole loop costs 0.45 to 0.6 s of one core with eight runs on the
-machine, after the DAC groups cut it to 0.62 of the repeated units' (doc/convergence.rst). The DC
-benches run 100 settling and 128 averaged periods a level (loop_zero 50 + 128), within 0.055% FS
-of the plan's 300 + 1,024. loop_tone runs 128 + 300 + 4,096 periods and starts first. The dc
-sweeps of int1, int2 and the comparator start each point from the one before, which took int2's
-sweeps from 18 to 1.1 s (doc/failures.rst).
+One clock period of the whole loop costs 0.5 to 0.65 s of one core with eight runs on the
+machine. INT1's stacks add about 11% to a loop period, and KLU, which the loop decks now use,
+takes back about 10% (doc/convergence.rst). The DC benches run 100 settling and 128 averaged
+periods a level, model_agree 50 + 256, and the zero-input records 32 + 96 (loop_zero and
+model_agree); in the long records of doc/convergence.rst such windows lie within 0.13% FS of the
+plan's 300 + 1,024. loop_tone runs 128 + 100 + 4,096
+periods and starts first. The dc sweeps of int1, int2 and the comparator start each point from
+the one before (doc/failures.rst).
 
-In .ci/run on a clean clone of 4367040 on the 8-core machine, the signoff run took 2,471 s of
-wall time and 9,806 s of CPU time (the lines "CI: signoff wall time" and "CI: signoff CPU time"),
-under the 3 CPU-hours that a 2-core machine allows, and .ci/run 42 minutes in all; loop_tone took
-about 36 minutes of its 90. The 30-minute aim is missed (ci_time in signoff/pending). The run
-folders' times, one core a run (scripts/run_times.py, which counts waiting on a loaded machine
-too, so its sum of 11,291 s exceeds the CPU time):
+In .ci/run on a clean clone of 64d09be on the 8-core machine, the signoff run took 2,704 s of
+wall time and 10,744 s of CPU time (the lines "CI: signoff wall time" and "CI: signoff CPU time"),
+56 s under the 3 CPU-hours that a 2-core machine allows, and .ci/run 46 minutes in all; loop_tone
+took about 39 minutes of its 90. The figure is not stable on this machine: a run of 5badb9f, which
+differs in its zero-input records (50 + 128) and the dac bench's sweep step, read 13,882 s of CPU
+and 3,219 s of wall time, with every bench, unchanged ones included, 15 to 40% slower. The margin
+is therefore not assured, and the 30-minute aim is missed (ci_time in signoff/pending). The run
+folders' times of the run of 64d09be, one core a run (scripts/run_times.py, which counts waiting
+on a loaded machine too, so its sum of 12,365 s exceeds the CPU time):
 
 | bench | runs | s |
 | --- | --- | --- |
-| loop_tone | 1 | 2,150 |
-| loop_zero | 21 | 1,819 |
-| loop_overload | 3 | 1,066 |
-| model_agree | 3 | 1,051 |
-| loop_dc | 3 | 777 |
-| loop_abs | 3 | 564 |
-| ff_steps | 3 | 263 |
-| int1 | 93 | 256 |
-| int2 | 93 | 198 |
-| model | 3 | 183 |
-| decimator_flow | 1 | 153 |
-| bias_startup, comparator, dac, decimator | 25 | 180 |
-| planted faults (builds and reruns) | | 2,351 |
-| integrator1: int1 | 90 | 280 |
+| loop_tone | 1 | 2,347 |
+| loop_zero | 21 | 1,506 |
+| model_agree | 3 | 1,391 |
+| loop_overload | 3 | 1,152 |
+| loop_dc | 3 | 895 |
+| loop_abs | 3 | 668 |
+| int1 | 93 | 350 |
+| int2 | 93 | 300 |
+| ff_steps | 3 | 259 |
+| model | 3 | 250 |
+| decimator_flow | 1 | 147 |
+| bias_startup, comparator, dac, decimator | 25 | 252 |
+| planted faults (reruns) | 187 | 1,649 |
+| integrator1: int1 | 90 | 311 |
 
-The earlier CI run of 6c87c95, before the model and the decimator, took 8,296 s of CPU and
-2,384 s of wall time; the run of 2ca11da took 19,806 s of CPU.
+The CI run of 4367040, before INT1's stacks and the DAC's off-path switch, took 9,806 s of CPU
+and 2,471 s of wall time.

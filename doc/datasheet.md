@@ -58,7 +58,7 @@ Decimator (rtl/sinc3_decimator.sv), clocked by the same clk:
 
 ## Results
 
-Every figure below comes from the CI run of .ci/run on a clean clone of commit 5badb9f, in which
+Every figure below comes from the CI run of .ci/run on a clean clone of commit 64d09be, in which
 both sign-off configurations ended SIGNOFF PASS (hip_mirror: 42 of 42 rows, 5 of 5 planted
 faults caught; integrator1: DRC, LVS, extraction and its rows). In every simulation INT1 is its
 extracted layout (capacitance only) and every other block its schematic with junction areas and
@@ -80,11 +80,11 @@ offset).
 | applied level of the DC rows | 0.495 to 0.505 FS | 0.5000 FS | 3 corners | transistors |
 | bitstream error at a fixed +1 / -1 uA | within ±2% FS | -0.38 / +0.55% FS worst | 3 corners | transistors |
 | full scale in the running loop | 1.25 to 3.2 uA | 1.525 to 2.723 uA | 3 corners | transistors |
-| zero-input mean before trim | within ±5% FS | -1.98 to +0.59% FS | tt x 20 samples | transistors |
-| total power | at most 120 uW (stretch 60) | 86.8 uW | tt | transistors |
+| zero-input mean before trim | within ±5% FS | -1.91 to +0.61% FS | tt x 20 samples | transistors |
+| total power | at most 120 uW (stretch 60) | 86.9 uW | tt | transistors |
 | comparator delay, rise / fall, 50 nA overdrive | at most 60 ns | 36.7 / 41.4 ns worst | 3 corners | schematic |
 | bias start-up t90 | at most 20 us | 12.2 to 18.0 us | 3 corners x 2 temperatures x 3 supplies | transistors |
-| model less transistors, -0.5 / 0 / +0.5 FS | within ±1% FS | -0.15 to -0.04% FS | 3 corners | model and transistors |
+| model less transistors, -0.5 / 0 / +0.5 FS | within ±1% FS | -0.26 to -0.04% FS | 3 corners | model and transistors |
 | tone level | -6.2 to -5.8 dBFS | -6.02 dBFS | tt | transistors |
 | recovery after +2 / -2 FS for 100 us | at most 128 periods | 80 / 78 periods worst | 3 corners | transistors |
 | mean after the overload, +0.5 / -0.5 FS | within ±2% FS | -0.33 / +0.48% FS worst | 3 corners | transistors |
@@ -132,7 +132,7 @@ sources, so they count in INT1 and INT2; the DAC switches draw nothing from vdd.
 | flip-flop, clock buffer, inverter and output buffer | 0.46 uW |
 | total | 87.2 uW |
 
-The total is within 0.4% of the power row's 86.8 uW from loop_zero in the CI run of 5badb9f.
+The total is within 0.3% of the power row's 86.9 uW from loop_zero in the CI run of 64d09be.
 
 ## Noise
 
@@ -140,7 +140,7 @@ ngspice's devices make no noise in a transient, so no transistor run carries noi
 figures are estimates from .noise: the int1 bench's input-referred noise of INT1 with DAC1 on its
 input and INT2, DAC2 and the comparator as its load, so INT2's input devices and DAC2 enter
 referred through INT1. In 10 kHz ngspice's integrated input noise (int1.inoise_pa) reads 244, 216 and 280 pA at tt,
-ss_cold and ff_hot in the CI run of 5badb9f, within the plan's 300 pA budget. Over 30 mismatch
+ss_cold and ff_hot in the CI run of 64d09be, within the plan's 300 pA budget. Over 30 mismatch
 samples a corner it reaches 318, 300 and 339 pA (signoff run of signoff/integrator1.toml on
 commit 341529a, INT1 extracted); the budget is held at the corners' nominal devices. The
 stacks of four devices on INT1's diodes, cross pair, output mirror and reference diode cut the
@@ -163,7 +163,7 @@ the decimator; the next stage must correct it. Its first null sits at 40 kHz, an
 ## Curves
 
 - doc/spectrum_tt.png: the transistor spectrum at tt, loop_tone (INT1 extracted, other blocks
-  schematic), CI run of 5badb9f (61.6 dB).
+  schematic), CI run of 64d09be (61.6 dB).
 - doc/model_sndr_level.png: SNDR against input level from the model at tt, ss_cold and ff_hot
   (make model-sweep on commit e194a5c, doc/model.rst).
 - doc/dc_transfer.png: DC transfer error against input on transistors at the three corners
@@ -178,17 +178,12 @@ scripts/plot_int1_layout.py.
 
 These stand in signoff/pending, as CI prints it:
 
-- trip_current: the comparator's trip current is +4.9, +40.4 and -44.8 nA at tt, ss_cold and
+- trip_current: the comparator's trip current is +4.8, +39.8 and -44.8 nA at tt, ss_cold and
   ff_hot against the plan's 10 nA target, from INT2's uncascoded output PMOS.
-- input_noise: INT1's input noise in 10 kHz is 353, 315 and 400 pA against the 300 pA budget.
-- int1_pole_target: INT1's pole is 1.25, 1.14 and 1.44 kHz against the 1.02 kHz target.
-- dac_off_path: a DAC path that is off conducts backwards once its output falls far below
-  INT1's rest voltage (182 nA at 0.6 V for one unit at ff, 85 C, 1.98 V); no row misses.
-- int1_common_centroid: INT1's diode pair and cross pair are not yet each common-centroid.
 - loop_convergence: the transistor tone's SNDR against a tighter time-step setting is
   undecided within 1 dB, because one record varies by 1.6 dB with its trajectory.
-- ci_time: CI takes 41 minutes against the 30-minute aim (9,806 s of CPU).
+- ci_time: CI takes 45 minutes against the 30-minute aim (10,744 s of signoff CPU time, under
+  the 3 CPU-hours by 56 s; an earlier run of nearly the same commit read 13,882 s).
 
-No limit of the specification is missed. int1_common_centroid is a drawing requirement of the
-specification not met yet; the others are design targets of the plan, the convergence test of
-the tone, and CI's time aim.
+No limit of the specification is missed. The others are a design target of the plan, the
+convergence test of the tone, and CI's time aim.
