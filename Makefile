@@ -80,14 +80,22 @@ signoff: setup layout
 	done; exit $$status
 
 # DRAWN BLOCKS
-# Magic exits 0 after a script error, so the GDS is removed first and must be there after.
+# One Magic script a block, each writing build/layout/BLOCK.gds. Magic exits 0 after a script
+# error, so each GDS is removed first and must be there after.
+DRAWN := $(basename $(notdir $(wildcard layout/*.tcl)))
+
 layout:
-	rm -f build/layout/integrator1.gds
-	magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc layout/integrator1.tcl </dev/null
-	test -s build/layout/integrator1.gds
+	@mkdir -p build/layout
+	@for cell in $(DRAWN); do \
+	  rm -f build/layout/$$cell.gds; \
+	  echo "magic layout/$$cell.tcl"; \
+	  magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc layout/$$cell.tcl </dev/null \
+	    > build/layout_$$cell.log 2>&1 || { cat build/layout_$$cell.log; exit 1; }; \
+	  test -s build/layout/$$cell.gds || { cat build/layout_$$cell.log; echo "no build/layout/$$cell.gds" >&2; exit 1; }; \
+	done
 
 layout-plot: layout
-	$(KLAYOUT_PYTHON) scripts/plot_int1_layout.py
+	@for cell in $(DRAWN); do $(KLAYOUT_PYTHON) scripts/plot_layout.py $$cell || exit 1; done
 
 clean:
 	rm -rf build

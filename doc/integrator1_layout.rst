@@ -8,7 +8,7 @@ setting LAYOUT_DRC makes the script also run Magic's full DRC and print the viol
 in the table at the top of the script, so a size change is one edit there, and the pins table
 lists the drain, gate and source of every unit as circuits/integrator1.spice does. The drawn
 block measures 311.6 x 316.3 um (98,553 um2, signoff's ``integrator1.area_um2``), and C1 takes
-most of it. ``make layout-plot`` draws the picture below with scripts/plot_int1_layout.py.
+most of it. ``make layout-plot`` draws the picture below with scripts/plot_layout.py.
 
 .. image:: integrator1_layout.png
 

@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""Generates doc/integrator1_layout.png, a picture of INT1's drawn layout, from its GDS."""
+"""Generates doc/CELL_layout.png, a picture of a drawn block's layout, from its GDS."""
 
 import argparse
 import os
@@ -42,9 +42,12 @@ def render(gds, png, layer_properties):
 def main():
     root = Path(__file__).resolve().parents[1]
     parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("--gds", type=Path, default=root / "build/layout/integrator1.gds")
-    parser.add_argument("--png", type=Path, default=root / "doc/integrator1_layout.png")
+    parser.add_argument("cell", help="drawn block, such as integrator1")
+    parser.add_argument("--gds", type=Path, help="default build/layout/CELL.gds")
+    parser.add_argument("--png", type=Path, help="default doc/CELL_layout.png")
     args = parser.parse_args()
+    args.gds = args.gds or root / f"build/layout/{args.cell}.gds"
+    args.png = args.png or root / f"doc/{args.cell}_layout.png"
     pdk = Path(os.environ.get("PDK_ROOT", "/opt/pdk"))
     if not args.gds.exists():
         print(f"missing {args.gds}: run make layout first", file=sys.stderr)

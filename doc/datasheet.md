@@ -172,7 +172,7 @@ the decimator; the next stage must correct it. Its first null sits at 40 kHz, an
 - doc/decimator_response.png: the decimator's magnitude response.
 
 Each is drawn by a committed script: scripts/plot_spectrum.py, scripts/plot_datasheet.py and
-scripts/plot_int1_layout.py.
+scripts/plot_layout.py.
 
 ## Open items
 
