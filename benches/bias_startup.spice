@@ -39,19 +39,19 @@ rblo blo bitl 1k
 * DAC1, HALF OF THE UNITS EACH WAY
 * Unit 1 returns through its own ammeter.
 vmdac dac_gnd 0 0
-xd1 dac_gnd in_p in_n bith bitl vbn_dac vcas dac_unit
-xd2 0 in_p in_n bith bitl vbn_dac vcas dac_unit
-xd3 0 in_p in_n bith bitl vbn_dac vcas dac_unit
-xd4 0 in_p in_n bith bitl vbn_dac vcas dac_unit
-xd5 0 in_p in_n bitl bith vbn_dac vcas dac_unit
-xd6 0 in_p in_n bitl bith vbn_dac vcas dac_unit
-xd7 0 in_p in_n bitl bith vbn_dac vcas dac_unit
-xd8 0 in_p in_n bitl bith vbn_dac vcas dac_unit
+xd1 vdd dac_gnd in_p in_n bith bitl vbn_dac vcas dac_unit
+xd2 vdd 0 in_p in_n bith bitl vbn_dac vcas dac_unit
+xd3 vdd 0 in_p in_n bith bitl vbn_dac vcas dac_unit
+xd4 vdd 0 in_p in_n bith bitl vbn_dac vcas dac_unit
+xd5 vdd 0 in_p in_n bitl bith vbn_dac vcas dac_unit
+xd6 vdd 0 in_p in_n bitl bith vbn_dac vcas dac_unit
+xd7 vdd 0 in_p in_n bitl bith vbn_dac vcas dac_unit
+xd8 vdd 0 in_p in_n bitl bith vbn_dac vcas dac_unit
 
 * DAC2, CROSSED
-xe1 0 y1n y1p bith bitl vbn_dac vcas dac_unit
-xe2 0 y1n y1p bitl bith vbn_dac vcas dac_unit
-xe3 0 y1n y1p bith bitl vbn_dac vcas dac_unit
+xe1 vdd 0 y1n y1p bith bitl vbn_dac vcas dac_unit
+xe2 vdd 0 y1n y1p bitl bith vbn_dac vcas dac_unit
+xe3 vdd 0 y1n y1p bith bitl vbn_dac vcas dac_unit
 
 * INT1'S DIODE CURRENT
 * INT1 is simulated from its layout, whose devices are renumbered, so a copy of its in_p diode

@@ -26,22 +26,22 @@ rblo blo bitl 1k
 csrcp in_p 0 5p
 csrcn in_n 0 5p
 xint1 vdd 0 in_p in_n y1p y1n ib1 vcas integrator1
-xd1 0 in_p in_n bith bitl vbn vcas dac_unit
-xd2 0 in_p in_n bith bitl vbn vcas dac_unit
-xd3 0 in_p in_n bith bitl vbn vcas dac_unit
-xd4 0 in_p in_n bith bitl vbn vcas dac_unit
-xd5 0 in_p in_n bitl bith vbn vcas dac_unit
-xd6 0 in_p in_n bitl bith vbn vcas dac_unit
-xd7 0 in_p in_n bitl bith vbn vcas dac_unit
-xd8 0 in_p in_n bitl bith vbn vcas dac_unit
+xd1 vdd 0 in_p in_n bith bitl vbn vcas dac_unit
+xd2 vdd 0 in_p in_n bith bitl vbn vcas dac_unit
+xd3 vdd 0 in_p in_n bith bitl vbn vcas dac_unit
+xd4 vdd 0 in_p in_n bith bitl vbn vcas dac_unit
+xd5 vdd 0 in_p in_n bitl bith vbn vcas dac_unit
+xd6 vdd 0 in_p in_n bitl bith vbn vcas dac_unit
+xd7 vdd 0 in_p in_n bitl bith vbn vcas dac_unit
+xd8 vdd 0 in_p in_n bitl bith vbn vcas dac_unit
 
 * INT2 WITH DAC2
 * One DAC2 unit each way and the third off. A third unit held on would put 0.25 uA
 * of differential input on INT2, and its DC gain would carry that to the comparator node.
 xint2 vdd 0 y1p y1n y2 ib2 vcas integrator2
-xe1 0 y1n y1p bith bitl vbn vcas dac_unit
-xe2 0 y1n y1p bitl bith vbn vcas dac_unit
-xe3 0 y1n y1p bitl bitl vbn vcas dac_unit
+xe1 vdd 0 y1n y1p bith bitl vbn vcas dac_unit
+xe2 vdd 0 y1n y1p bitl bith vbn vcas dac_unit
+xe3 vdd 0 y1n y1p bitl bitl vbn vcas dac_unit
 
 * TEST CURRENT
 * Positive into the comparator node; levels and timing are set in the control section.

@@ -51,7 +51,7 @@ xout bit 0 0 vdd vdd dout sky130_fd_sc_hd__buf_1
 
 * LONE UNIT
 * Its own ammeters give the unit and off-path figures, and the groups are held to it.
-xunit 0 u1p u1n bit bit_b vbn_dac vcas dac_unit
+xunit vdd 0 u1p u1n bit bit_b vbn_dac vcas dac_unit
 
 * DAC1: 8 UNITS ON ONE 8-FINGER SWITCH, AS IN THE MODULATOR
 xs1_1 m1 vbn_dac 0 dac_source
@@ -62,13 +62,13 @@ xs1_5 m1 vbn_dac 0 dac_source
 xs1_6 m1 vbn_dac 0 dac_source
 xs1_7 m1 vbn_dac 0 dac_source
 xs1_8 m1 vbn_dac 0 dac_source
-xd1 0 d1p d1n bit bit_b m1 vcas dac_switch fingers=8
+xd1 vdd 0 d1p d1n bit bit_b m1 vcas dac_switch fingers=8
 
 * DAC2: 3 UNITS ON ONE 3-FINGER SWITCH
 xs2_1 m2 vbn_dac 0 dac_source
 xs2_2 m2 vbn_dac 0 dac_source
 xs2_3 m2 vbn_dac 0 dac_source
-xd2 0 d2p d2n bit bit_b m2 vcas dac_switch fingers=3
+xd2 vdd 0 d2p d2n bit bit_b m2 vcas dac_switch fingers=3
 
 * ESTIMATED WIRE LOADS
 cwu1p u1p 0 50f
@@ -111,6 +111,8 @@ let ratio_pct = 100 * idac2_ua / ifs_ua
 * Each group against as many lone units; unit and group devices are drawn apart in mismatch samples.
 let dac1_units_pct = 100 * (ifs_ua / (8e-3 * iunit_on_na) - 1)
 let dac2_units_pct = 100 * (idac2_ua / (3e-3 * iunit_on_na) - 1)
+let period_charge_fc = ifs_ua * 781.25
+set period_charge = $&period_charge_fc
 print hold_v iunit_on_na ioff_pa ifs_ua idac2_ua ratio_pct dac1_units_pct dac2_units_pct
 
 * OUTPUT CURRENT OVER THE NODE RANGE
@@ -168,6 +170,33 @@ let charge_rise_fc = q_rise * 1e9
 let charge_fc = (charge_fall_fc + charge_rise_fc) / 2
 let delay_ns = -charge_fc / (ip_high - ip_low + in_high - in_low)
 print charge_fall_fc charge_rise_fc charge_fc delay_ns
+
+* OFF-PATH TAIL OF DAC1
+* Charge into each off output of the group from 20 ns after its edge (the DAC's settling budget) to
+* 2 ns before the next, at the rest voltage and at both ends of the node range that loop_overload reaches
+* (0.109 and 1.399 V in the CI run of 64d09be). What moves within 20 ns is alike at every edge and
+* is in the charge above. What moves later grows with the time that the path stays off, so the bit
+* pattern turns it into DC error. At most one edge falls in a period, so each value is held to
+* 0.04% of a period's full-scale charge, a tenth of the plan's 0.4% FS DC error.
+foreach hold_level $hold 0.109 1.399
+  alter vhold dc = $hold_level
+  tran 0.1n 3.2u
+  let bit_mid = vecmax(v(bit)) / 2
+  meas tran p_off when v(bit) = $&bit_mid fall=2
+  meas tran n_off when v(bit) = $&bit_mid rise=2
+  meas tran n_on when v(bit) = $&bit_mid fall=3
+  let p_from = p_off + 20n
+  let p_to = n_off - 2n
+  let n_from = n_off + 20n
+  let n_to = n_on - 2n
+  meas tran tail_p integ i(vmdp) from=$&p_from to=$&p_to
+  meas tran tail_n integ i(vmdn) from=$&n_from to=$&n_to
+  let tail_hold_v = v(hold)[0]
+  let tail_p_fc = tail_p * 1e15
+  let tail_n_fc = tail_n * 1e15
+  let off_tail_pct = 100 * max(abs(tail_p_fc), abs(tail_n_fc)) / $period_charge
+  print tail_hold_v tail_p_fc tail_n_fc off_tail_pct
+end
 
 * PATHS OVER THE NODE RANGE
 * Every output held anywhere from ground to vdd, which holds every voltage that the integrators'

@@ -47,20 +47,20 @@ vbhi bhi 0 {vdd}
 vblo blo 0 0
 rbhi bhi bith 1k
 rblo blo bitl 1k
-xd1 0 in_p in_n bith bitl vbn vcas dac_unit
-xd2 0 in_p in_n bith bitl vbn vcas dac_unit
-xd3 0 in_p in_n bith bitl vbn vcas dac_unit
-xd4 0 in_p in_n bith bitl vbn vcas dac_unit
-xd5 0 in_p in_n bitl bith vbn vcas dac_unit
-xd6 0 in_p in_n bitl bith vbn vcas dac_unit
-xd7 0 in_p in_n bitl bith vbn vcas dac_unit
-xd8 0 in_p in_n bitl bith vbn vcas dac_unit
+xd1 vdd 0 in_p in_n bith bitl vbn vcas dac_unit
+xd2 vdd 0 in_p in_n bith bitl vbn vcas dac_unit
+xd3 vdd 0 in_p in_n bith bitl vbn vcas dac_unit
+xd4 vdd 0 in_p in_n bith bitl vbn vcas dac_unit
+xd5 vdd 0 in_p in_n bitl bith vbn vcas dac_unit
+xd6 vdd 0 in_p in_n bitl bith vbn vcas dac_unit
+xd7 vdd 0 in_p in_n bitl bith vbn vcas dac_unit
+xd8 vdd 0 in_p in_n bitl bith vbn vcas dac_unit
 
 * NEXT STAGE: INT2 WITH DAC2 AND THE COMPARATOR
 xint2 vdd 0 y1p y1n y2 ib2 vcas integrator2
-xe1 0 y1n y1p bith bitl vbn vcas dac_unit
-xe2 0 y1n y1p bitl bith vbn vcas dac_unit
-xe3 0 y1n y1p bith bitl vbn vcas dac_unit
+xe1 vdd 0 y1n y1p bith bitl vbn vcas dac_unit
+xe2 vdd 0 y1n y1p bitl bith vbn vcas dac_unit
+xe3 vdd 0 y1n y1p bith bitl vbn vcas dac_unit
 xcmp vdd 0 y2 cmp comparator
 
 * ESTIMATED WIRE LOADS

@@ -25,14 +25,14 @@ rblo blo bitl 1k
 csrcp in_p 0 5p
 csrcn in_n 0 5p
 xint1 vdd 0 in_p in_n y1p y1n ib1 vcas integrator1
-xd1 0 in_p in_n bith bitl vbn vcas dac_unit
-xd2 0 in_p in_n bith bitl vbn vcas dac_unit
-xd3 0 in_p in_n bith bitl vbn vcas dac_unit
-xd4 0 in_p in_n bith bitl vbn vcas dac_unit
-xd5 0 in_p in_n bitl bith vbn vcas dac_unit
-xd6 0 in_p in_n bitl bith vbn vcas dac_unit
-xd7 0 in_p in_n bitl bith vbn vcas dac_unit
-xd8 0 in_p in_n bitl bith vbn vcas dac_unit
+xd1 vdd 0 in_p in_n bith bitl vbn vcas dac_unit
+xd2 vdd 0 in_p in_n bith bitl vbn vcas dac_unit
+xd3 vdd 0 in_p in_n bith bitl vbn vcas dac_unit
+xd4 vdd 0 in_p in_n bith bitl vbn vcas dac_unit
+xd5 vdd 0 in_p in_n bitl bith vbn vcas dac_unit
+xd6 vdd 0 in_p in_n bitl bith vbn vcas dac_unit
+xd7 vdd 0 in_p in_n bitl bith vbn vcas dac_unit
+xd8 vdd 0 in_p in_n bitl bith vbn vcas dac_unit
 
 * TEST CURRENT INTO INT2
 * A 100 nA step at 20 us gives the sign.
@@ -54,9 +54,9 @@ rfloat fl y1n 1e12
 
 * DEVICE UNDER TEST WITH DAC2, INTO THE COMPARATOR
 xdut vdd 0 y1p y1n o2 ib2 vcas integrator2
-xe1 0 y1n y1p bith bitl vbn vcas dac_unit
-xe2 0 y1n y1p bitl bith vbn vcas dac_unit
-xe3 0 y1n y1p bith bitl vbn vcas dac_unit
+xe1 vdd 0 y1n y1p bith bitl vbn vcas dac_unit
+xe2 vdd 0 y1n y1p bitl bith vbn vcas dac_unit
+xe3 vdd 0 y1n y1p bith bitl vbn vcas dac_unit
 vmo o2 y2 0
 xcmp vdd 0 y2 cmp comparator
 
@@ -67,9 +67,9 @@ isinkn r1n 0 3.06u
 itestr 0 r1p dc 0 ac 1
 xref vdd 0 r1p r1n ro2 ib2r vcas integrator2
 xbiasr vdd 0 ib1r ib2r vbnr vcasr bias_ref
-xe1r 0 r1n r1p bith bitl vbn vcas dac_unit
-xe2r 0 r1n r1p bitl bith vbn vcas dac_unit
-xe3r 0 r1n r1p bith bitl vbn vcas dac_unit
+xe1r vdd 0 r1n r1p bith bitl vbn vcas dac_unit
+xe2r vdd 0 r1n r1p bitl bith vbn vcas dac_unit
+xe3r vdd 0 r1n r1p bith bitl vbn vcas dac_unit
 vmor ro2 ry2 0
 xcmpr vdd 0 ry2 rcmp comparator
 rib1r vdd ib1r 1meg

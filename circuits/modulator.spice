@@ -36,14 +36,14 @@ xdac1_5 m1 vbn_dac vss dac_source
 xdac1_6 m1 vbn_dac vss dac_source
 xdac1_7 m1 vbn_dac vss dac_source
 xdac1_8 m1 vbn_dac vss dac_source
-xdac1 vss d1p d1n bit bit_b m1 vcas dac_switch fingers=8
+xdac1 vdd vss d1p d1n bit bit_b m1 vcas dac_switch fingers=8
 
 * DAC2: 3 UNITS, CROSSED
 * Each integrator inverts, so DAC2 sinks from INT2 in_n when bit = 1.
 xdac2_1 m2 vbn_dac vss dac_source
 xdac2_2 m2 vbn_dac vss dac_source
 xdac2_3 m2 vbn_dac vss dac_source
-xdac2 vss y1n y1p bit bit_b m2 vcas dac_switch fingers=3
+xdac2 vdd vss y1n y1p bit bit_b m2 vcas dac_switch fingers=3
 
 * ESTIMATED WIRE LOADS
 * INT1's input nodes carry their wiring in INT1's extracted netlist.
