@@ -30,7 +30,7 @@ xmrepa vrep vrep r1 0 sky130_fd_pr__nfet_01v8 w=8 l=20 ad=2.32 as=2.32 pd=16.58 
 xmrepb r1 vrep r2 0 sky130_fd_pr__nfet_01v8 w=8 l=20 ad=2.32 as=2.32 pd=16.58 ps=16.58
 xmrepc r2 vrep r3 0 sky130_fd_pr__nfet_01v8 w=8 l=20 ad=2.32 as=2.32 pd=16.58 ps=16.58
 xmrepd r3 vrep 0 0 sky130_fd_pr__nfet_01v8 w=8 l=20 ad=2.32 as=2.32 pd=16.58 ps=16.58
-vhold hold 0 0.9
+vhold hold 0 0.9 ac 1
 
 * Ammeters: current into each ammeter's first node is current sunk by the DAC.
 vm1p hold u1p 0
@@ -39,6 +39,9 @@ vmdp hold d1p 0
 vmdn hold d1n 0
 vm2p hold d2p 0
 vm2n hold d2n 0
+
+* DAC1'S CURRENT AS A VOLTAGE, FOR .NOISE
+hgroup group 0 vmdp 1
 
 * CLOCK AND BIT DRIVERS
 * The bit toggles every clock period (781.25 ns), through 1 kohm and kit cells,
@@ -114,6 +117,7 @@ let dac2_units_pct = 100 * (idac2_ua / (3e-3 * iunit_on_na) - 1)
 let period_charge_fc = ifs_ua * 781.25
 set period_charge = $&period_charge_fc
 print hold_v iunit_on_na ioff_pa ifs_ua idac2_ua ratio_pct dac1_units_pct dac2_units_pct
+
 
 * OUTPUT CURRENT OVER THE NODE RANGE
 dc vhold 0.85 1.0 0.01
@@ -221,6 +225,25 @@ let group_off_p_max_na = vecmax(abs(i(vmdp))) * 1e9
 print on_n_low_na on_n_high_na off_p_max_na group_off_p_max_na
 let off_max_na = max(off_p_max_na, $off_n_max)
 print off_max_na
+
+* NOISE OF DAC1'S CURRENT
+* Every unit sinks from d1p, so the shared gate line's noise adds up in full scale, as it does
+* in the running loop; a group split both ways would cancel it. The spectrum goes to 100 MHz for
+* the model, which folds it down into a DAC level held for a period. The bit is 1 again and the
+* outputs at the rest voltage, and .noise needs every vector saved.
+alter vclk dc = 0
+alter vhold dc = $hold
+save all
+noise v(group) vhold dec 10 1 10k
+let dac1_noise_pa = onoise_total * 1e12
+print dac1_noise_pa
+noise v(group) vhold dec 10 1 640k
+let dac1_noise_half_fs_pa = onoise_total * 1e12
+print dac1_noise_half_fs_pa
+noise v(group) vhold dec 10 1 100meg
+setplot previous
+set wr_singlescale
+wrdata dac1_noise.txt onoise_spectrum
 .endc
 
 .end

@@ -35,6 +35,7 @@ module hip_mirror_model #(
   real cmp_delay_ns  = 0.0;       // comparator input crossing to its decision
   real cmp_trip_a    = 0.0;       // current into the comparator node at which it trips
   reg [8*256-1:0] noise_file = 0; // input-referred noise current, one value (A) a clock period
+  reg [8*256-1:0] dac_noise_file = 0; // DAC1's current less its level, one value (A) a period
 
   // BILINEAR BIQUADS
   // y[n] = b0 u[n] + b1 u[n-1] + b2 u[n-2] - a1 y[n-1] - a2 y[n-2]
@@ -68,6 +69,7 @@ module hip_mirror_model #(
   // PARAMETER FILE
   logic loaded = 1'b0;
   integer noise_fd = 0;
+  integer dac_noise_fd = 0;
   integer fd, code;
   reg [8*32-1:0] name;
   real value;
@@ -82,6 +84,9 @@ module hip_mirror_model #(
         if (name == "noise_file") begin
           code = $fscanf(fd, "%s\n", noise_file);
           if (code != 1) $fatal(1, "hip_mirror_model: no value for noise_file");
+        end else if (name == "dac_noise_file") begin
+          code = $fscanf(fd, "%s\n", dac_noise_file);
+          if (code != 1) $fatal(1, "hip_mirror_model: no value for dac_noise_file");
         end else begin
           code = $fscanf(fd, "%f\n", value);
           if (code != 1) $fatal(1, "hip_mirror_model: no number for %s", name);
@@ -106,6 +111,7 @@ module hip_mirror_model #(
             "cmp_delay_ns": cmp_delay_ns = value;
             "cmp_trip_a":   cmp_trip_a = value;
             "noise_seed":   ;  // printed by the bench that wrote noise_file
+            "dac_noise_seed": ;  // printed by the bench that wrote dac_noise_file
             default: $fatal(1, "hip_mirror_model: unknown parameter %s", name);
           endcase
         end
@@ -125,11 +131,18 @@ module hip_mirror_model #(
       noise_fd = $fopen(noise_file, "r");
       if (noise_fd == 0) $fatal(1, "hip_mirror_model: cannot open %s", noise_file);
     end
+    if (dac_noise_file != 0) begin
+      dac_noise_fd = $fopen(dac_noise_file, "r");
+      if (dac_noise_fd == 0) $fatal(1, "hip_mirror_model: cannot open %s", dac_noise_file);
+    end
     loaded = 1'b1;
   end
 
   // NOISE, HELD FOR A CLOCK PERIOD
+  // DAC1's group current carries its shared gate line's noise whichever way it is steered, so
+  // that noise adds to DAC1's level and multiplies the bit.
   real noise_a = 0.0;
+  real dac_noise_a = 0.0;
 
   // LOOP STATE
   // u1: differential current into INT1 (in_p less in_n); y1: INT1's output, out_p's sink less
@@ -150,7 +163,7 @@ module hip_mirror_model #(
   // Differential DAC feedback for a bit: DAC1 sinks from in_p when bit = 1; DAC2 is crossed
   // and sinks from INT2's in_n when bit = 1.
   function automatic real dac1(input logic b);
-    return b ? -dac1_p_a : dac1_n_a;
+    return b ? -(dac1_p_a + dac_noise_a) : dac1_n_a + dac_noise_a;
   endfunction
   function automatic real dac2(input logic b);
     return b ? dac2_n_a : -dac2_p_a;
@@ -226,6 +239,10 @@ module hip_mirror_model #(
     if (noise_fd != 0) begin
       code = $fscanf(noise_fd, "%f\n", noise_a);
       if (code != 1) $fatal(1, "hip_mirror_model: %s ran out", noise_file);
+    end
+    if (dac_noise_fd != 0) begin
+      code = $fscanf(dac_noise_fd, "%f\n", dac_noise_a);
+      if (code != 1) $fatal(1, "hip_mirror_model: %s ran out", dac_noise_file);
     end
   end
 

@@ -284,9 +284,8 @@ class Spectrum:
     band_bin: int
 
 
-def spectrum(bits, fs, band_hz, tone_bin):
-    bits = _vector(bits, "bits")
-    points = bits.size
+def _record_bins(points, fs, band_hz, tone_bin):
+    """Band edge bin and the bins counted as noise: in band, past DC's leakage, off the tone."""
     if points < MIN_FFT_POINTS or points & (points - 1):
         raise BitstreamError(
             f"record of {points} samples: the FFT needs a power of two of at least {MIN_FFT_POINTS}")
@@ -306,13 +305,33 @@ def spectrum(bits, fs, band_hz, tone_bin):
         raise BitstreamError(
             f"tone bin {tone_bin}: its main lobe (bins {tone_bin - LOBE_BINS}..{tone_bin + LOBE_BINS}) "
             f"must lie within bins {first}..{band_bin}")
+    counted = np.arange(first, band_bin + 1)
+    return band_bin, counted[np.abs(counted - tone_bin) > LOBE_BINS]
 
+
+def _power(values):
     # Scaled to mean-square power, so a sine of amplitude A sums to A^2/2 over its lobe
     # and white noise of variance s^2 gives 2 s^2 / N in every bin, whatever the window
+    points = values.size
     window = windows.blackman(points, sym=False)
-    transform = np.fft.rfft(bits * window)
-    power = np.abs(transform) ** 2 / (points * np.sum(window ** 2))
+    power = np.abs(np.fft.rfft(values * window)) ** 2 / (points * np.sum(window ** 2))
     power[1:-1] *= 2
+    return power
+
+
+def band_rms(values, fs, band_hz, tone_bin):
+    """RMS of a record over the bins that the SNDR counts as noise, in the record's unit."""
+    values = _vector(values, "values")
+    _, counted = _record_bins(values.size, fs, band_hz, tone_bin)
+    return math.sqrt(float(np.sum(_power(values)[counted])))
+
+
+def spectrum(bits, fs, band_hz, tone_bin):
+    bits = _vector(bits, "bits")
+    points = bits.size
+    band_bin, counted = _record_bins(points, fs, band_hz, tone_bin)
+    first = LEAKAGE_BINS + 1
+    power = _power(bits)
 
     # Coherence
     peak = first + int(np.argmax(power[first:band_bin + 1]))
@@ -327,8 +346,6 @@ def spectrum(bits, fs, band_hz, tone_bin):
             f"not coherent: the tone centre is {centre:+.3f} bin off bin {tone_bin}")
 
     # SNDR
-    counted = np.arange(first, band_bin + 1)
-    counted = counted[np.abs(counted - tone_bin) > LOBE_BINS]
     noise = float(np.sum(power[counted]))
     if not noise > 0:
         raise BitstreamError("no noise in band, so the record is no bitstream")

@@ -91,9 +91,8 @@ def transistor_means(env):
             "fs_zero_ua": 1e6 * ifs_zero, "fs_pos_ua": 1e6 * ifs_pos, "fs_neg_ua": 1e6 * ifs_neg}
 
 
-def model_means(folder, parameters, noise, iin_pos, iin_neg):
-    noise_file = model_bench.write_noise(folder, noise, 2 * SEGMENT)
-    model_run.write_parameters(folder, parameters, noise_file, model_bench.NOISE_SEED)
+def model_means(folder, parameters, noises, iin_pos, iin_neg):
+    model_bench.write_noises(folder, parameters, noises, 2 * SEGMENT)
     zero = model_run.run_model(folder, "agree_zero", ZERO_SEGMENT)
     dc = model_run.run_model(folder, "agree_dc", 2 * SEGMENT, level_a=iin_pos, step_a=iin_neg,
                              step_period=SEGMENT)
@@ -107,9 +106,9 @@ def main(argv=None):
     try:
         env = model_blocks.environment()
         folder = Path(env["SIGNOFF_DIR"])
-        parameters, _, noise = model_bench.characterise(env)
+        parameters, _, noises = model_bench.characterise(env)
         transistors = transistor_means(env)
-        model = model_means(folder, parameters, noise, transistors["iin_pos_a"],
+        model = model_means(folder, parameters, noises, transistors["iin_pos_a"],
                             transistors["iin_neg_a"])
     except (ModelError, OSError) as error:
         print(f"model_agree: {error}", file=sys.stderr)

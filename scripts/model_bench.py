@@ -5,6 +5,7 @@ import argparse
 import math
 import sys
 from pathlib import Path
+from typing import NamedTuple
 
 import bitstream
 import model_blocks
@@ -17,15 +18,23 @@ TONE_BIN = 29               # prime, with its third harmonic (87) inside the 128
 SETTLE_PERIODS = 512
 TONE_LEVEL = 0.5            # of full scale, -6 dBFS
 NOISE_SEED = 20261224       # fixed, so every corner and run draws the same sequence
+DAC_NOISE_SEED = 20261225
+SHARE_DRAWS = 8             # draws of DAC1's noise whose mean power gives the DAC's share
 FIT_LIMIT_DB = 1.0          # largest magnitude error of a fit up to FIT_CHECK_HZ
 FIT_LIMIT_DEG = 10.0
 
 
+class Noises(NamedTuple):
+    """Noise spectra (Hz, A/rtHz) from .noise: INT1's input-referred and DAC1's current."""
+    input: tuple
+    dac: tuple
+
+
 def characterise(env):
-    """Model parameters at the corner, and figures that describe how they were found."""
+    """Model parameters at the corner, figures that describe how they were found, and Noises."""
     frequency, h1, noise_frequency, noise_density = model_blocks.integrator1(env)
     frequency2, h2 = model_blocks.integrator2(env)
-    levels = model_blocks.dac(env)
+    levels, dac_noise = model_blocks.dac(env)
     quantizer = model_blocks.comparator(env)
     clock_to_q_ns = model_blocks.flip_flop(env)
 
@@ -57,19 +66,39 @@ def characterise(env):
         "cmp_trip_na": 1e9 * quantizer["cmp_trip_a"],
         "noise_pa": 1e12 * model_fit.band_rms(noise_frequency, noise_density, 1.0,
                                               bitstream.BAND_HZ),
+        "dac1_noise_pa": 1e12 * model_fit.band_rms(*dac_noise, 1.0, bitstream.BAND_HZ),
+        "dac1_noise_half_fs_pa": 1e12 * model_fit.band_rms(*dac_noise, 1.0, model_run.FS_HZ / 2),
     })
-    return parameters, figures, (noise_frequency, noise_density)
+    return parameters, figures, Noises((noise_frequency, noise_density), dac_noise)
 
 
-def write_noise(folder, noise, periods):
-    sequence = model_fit.noise_sequence(noise[0], noise[1], periods, model_run.FS_HZ, NOISE_SEED)
-    return model_run.write_noise(folder, sequence)
+def dac_sequence(noises, periods, seed=DAC_NOISE_SEED):
+    """DAC1's current less its level, averaged over each period as the loop integrates it."""
+    return model_fit.noise_sequence(*noises.dac, periods, model_run.FS_HZ, seed,
+                                    period_average=True)
 
 
-def tone(folder, parameters, noise):
+def write_noises(folder, parameters, noises, periods):
+    """The parameter file with INT1's input noise and DAC1's level noise for a run."""
+    sequence = model_fit.noise_sequence(*noises.input, periods, model_run.FS_HZ, NOISE_SEED)
+    noise_file = model_run.write_noise(folder, sequence)
+    dac_file = model_run.write_noise(folder, dac_sequence(noises, periods), "dac_noise.txt")
+    model_run.write_parameters(folder, parameters, noise_file, NOISE_SEED, dac_file,
+                               DAC_NOISE_SEED)
+
+
+def dac_share(bits, noises, tone_bin):
+    """DAC1's noise referred to the input at a record's level: its level noise times the bits,
+    as the SNDR counts noise, with the mean power of SHARE_DRAWS seeded draws."""
+    powers = [bitstream.band_rms(dac_sequence(noises, bits.size, seed) * bits, model_run.FS_HZ,
+                                 bitstream.BAND_HZ, tone_bin) ** 2
+              for seed in range(DAC_NOISE_SEED, DAC_NOISE_SEED + SHARE_DRAWS)]
+    return math.sqrt(sum(powers) / len(powers))
+
+
+def tone(folder, parameters, noises, input_noise_pa):
     periods = SETTLE_PERIODS + TONE_POINTS
-    noise_file = write_noise(folder, noise, periods)
-    model_run.write_parameters(folder, parameters, noise_file, NOISE_SEED)
+    write_noises(folder, parameters, noises, periods)
     full_scale = (parameters["dac1_p_a"] + parameters["dac1_n_a"]) / 2
     tone_hz = TONE_BIN / (TONE_POINTS * model_run.PERIOD_S)
     bits = model_run.run_model(folder, "tone", periods, tone_a=TONE_LEVEL * full_scale,
@@ -77,8 +106,10 @@ def tone(folder, parameters, noise):
     bitstream.check_tone_bin(TONE_BIN, TONE_POINTS, model_run.FS_HZ, bitstream.BAND_HZ)
     result = bitstream.spectrum(bits[-TONE_POINTS:], model_run.FS_HZ, bitstream.BAND_HZ, TONE_BIN)
     bitstream.write_spectrum_csv(Path(folder) / "spectrum.csv", result)
+    share_pa = 1e12 * dac_share(bits[-TONE_POINTS:], noises, TONE_BIN)
     return {"sndr_db": result.sndr_db, "tone_dbfs": result.tone_dbfs, "tone_bin": TONE_BIN,
-            "noise_seed": NOISE_SEED}
+            "noise_seed": NOISE_SEED, "dac_noise_seed": DAC_NOISE_SEED,
+            "dac_share_pa": share_pa, "noise_total_pa": math.hypot(input_noise_pa, share_pa)}
 
 
 def main(argv=None):
@@ -86,8 +117,8 @@ def main(argv=None):
     try:
         env = model_blocks.environment()
         folder = Path(env["SIGNOFF_DIR"])
-        parameters, figures, noise = characterise(env)
-        figures.update(tone(folder, parameters, noise))
+        parameters, figures, noises = characterise(env)
+        figures.update(tone(folder, parameters, noises, figures["noise_pa"]))
     except (ModelError, OSError) as error:
         print(f"model: {error}", file=sys.stderr)
         return 1

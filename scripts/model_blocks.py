@@ -193,14 +193,18 @@ DAC_FIGURES = ("ip_high", "in_high", "i2p_high", "i2n_high", "delay_ns")
 
 
 def dac(env):
-    """Both DAC groups as in the modulator: each side's level and the charge-equivalent delay."""
-    text = deck("model: DAC levels and delay", env, circuit_of(BENCHES / "dac.spice"),
+    """Both DAC groups as in the modulator: each side's level, the charge-equivalent delay, and
+    the noise spectrum (A/rtHz) of DAC1's current with every unit one way."""
+    text = deck("model: DAC levels, delay and noise", env, circuit_of(BENCHES / "dac.spice"),
                 control_of(BENCHES / "dac.spice"), kit_cells=True,
                 extra_includes=[CIRCUITS / "dac_unit.spice"])
-    values = run_deck(Path(env["SIGNOFF_DIR"]), "dac", text)
+    folder = Path(env["SIGNOFF_DIR"])
+    values = run_deck(folder, "dac", text)
     ip, in_, i2p, i2n, delay = bitstream.require(values, DAC_FIGURES)
-    return {"dac1_p_a": ip * 1e-6, "dac1_n_a": in_ * 1e-6,
-            "dac2_n_a": i2p * 1e-6, "dac2_p_a": i2n * 1e-6, "dac_delay_ns": delay}
+    noise = read_columns(folder / "dac1_noise.txt", 2)
+    levels = {"dac1_p_a": ip * 1e-6, "dac1_n_a": in_ * 1e-6,
+              "dac2_n_a": i2p * 1e-6, "dac2_p_a": i2n * 1e-6, "dac_delay_ns": delay}
+    return levels, (noise[:, 0], noise[:, 1])
 
 
 def comparator(env):

@@ -13,6 +13,7 @@ from model_blocks import ModelError
 FIT_BAND_HZ = (0.1, 3e6)
 FIT_CHECK_HZ = 2e6          # fit errors are reported up to here, past the clock
 NONE_HZ = 1e15
+FOLD_SPAN = 10              # a period average folds the spectrum down from up to this many fs
 
 
 # TWO POLES, TWO ZEROS
@@ -91,12 +92,14 @@ def fit_integrator(frequency_hz, h, name):
 
 # INPUT NOISE SEQUENCE
 
-def noise_sequence(frequency_hz, density_a, points, fs_hz, seed):
+def noise_sequence(frequency_hz, density_a, points, fs_hz, seed, period_average=False):
     """Seeded noise of `points` samples at fs_hz whose one-sided spectrum follows density_a.
 
-    density_a is the input-referred noise current (A/rtHz) at frequency_hz, from .noise; it is
-    interpolated log-log, and carried below its first point on the slope of its first decade,
-    so flicker keeps its slope at the record's lowest bins.
+    density_a is the noise current (A/rtHz) at frequency_hz, from .noise; it is interpolated
+    log-log, and carried below its first point on the slope of its first decade, so flicker
+    keeps its slope at the record's lowest bins. With period_average, each sample is the mean of
+    the current over its period, as a DAC level that holds for a period sees it: the spectrum
+    folds down from every multiple of fs, weighted by sinc^2, up to its last point.
     """
     frequency_hz = np.asarray(frequency_hz, dtype=float)
     density_a = np.asarray(density_a, dtype=float)
@@ -108,6 +111,9 @@ def noise_sequence(frequency_hz, density_a, points, fs_hz, seed):
         raise ModelError("noise density is not positive and finite")
     if frequency_hz[-1] < fs_hz / 2:
         raise ModelError(f"noise spectrum ends at {frequency_hz[-1]:.3g} Hz, below fs / 2")
+    if period_average and frequency_hz[-1] < FOLD_SPAN * fs_hz:
+        raise ModelError(f"noise spectrum ends at {frequency_hz[-1]:.3g} Hz, below the "
+                         f"{FOLD_SPAN} fs that a period average folds down")
     if points < 2 or points % 2:
         raise ModelError("the noise record needs an even number of points")
 
@@ -117,11 +123,23 @@ def noise_sequence(frequency_hz, density_a, points, fs_hz, seed):
     decade = np.searchsorted(frequency_hz, 10 * frequency_hz[0])
     decade = min(max(decade, 1), frequency_hz.size - 1)
     slope = (log_density[decade] - log_density[0]) / (log_f[decade] - log_f[0])
-    log_bins = np.log(bins)
-    log_value = np.interp(log_bins, log_f, log_density)
-    low = log_bins < log_f[0]
-    log_value[low] = log_density[0] + slope * (log_bins[low] - log_f[0])
-    psd = np.exp(2 * log_value)                       # A^2/Hz, one-sided
+
+    def psd_at(frequency):
+        log_frequency = np.log(frequency)
+        log_value = np.interp(log_frequency, log_f, log_density)
+        low = log_frequency < log_f[0]
+        log_value[low] = log_density[0] + slope * (log_frequency[low] - log_f[0])
+        return np.exp(2 * log_value)                  # A^2/Hz, one-sided
+
+    if period_average:
+        # Images at m fs + f and m fs - f, up to the spectrum's last point
+        psd = psd_at(bins) * np.sinc(bins / fs_hz) ** 2
+        for multiple in range(1, int(frequency_hz[-1] / fs_hz) + 1):
+            for image in (multiple * fs_hz - bins, multiple * fs_hz + bins):
+                inside = (image > 0) & (image <= frequency_hz[-1])
+                psd[inside] += psd_at(image[inside]) * np.sinc(image[inside] / fs_hz) ** 2
+    else:
+        psd = psd_at(bins)
 
     # Unit-variance complex bins scaled so the record's one-sided spectrum is psd
     rng = np.random.default_rng(seed)

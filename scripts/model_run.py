@@ -22,7 +22,8 @@ PARAMETERS = (
 )
 
 
-def write_parameters(folder, parameters, noise_file=None, noise_seed=None):
+def write_parameters(folder, parameters, noise_file=None, noise_seed=None, dac_noise_file=None,
+                     dac_noise_seed=None):
     missing = [name for name in PARAMETERS if name not in parameters]
     if missing:
         raise ModelError(f"model parameters missing: {', '.join(missing)}")
@@ -30,6 +31,9 @@ def write_parameters(folder, parameters, noise_file=None, noise_seed=None):
     if noise_file is not None:
         lines.append(f"noise_file {noise_file}")
         lines.append(f"noise_seed {noise_seed}")
+    if dac_noise_file is not None:
+        lines.append(f"dac_noise_file {dac_noise_file}")
+        lines.append(f"dac_noise_seed {dac_noise_seed}")
     (Path(folder) / "model.params").write_text("\n".join(lines) + "\n")
 
 

@@ -23,11 +23,10 @@ DC_SETTLE = 512
 DC_RECORD = 4096
 
 
-def sndr_against_level(folder, parameters, noise):
+def sndr_against_level(folder, parameters, noises):
     points = model_bench.TONE_POINTS
     periods = model_bench.SETTLE_PERIODS + points
-    noise_file = model_bench.write_noise(folder, noise, periods)
-    model_run.write_parameters(folder, parameters, noise_file, model_bench.NOISE_SEED)
+    model_bench.write_noises(folder, parameters, noises, periods)
     full_scale = (parameters["dac1_p_a"] + parameters["dac1_n_a"]) / 2
     tone_hz = model_bench.TONE_BIN / (points * model_run.PERIOD_S)
     rows = []
@@ -47,10 +46,9 @@ def sndr_against_level(folder, parameters, noise):
     return rows
 
 
-def dc_transfer(folder, parameters, noise):
+def dc_transfer(folder, parameters, noises):
     periods = DC_SETTLE + DC_RECORD
-    noise_file = model_bench.write_noise(folder, noise, periods)
-    model_run.write_parameters(folder, parameters, noise_file, model_bench.NOISE_SEED)
+    model_bench.write_noises(folder, parameters, noises, periods)
     full_scale = (parameters["dac1_p_a"] + parameters["dac1_n_a"]) / 2
     rows = []
     for current in DC_INPUTS_UA:
@@ -73,9 +71,9 @@ def main(argv=None):
     try:
         env = model_blocks.environment()
         folder = Path(env["SIGNOFF_DIR"])
-        parameters, figures, noise = model_bench.characterise(env)
-        levels = sndr_against_level(folder, parameters, noise)
-        transfer = dc_transfer(folder, parameters, noise)
+        parameters, figures, noises = model_bench.characterise(env)
+        levels = sndr_against_level(folder, parameters, noises)
+        transfer = dc_transfer(folder, parameters, noises)
     except (ModelError, OSError) as error:
         print(f"model_sweep: {error}", file=sys.stderr)
         return 1

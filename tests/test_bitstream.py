@@ -158,6 +158,34 @@ def direct_noise_power(noise, band_bin, tone_bin):
     return float(np.sum(power[counted_bins(band_bin, tone_bin)]))
 
 
+class TestBandRms:
+    FS = 1.28e6
+    BAND = 320e3
+
+    def test_white_noise_against_direct_fft(self):
+        noise = np.random.default_rng(11).normal(0.0, 2e-9, POINTS)
+        band_bin = bitstream.band_edge_bin(POINTS, self.FS, self.BAND)
+        counted = counted_bins(band_bin, TONE_BIN).size
+        rms = bitstream.band_rms(noise, self.FS, self.BAND, TONE_BIN)
+        assert rms == pytest.approx(2e-9 * math.sqrt(2 * counted / POINTS), rel=0.03)
+        assert rms == pytest.approx(math.sqrt(direct_noise_power(noise, band_bin, TONE_BIN)),
+                                    rel=0.03)
+
+    def test_in_band_sine_counts_and_the_tone_does_not(self):
+        assert bitstream.band_rms(sine(3e-9, 1031), self.FS, self.BAND, TONE_BIN) == \
+            pytest.approx(3e-9 / math.sqrt(2), rel=1e-3)
+        assert bitstream.band_rms(sine(3e-9, TONE_BIN), self.FS, self.BAND, TONE_BIN) < 1e-14
+        assert bitstream.band_rms(sine(3e-9, 6001), self.FS, self.BAND, TONE_BIN) < 1e-14
+
+    def test_rejects_a_garbled_record(self):
+        values = sine(1e-9, 1031)
+        values[5] = np.nan
+        with pytest.raises(BitstreamError, match="not finite"):
+            bitstream.band_rms(values, self.FS, self.BAND, TONE_BIN)
+        with pytest.raises(BitstreamError, match="power of two"):
+            bitstream.band_rms(sine(1e-9, 1031)[:1000], self.FS, self.BAND, TONE_BIN)
+
+
 class TestSyntheticTone:
     FS = 1.28e6
     BAND = 320e3           # a wide band averages the noise estimate down to about 0.1 dB

@@ -100,6 +100,35 @@ def test_noise_is_seeded():
     assert not np.array_equal(first, model_fit.noise_sequence(f, density, 1024, 1.28e6, seed=8))
 
 
+def test_period_average_of_white_noise_keeps_its_level():
+    # The sinc^2 weights of all images sum to one, so white noise averaged over each period
+    # keeps its density; truncating the images at 100 fs loses about 0.1%.
+    f = np.array([1.0, 1.28e8])
+    density = np.full(2, 2e-12)
+    sequence = model_fit.noise_sequence(f, density, 2 ** 17, 1.28e6, seed=3, period_average=True)
+    assert np.std(sequence) == pytest.approx(2e-12 * math.sqrt(0.64e6), rel=0.03)
+
+
+def test_period_average_folds_noise_from_above_fs():
+    # Noise only between 2.2 and 3.5 fs: held samples at fs see none of it, a period average
+    # sees all of its power weighted by sinc^2, folded below fs / 2.
+    f = np.array([1.0, 2.2e6, 2.8e6, 3.5e6, 1.3e7])
+    density = np.array([1e-16, 1e-16, 1e-11, 1e-16, 1e-16])
+    held = model_fit.noise_sequence(f, density, 2 ** 16, 1.28e6, seed=4)
+    averaged = model_fit.noise_sequence(f, density, 2 ** 16, 1.28e6, seed=4, period_average=True)
+    grid = np.linspace(2.2e6, 3.5e6, 20001)
+    weighted = np.exp(2 * np.interp(np.log(grid), np.log(f), np.log(density)))
+    expected = math.sqrt(np.trapezoid(weighted * np.sinc(grid / 1.28e6) ** 2, grid))
+    assert np.std(held) < 1e-3 * expected
+    assert np.std(averaged) == pytest.approx(expected, rel=0.1)
+
+
+def test_period_average_needs_the_spectrum_well_past_fs():
+    with pytest.raises(ModelError, match="below the 10 fs"):
+        model_fit.noise_sequence(np.array([1.0, 2e6]), np.array([1e-11, 1e-11]), 1024, 1.28e6,
+                                 seed=1, period_average=True)
+
+
 @pytest.mark.parametrize("frequency, density, message", [
     ([1.0, 1e3], [1e-11, 1e-11], "below fs / 2"),
     ([1.0, 1e6], [1e-11, float("nan")], "not positive and finite"),
@@ -178,6 +207,23 @@ def test_model_fails_on_an_unknown_parameter(tmp_path):
         stream.write("int3_gain 5\n")
     with pytest.raises(ModelError, match="the model run failed"):
         model_run.run_model(tmp_path, "dc", 16)
+
+
+@needs_icarus
+def test_model_dac_noise_adds_to_full_scale(tmp_path):
+    # A constant +0.5 uA on DAC1's level makes full scale 2.5 uA, with DAC2 at 0.3 of it
+    name = model_run.write_noise(tmp_path, np.full(2048, 0.5e-6), "dac_noise.txt")
+    model_run.write_parameters(tmp_path, NOMINAL, dac_noise_file=name, dac_noise_seed=1)
+    bits = model_run.run_model(tmp_path, "dc", 2048, level_a=0.5e-6)
+    assert float(np.mean(bits[512:])) == pytest.approx(0.2 / (1 + 0.3 / 50), abs=2e-3)
+
+
+@needs_icarus
+def test_model_fails_when_dac_noise_runs_out(tmp_path):
+    name = model_run.write_noise(tmp_path, np.zeros(8), "dac_noise.txt")
+    model_run.write_parameters(tmp_path, NOMINAL, dac_noise_file=name, dac_noise_seed=1)
+    with pytest.raises(ModelError, match="the model run failed"):
+        model_run.run_model(tmp_path, "dc", 64)
 
 
 @needs_icarus
