@@ -53,6 +53,14 @@ vinj inj y2 0
 vcmp vdd vddc 0
 xdut vddc 0 y2 cmp comparator
 
+* PAIR COPY
+* The comparator is simulated from its layout, whose devices are renumbered, so a copy of its
+* diode pair sits on a bench-only buffer of the input node, and its standing current and
+* thresholds are read there without loading the node.
+ecopy drep 0 y2 0 1
+xmrepn drep drep 0 0 sky130_fd_pr__nfet_01v8 w=0.42 l=2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xmrepp drep drep vdd vdd sky130_fd_pr__pfet_01v8 w=0.5 l=0.19 ad=0.145 as=0.145 pd=1.58 ps=1.58
+
 * FLIP-FLOP LOAD
 * Clock held low through 1 kohm; only the D pin's load matters here.
 vclk clks 0 0
@@ -75,10 +83,10 @@ let vhalf = v(vdd) / 2
 set vhalf = $&vhalf
 let vin_v = v(y2)
 let vflip_v = v(xint2.flip)
-let istand_ua = @m.xdut.xmnd.msky130_fd_pr__nfet_01v8[id] * 1e6
+let istand_ua = @m.xmrepn.msky130_fd_pr__nfet_01v8[id] * 1e6
 let icomp_ua = i(vcmp) * 1e6
-let vtn_v = @m.xdut.xmnd.msky130_fd_pr__nfet_01v8[vth]
-let vtp_v = abs(@m.xdut.xmpd.msky130_fd_pr__pfet_01v8[vth])
+let vtn_v = @m.xmrepn.msky130_fd_pr__nfet_01v8[vth]
+let vtp_v = abs(@m.xmrepp.msky130_fd_pr__pfet_01v8[vth])
 let vt_sum_v = vtn_v + vtp_v
 let vt_margin_v = v(vdd) - vt_sum_v
 print vin_v vflip_v istand_ua icomp_ua vtn_v vtp_v vt_sum_v vt_margin_v
