@@ -170,7 +170,7 @@ rect m1 0 0 $width $rail_width
 rect m1 0 $vdd_y0 $width [expr {$vdd_y0 + $rail_width}]
 set label(vss) [list 1.0 [expr {$rail_width / 2.0}] metal1]
 set label(vdd) [list 1.0 [expr {$vdd_y0 + $rail_width / 2.0}] metal1]
-set label(in) [list [expr {($centre(xmnd/xmpd) + $centre(xmn1/xmp1)) / 2.0}] $jumper_y metal2]
+set label(in) [list [lindex $reach(in) 0] $jumper_y metal2]
 set label(out) [list [lindex $reach(out) 0] $jumper_y metal2]
 
 # PORTS
@@ -184,7 +184,8 @@ foreach net $ports {
 }
 
 # OUTPUT
-foreach devices [array names centre] {
+foreach column $columns {
+    set devices [lindex $column 0]
     if {$devices ne "dummy"} { puts [format "column %s: x %.3f um" $devices $centre($devices)] }
 }
 select top cell
