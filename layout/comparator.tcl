@@ -18,7 +18,7 @@ set columns {
     {dummy {} {}}
 }
 set ports {vdd vss in out}
-set channel 1.0                  ;# between the NMOS cells' top and the n-well's bottom
+set channel 0.5                  ;# between the NMOS cells' top and the n-well's bottom
 set rail_width 0.5
 
 # HELPERS
@@ -37,8 +37,8 @@ proc via1 {x y {half_x 0.13} {half_y 0.19}} {
 }
 
 # Terminal offsets from the diffusion's centre, as the kit's generator draws a single finger with
-# its channel along x. The NMOS has gate contacts above and below the diffusion, the PMOS only
-# below, because the short PMOS's upper contact would be a metal1 island under the minimum area.
+# its channel along x. Each device has one gate contact, on the side facing the channel, because
+# a second one adds 0.2 to 0.4 fF to its gate's net, and the charge of o1 and o2 sets the delay.
 # dy is the diffusion's offset from the cell's origin; below and above bound the cell, and
 # ring_below and ring_above the metal1 of the ring's sides.
 proc geometry {type} {
@@ -49,11 +49,11 @@ proc geometry {type} {
     dict set g rx  [expr {$l / 2.0 + 0.715}]
     dict set g hw  [expr {$l / 2.0 + 0.98}]
     if {$type eq "n"} {
-        dict set g dy 0.0
+        dict set g dy -0.155
         dict set g gy [expr {$w / 2.0 + 0.275}]
-        dict set g below [expr {$w / 2.0 + 1.05}]
+        dict set g below [expr {$w / 2.0 + 0.74}]
         dict set g above [expr {$w / 2.0 + 1.05}]
-        dict set g ring_below [expr {$w / 2.0 + 0.76}]
+        dict set g ring_below [expr {$w / 2.0 + 0.45}]
         dict set g ring_above [expr {$w / 2.0 + 0.76}]
     } else {
         dict set g dy 0.18
@@ -75,7 +75,7 @@ proc device_cell {type} {
         load $cell -silent
         box values 0 0 0 0
         set parameters [dict merge [sky130::${device}_defaults] \
-            [list w $w l $l nf 1 guard 1 viagl 100 viagr 100 topc [expr {$type eq "n"}]]]
+            [list w $w l $l nf 1 guard 1 viagl 100 viagr 100 topc [expr {$type eq "n"}] botc [expr {$type eq "p"}]]]
         sky130::${device}_draw $parameters
         load comparator
     }
@@ -119,7 +119,7 @@ foreach column $columns {
     # dummy, every terminal on its ring
     if {$devices eq "dummy"} {
         set half [expr {[dict get $n rx] + 0.115}]
-        rect m1 [expr {$cx - $half}] [expr {$n_cy - [dict get $n gy] - 0.115}] \
+        rect m1 [expr {$cx - $half}] [expr {$n_cy - [dict get $n w] / 2.0}] \
             [expr {$cx + $half}] [expr {$n_cy + [dict get $n gy] + 0.115}]
         set half [expr {[dict get $p rx] + 0.115}]
         rect m1 [expr {$cx - $half}] [expr {$p_cy - [dict get $p gy] - 0.115}] \
