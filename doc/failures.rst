@@ -342,3 +342,12 @@ INT1's pole over its target
    entry above it meets 1.02 kHz at every corner, and it is now applied: the CI run of 64d09be
    reads 798, 716 and 898 Hz at tt, ss_cold and ff_hot with INT1 extracted.
 
+Comparator delay up by 37 to 45% once drawn
+   The first drawing of the comparator read 53.2 / 56.9 ns (rise / fall) at ss_cold on its
+   extracted layout, against 36.7 / 41.4 ns on the schematic (signoff run of
+   signoff/comparator.toml), 3.1 ns under the 60 ns row. The first inverter charges o1 with only
+   the 50 nA overdrive, and each NMOS gate net carried two of the kit generator's gate contacts,
+   each as long as the 2 um gate, besides its routing. Fix: one gate contact a device, on the side
+   that faces the channel, and the channel between the rows cut from 1 to 0.5 um: 51.6 / 55.4 ns.
+   About 0.85 fF of each NMOS gate net is still the generator's contact, and o1's wiring alone
+   accounts for 11 to 12 ns of the delay at ss_cold (doc/comparator_layout.rst).
