@@ -12,13 +12,19 @@ xmsp in_p ibias vdd vdd sky130_fd_pr__pfet_01v8 w=36 l=20 ad=10.44 as=10.44 pd=7
 xmsn in_n ibias vdd vdd sky130_fd_pr__pfet_01v8 w=36 l=20 ad=10.44 as=10.44 pd=72.58 ps=72.58
 
 * DIODES
-xmdp in_p in_p vss vss sky130_fd_pr__nfet_01v8 w=2.5 l=20 ad=0.725 as=0.725 pd=5.58 ps=5.58
-xmdn in_n in_n vss vss sky130_fd_pr__nfet_01v8 w=2.5 l=20 ad=0.725 as=0.725 pd=5.58 ps=5.58
+* Two units of 1.25/20 um a side, so the pairs below can share one centroid.
+xmdp1 in_p in_p vss vss sky130_fd_pr__nfet_01v8 w=1.25 l=20 ad=0.3625 as=0.3625 pd=3.08 ps=3.08
+xmdp2 in_p in_p vss vss sky130_fd_pr__nfet_01v8 w=1.25 l=20 ad=0.3625 as=0.3625 pd=3.08 ps=3.08
+xmdn1 in_n in_n vss vss sky130_fd_pr__nfet_01v8 w=1.25 l=20 ad=0.3625 as=0.3625 pd=3.08 ps=3.08
+xmdn2 in_n in_n vss vss sky130_fd_pr__nfet_01v8 w=1.25 l=20 ad=0.3625 as=0.3625 pd=3.08 ps=3.08
 
 * CROSS-COUPLED PAIR
 * 0.9 of the diode width: r2 near 0.1 for 24 dB with k2 = 2.
-xmxp in_p in_n vss vss sky130_fd_pr__nfet_01v8 w=2.25 l=20 ad=0.653 as=0.653 pd=5.08 ps=5.08
-xmxn in_n in_p vss vss sky130_fd_pr__nfet_01v8 w=2.25 l=20 ad=0.653 as=0.653 pd=5.08 ps=5.08
+* Units of 1.12 and 1.13 um, because the kit's generator draws widths on a 10 nm grid.
+xmxp1 in_p in_n vss vss sky130_fd_pr__nfet_01v8 w=1.12 l=20 ad=0.325 as=0.325 pd=2.82 ps=2.82
+xmxp2 in_p in_n vss vss sky130_fd_pr__nfet_01v8 w=1.13 l=20 ad=0.328 as=0.328 pd=2.84 ps=2.84
+xmxn1 in_n in_p vss vss sky130_fd_pr__nfet_01v8 w=1.12 l=20 ad=0.325 as=0.325 pd=2.82 ps=2.82
+xmxn2 in_n in_p vss vss sky130_fd_pr__nfet_01v8 w=1.13 l=20 ad=0.328 as=0.328 pd=2.84 ps=2.84
 
 * INTEGRATING CAPACITORS
 * 2 x 62 um square per side, 15.4 pF: k2 gm2 / C2 = fs.
@@ -28,11 +34,15 @@ xc2n1 in_n vss sky130_fd_pr__cap_mim_m3_1 w=62 l=62
 xc2n2 in_n vss sky130_fd_pr__cap_mim_m3_1 w=62 l=62
 
 * OUTPUT MIRRORS
-* Two diode units a side, k2 = 2.
-xmop1 csp in_p vss vss sky130_fd_pr__nfet_01v8 w=2.5 l=20 ad=0.725 as=0.725 pd=5.58 ps=5.58
-xmop2 csp in_p vss vss sky130_fd_pr__nfet_01v8 w=2.5 l=20 ad=0.725 as=0.725 pd=5.58 ps=5.58
-xmon1 csn in_n vss vss sky130_fd_pr__nfet_01v8 w=2.5 l=20 ad=0.725 as=0.725 pd=5.58 ps=5.58
-xmon2 csn in_n vss vss sky130_fd_pr__nfet_01v8 w=2.5 l=20 ad=0.725 as=0.725 pd=5.58 ps=5.58
+* Four diode units a side, k2 = 2.
+xmop1 csp in_p vss vss sky130_fd_pr__nfet_01v8 w=1.25 l=20 ad=0.3625 as=0.3625 pd=3.08 ps=3.08
+xmop2 csp in_p vss vss sky130_fd_pr__nfet_01v8 w=1.25 l=20 ad=0.3625 as=0.3625 pd=3.08 ps=3.08
+xmop3 csp in_p vss vss sky130_fd_pr__nfet_01v8 w=1.25 l=20 ad=0.3625 as=0.3625 pd=3.08 ps=3.08
+xmop4 csp in_p vss vss sky130_fd_pr__nfet_01v8 w=1.25 l=20 ad=0.3625 as=0.3625 pd=3.08 ps=3.08
+xmon1 csn in_n vss vss sky130_fd_pr__nfet_01v8 w=1.25 l=20 ad=0.3625 as=0.3625 pd=3.08 ps=3.08
+xmon2 csn in_n vss vss sky130_fd_pr__nfet_01v8 w=1.25 l=20 ad=0.3625 as=0.3625 pd=3.08 ps=3.08
+xmon3 csn in_n vss vss sky130_fd_pr__nfet_01v8 w=1.25 l=20 ad=0.3625 as=0.3625 pd=3.08 ps=3.08
+xmon4 csn in_n vss vss sky130_fd_pr__nfet_01v8 w=1.25 l=20 ad=0.3625 as=0.3625 pd=3.08 ps=3.08
 
 * OUTPUT CASCODES
 xmcp flip vcas csp vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
