@@ -342,3 +342,21 @@ INT1's pole over its target
    entry above it meets 1.02 kHz at every corner, and it is now applied: the CI run of 64d09be
    reads 798, 716 and 898 Hz at tt, ss_cold and ff_hot with INT1 extracted.
 
+INT2's cross units drawn wider than the netlist
+   The first split of INT2's cross pair used two units of 1.125 um a side. The kit's generator
+   centres a device on its origin, so it drew 1.13 um, and the extracted block carried a cross
+   pair 0.4% wider than the netlist, within LVS's 1% but a deeper cancellation than the schematic
+   simulates. Fix: units of 1.12 and 1.13 um a side, 2.25 um in all, which are drawn exactly.
+
+Via cuts on a half grid in INT2's drawing
+   The first INT2 drawing had six Magic DRC errors (via1 under 0.26 um) at the ring stubs of the
+   cross units, whose via centres fell on a 2.5 nm half grid, so rounding each edge to 5 nm gave
+   0.255 um cuts. Fix: the script rounds a via's centre to the grid before drawing its cut.
+
+INT2's circuit faults no longer reached the benches
+   Once signoff/hip_mirror.toml simulates INT2 from its layout, a patch to
+   circuits/integrator2.spice alone changes nothing that a bench runs: with the cross units
+   widened in the netlist only, the int2 bench at tt read exactly the clean block's figures
+   (signoff sim). Fix: int2_overcancel and int2_pair_as_diodes change the drawing as well. Their
+   fault entries still need ``build = "make layout"`` to rebuild the drawing in the fault's copy,
+   as int1_overcancel has, and that is not done yet.
