@@ -116,7 +116,7 @@ Verification
 signoff/integrator2.toml is the analog configuration. It lists integrator2 as its only cell and
 runs the int2 bench on the extracted block, driven through INT1 (schematic there) and loaded by
 DAC2 and the comparator. The run ``signoff run signoff/integrator2.toml -j 3`` ended with SIGNOFF
-PASS in 279 s of wall time:
+PASS in 281 s of wall time:
 
 ================================  ===================================================
 check                             result
