@@ -65,10 +65,7 @@ xmrepc r2 drep r3 0 sky130_fd_pr__nfet_01v8 w=8 l=20 ad=2.32 as=2.32 pd=16.58 ps
 xmrepd r3 drep 0 0 sky130_fd_pr__nfet_01v8 w=8 l=20 ad=2.32 as=2.32 pd=16.58 ps=16.58
 
 * ESTIMATED WIRE LOADS
-* INT1's input nodes carry their wiring in INT1's extracted netlist.
-cwyp y1p 0 30f
-cwyn y1n 0 30f
-cwy2 y2 0 15f
+* INT1, INT2 and the comparator carry their nodes' wiring in their extracted netlists.
 cwc cmp 0 5f
 cwb1 ib1 0 20f
 cwb2 ib2 0 20f

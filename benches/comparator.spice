@@ -68,10 +68,7 @@ rclk clks clk 1k
 xdff clk cmp 0 0 vdd vdd q sky130_fd_sc_hd__dfxtp_1
 
 * ESTIMATED WIRE LOADS
-* INT1's input nodes carry their wiring in INT1's extracted netlist.
-cwyp y1p 0 30f
-cwyn y1n 0 30f
-cwy2 y2 0 15f
+* INT1, INT2 and the comparator carry their nodes' wiring in their extracted netlists.
 cwc cmp 0 5f
 
 .control

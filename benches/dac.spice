@@ -84,7 +84,6 @@ cwbit bit 0 60f
 cwbitb bit_b 0 60f
 cwbn vbn_dac 0 80f
 cwcs vcas 0 100f
-cwy2 y2 0 15f
 cwb1 ib1 0 20f
 cwb2 ib2 0 20f
 cwm1 m1 0 5f

@@ -73,14 +73,10 @@ xe3r vdd 0 r1n r1p bith bitl vbn vcas dac_unit
 vmor ro2 ry2 0
 xcmpr vdd 0 ry2 rcmp comparator
 rib1r vdd ib1r 1meg
-cwry2 ry2 0 15f
 cwrc rcmp 0 5f
 
 * ESTIMATED WIRE LOADS
-* INT1's input nodes carry their wiring in INT1's extracted netlist.
-cwyp y1p 0 30f
-cwyn y1n 0 30f
-cwy2 y2 0 15f
+* INT1, INT2 and the comparator carry their nodes' wiring in their extracted netlists.
 cwc cmp 0 5f
 
 .control

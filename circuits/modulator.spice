@@ -46,12 +46,9 @@ xdac2_3 m2 vbn_dac vss dac_source
 xdac2 vdd vss y1n y1p bit bit_b m2 vcas dac_switch fingers=3
 
 * ESTIMATED WIRE LOADS
-* INT1's input nodes carry their wiring in INT1's extracted netlist.
+* INT1, INT2 and the comparator carry their nodes' wiring in their extracted netlists.
 cw_d1p d1p vss 40f
 cw_d1n d1n vss 40f
-cw_y1p y1p vss 30f
-cw_y1n y1n vss 30f
-cw_y2 y2 vss 15f
 cw_cmp cmp vss 5f
 cw_clkb clkb vss 5f
 cw_bit bit vss 60f

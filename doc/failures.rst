@@ -351,3 +351,21 @@ Comparator delay up by 37 to 45% once drawn
    that faces the channel, and the channel between the rows cut from 1 to 0.5 um: 51.6 / 55.4 ns.
    About 0.85 fF of each NMOS gate net is still the generator's contact, and o1's wiring alone
    accounts for 11 to 12 ns of the delay at ss_cold (doc/comparator_layout.rst).
+
+INT2's cross units drawn wider than the netlist
+   The first split of INT2's cross pair used two units of 1.125 um a side. The kit's generator
+   centres a device on its origin, so it drew 1.13 um, and the extracted block carried a cross
+   pair 0.4% wider than the netlist, within LVS's 1% but a deeper cancellation than the schematic
+   simulates. Fix: units of 1.12 and 1.13 um a side, 2.25 um in all, which are drawn exactly.
+
+Via cuts on a half grid in INT2's drawing
+   The first INT2 drawing had six Magic DRC errors (via1 under 0.26 um) at the ring stubs of the
+   cross units, whose via centres fell on a 2.5 nm half grid, so rounding each edge to 5 nm gave
+   0.255 um cuts. Fix: the script rounds a via's centre to the grid before drawing its cut.
+
+INT2's circuit faults no longer reached the benches
+   Once signoff/hip_mirror.toml simulates INT2 from its layout, a patch to
+   circuits/integrator2.spice alone changes nothing that a bench runs: with the cross units
+   widened in the netlist only, the int2 bench at tt read exactly the clean block's figures
+   (signoff sim). Fix: int2_overcancel and int2_pair_as_diodes change the drawing as well, and
+   their fault entries rebuild it with ``build = "make layout"``, as int1_overcancel does.
