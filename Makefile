@@ -5,7 +5,7 @@ CONFIG := signoff/hip_mirror.toml
 TONE_OUT := build/tone
 TONE_LONG_OUT := build/tone_long
 
-.PHONY: setup tone tone-long devices crossings model-sweep dc-transfer datasheet-plots power \
+.PHONY: setup stimulus tone tone-long devices crossings model-sweep dc-transfer datasheet-plots power \
 	decimator decimator-flow test signoff layout layout-plot clean
 
 # SET-UP
@@ -13,15 +13,19 @@ setup:
 	@for tool in ngspice signoff $(PYTHON); do command -v $$tool >/dev/null || { echo "missing tool: $$tool" >&2; exit 1; }; done
 	$(PYTHON) -m pip install --quiet --disable-pip-version-check -r requirements.txt
 
+# LOOP_TONE'S SEEDED INPUT NOISE, GENERATED INTO build/stimulus
+stimulus: setup
+	$(PYTHON) scripts/tone_noise.py
+
 # MAIN JOB: THE MODULATOR AT TYPICAL, WITH ITS SPECTRUM
 # signoff sim exits 1 on a missed row too, so tone_report decides whether the run itself failed.
-tone: setup layout
+tone: setup layout stimulus
 	@rm -rf $(TONE_OUT)
 	@signoff sim $(CONFIG) loop_tone --corner tt --out $(TONE_OUT); \
 	  $(PYTHON) scripts/tone_report.py $(TONE_OUT) loop_tone doc/spectrum_tt.png --status $$?
 
 # 2^14-PERIOD RECORD ON TRANSISTORS, TOO LONG FOR CI
-tone-long: setup layout
+tone-long: setup layout stimulus
 	@rm -rf $(TONE_LONG_OUT)
 	@signoff sim $(CONFIG) loop_tone_long --corner tt --out $(TONE_LONG_OUT); \
 	  $(PYTHON) scripts/tone_report.py $(TONE_LONG_OUT) loop_tone_long doc/spectrum_tt_long.png --status $$?
@@ -73,7 +77,7 @@ test: setup
 	$(PYTHON) -m pytest -q tests
 
 # SIGN-OFF, EVERY CONFIGURATION
-signoff: setup layout
+signoff: setup layout stimulus
 	@status=0; for config in signoff/*.toml; do \
 	  case $$config in *.limits.toml) continue;; esac; \
 	  signoff run $$config || status=1; \

@@ -9,6 +9,11 @@
 * Zero until the running loop's full scale is known.
 iin 0 iin_p dc 0 sin(0 0 1k 0)
 
+* INPUT NOISE
+* INT1's input-referred noise at tt from .noise, a seeded draw that make stimulus writes
+* (scripts/tone_noise.py), so the noiseless transistors' record does not lock to the tone.
+.include ../build/stimulus/tone_noise.spice
+
 .control
 save v(dout) v(vdd) i(vsup) i(v.xmod.vsense_d1p) i(v.xmod.vsense_d1n)
 

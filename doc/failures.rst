@@ -369,3 +369,48 @@ INT2's circuit faults no longer reached the benches
    widened in the netlist only, the int2 bench at tt read exactly the clean block's figures
    (signoff sim). Fix: int2_overcancel and int2_pair_as_diodes change the drawing as well, and
    their fault entries rebuild it with ``build = "make layout"``, as int1_overcancel does.
+
+DAC off path on a device outside the kit set
+   The short that held an off path's switched source at its output was an nfet_01v8_lvt, a
+   device that the specification's set does not hold, and at ss_cold above about 1.2 V its
+   V_gs of 0.2 V left the source creeping up through the cascode for the whole off phase. We
+   compared off-path elements on DAC1's eight-finger group with both outputs held at 0.109,
+   0.5, 0.9, 1.2 and 1.399 V, bit toggling each period (scratch deck, schematic, tt, ss_cold
+   and ff_hot), counting the charge into the off output from 20 ns after its edge to 2 ns
+   before the next:
+
+   - the low-V_t NMOS short: up to 0.95 fC at ss_cold and 0.77 fC at tt, at 1.2 to 1.399 V;
+   - no short (a floating source): 1.5 fC from 0.9 V up at every corner;
+   - an nfet_01v8 on bit_b with a pfet_01v8 on bit (transmission gate), and a pfet_01v8 on the
+     path's own bit alone: under 0.03 fC everywhere.
+
+   A first count ran to the next edge itself and read up to -3.9 fC on the p side only: the PMOS
+   on bit turns off before bit crosses mid-rail and pushes its channel charge out, which is the
+   next edge's charge, not the off path's. Fix: the PMOS on the path's own bit alone, its well on
+   vdd, since below about 0.6 V the cascode itself holds the source at the output. The count
+   stops 2 ns before the next edge, and own row dac_off_tail holds it.
+
+DAC1's full-scale noise from the reference
+   DAC1's eight units share one gate line, so the reference's noise is full-scale noise. .noise
+   of the group current with every unit one way read 913 pA in 10 kHz and 2.32 nA up to fs/2 at
+   tt; per device, the beta multiplier's core gave 840 pA of it (its PMOS diode 552 pA, NMOS
+   diode 478 pA), the DAC line's PMOS 250 pA, its diodes 205 pA and the units themselves
+   143 pA. Multiplied by the bitstream at -6 dBFS, its share of the input noise as the SNDR
+   counts it came to 298 pA at tt against INT1's own 224 pA (an ideal second-order bitstream,
+   eight seeds). Attempts, each on scratch copies of bias_ref (schematic):
+
+   - A gate-line filter alone, 410 kohm of res_high_po and 3.2 pF more MIM: 249 pA at tt. The
+     in-band flicker remains.
+   - The core's and the DAC line's PMOS at 8/8 um, the core NMOS as two 8/8 um devices in
+     series and the DAC diodes as series pairs of 2/20 um, with the filter: 167 pA, but the DAC
+     unit current fell by 11% at ss_cold, -20 C (the series diodes no longer copy a unit), and
+     with the filter charging through its resistor the DAC's t90 reached 26.4 us.
+   - The core diode alone as a series pair: 194 pA, but INT1's bias fell by 17% at ss_cold,
+     -20 C, since the single-device feeds no longer mirror it.
+
+   Fix: every core NMOS and every sink on vbn as a series pair of twice the width, the core's,
+   the DAC line's and the cascode line's PMOS at 16/16 um, the DAC diodes kept as units, and the
+   filter (410 kohm, 5 pF in all, a pole near 60 kHz) shorted by an NMOS on the start-up timer's
+   en while the supply comes up. The share reads 169, 145 and 201 pA at tt, ss_cold and ff_hot
+   on the same estimate, below INT1's own at each corner, and the worst start-up t90 at 1.62 V
+   is 18.7 us. INT1's bias against full scale moves from 5.6 to 5.9 uA a DAC unit.

@@ -11,6 +11,7 @@ import bitstream
 import model_blocks
 import model_fit
 import model_run
+import tone_noise
 from model_blocks import ModelError
 
 TONE_POINTS = 2 ** 14
@@ -20,6 +21,10 @@ TONE_LEVEL = 0.5            # of full scale, -6 dBFS
 NOISE_SEED = 20261224       # fixed, so every corner and run draws the same sequence
 DAC_NOISE_SEED = 20261225
 SHARE_DRAWS = 8             # draws of DAC1's noise whose mean power gives the DAC's share
+# loop_tone's own record, for the model beside the transistors
+LOOP_TONE_POINTS = 2 ** 12
+LOOP_TONE_BIN = 7
+LOOP_TONE_SETTLE = 100
 FIT_LIMIT_DB = 1.0          # largest magnitude error of a fit up to FIT_CHECK_HZ
 FIT_LIMIT_DEG = 10.0
 
@@ -109,7 +114,28 @@ def tone(folder, parameters, noises, input_noise_pa):
     share_pa = 1e12 * dac_share(bits[-TONE_POINTS:], noises, TONE_BIN)
     return {"sndr_db": result.sndr_db, "tone_dbfs": result.tone_dbfs, "tone_bin": TONE_BIN,
             "noise_seed": NOISE_SEED, "dac_noise_seed": DAC_NOISE_SEED,
-            "dac_share_pa": share_pa, "noise_total_pa": math.hypot(input_noise_pa, share_pa)}
+            "dac_share_pa": share_pa, "dac_share_ratio": share_pa / input_noise_pa,
+            "noise_total_pa": math.hypot(input_noise_pa, share_pa)}
+
+
+def loop_tone_record(folder, parameters):
+    """The model on loop_tone's record, with loop_tone's seeded input noise and no DAC noise,
+    as the transistors run it; and the same record without noise."""
+    periods = LOOP_TONE_SETTLE + LOOP_TONE_POINTS
+    drawn = tone_noise.sequence(periods + 1)
+    # loop_tone's source is linear between period starts, so a period holds the mean of two
+    name = model_run.write_noise(folder, (drawn[:-1] + drawn[1:]) / 2, "tone_record_noise.txt")
+    full_scale = (parameters["dac1_p_a"] + parameters["dac1_n_a"]) / 2
+    tone_hz = LOOP_TONE_BIN / (LOOP_TONE_POINTS * model_run.PERIOD_S)
+    figures = {}
+    for label, noise_file in (("tone_record", name), ("tone_record_quiet", None)):
+        model_run.write_parameters(folder, parameters, noise_file, tone_noise.SEED)
+        bits = model_run.run_model(folder, label, periods, tone_a=TONE_LEVEL * full_scale,
+                                   tone_hz=tone_hz)
+        result = bitstream.spectrum(bits[-LOOP_TONE_POINTS:], model_run.FS_HZ, bitstream.BAND_HZ,
+                                    LOOP_TONE_BIN)
+        figures[f"{label}_sndr_db"] = result.sndr_db
+    return figures
 
 
 def main(argv=None):
@@ -119,6 +145,7 @@ def main(argv=None):
         folder = Path(env["SIGNOFF_DIR"])
         parameters, figures, noises = characterise(env)
         figures.update(tone(folder, parameters, noises, figures["noise_pa"]))
+        figures.update(loop_tone_record(folder, parameters))
     except (ModelError, OSError) as error:
         print(f"model: {error}", file=sys.stderr)
         return 1
