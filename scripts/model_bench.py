@@ -37,7 +37,7 @@ class Noises(NamedTuple):
 
 def characterise(env):
     """Model parameters at the corner, figures that describe how they were found, and Noises."""
-    frequency, h1, noise_frequency, noise_density = model_blocks.integrator1(env)
+    frequency, h1, noise_frequency, noise_density, inoise_pa = model_blocks.integrator1(env)
     frequency2, h2 = model_blocks.integrator2(env)
     levels, dac_noise = model_blocks.dac(env)
     quantizer = model_blocks.comparator(env)
@@ -71,6 +71,7 @@ def characterise(env):
         "cmp_trip_na": 1e9 * quantizer["cmp_trip_a"],
         "noise_pa": 1e12 * model_fit.band_rms(noise_frequency, noise_density, 1.0,
                                               bitstream.BAND_HZ),
+        "int1_inoise_pa": inoise_pa,
         "dac1_noise_pa": 1e12 * model_fit.band_rms(*dac_noise, 1.0, bitstream.BAND_HZ),
         "dac1_noise_half_fs_pa": 1e12 * model_fit.band_rms(*dac_noise, 1.0, model_run.FS_HZ / 2),
     })
@@ -144,7 +145,10 @@ def main(argv=None):
         env = model_blocks.environment()
         folder = Path(env["SIGNOFF_DIR"])
         parameters, figures, noises = characterise(env)
-        figures.update(tone(folder, parameters, noises, figures["noise_pa"]))
+        # ngspice's integral reads 8 to 10% above the spectrum integrated point by point, and
+        # the budget is held to the larger (doc/datasheet.md, Noise).
+        figures.update(tone(folder, parameters, noises,
+                            max(figures["noise_pa"], figures["int1_inoise_pa"])))
         figures.update(loop_tone_record(folder, parameters))
     except (ModelError, OSError) as error:
         print(f"model: {error}", file=sys.stderr)

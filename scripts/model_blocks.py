@@ -148,7 +148,8 @@ def read_columns(path, columns):
 # BLOCKS
 
 def integrator1(env):
-    """INT1 with DAC1 on its input and INT2 as load: .ac of its current gain and .noise."""
+    """INT1 with DAC1 on its input and INT2 as load: .ac of its current gain, the .noise spectrum
+    and ngspice's integrated input noise in 10 kHz (pA)."""
     control = [
         "set wr_singlescale",
         "op",
@@ -160,14 +161,19 @@ def integrator1(env):
         "noise v(y1p, y1n) iinp dec 10 1 1meg",
         "setplot noise1",
         "wrdata int1_noise.txt inoise_spectrum",
+        "* ngspice's own integral in 10 kHz, as the int1 bench prints it",
+        "noise v(y1p, y1n) iinp dec 10 1 10k",
+        "let inoise_pa = inoise_total * 1e12",
+        "print inoise_pa",
     ]
     text = deck("model: INT1 .ac and .noise", env, circuit_of(BENCHES / "int1.spice"), control,
                 extra_includes=[CIRCUITS / "dac_unit.spice"])
     folder = Path(env["SIGNOFF_DIR"])
-    run_deck(folder, "int1", text)
+    values = run_deck(folder, "int1", text)
+    (inoise_pa,) = bitstream.require(values, ("inoise_pa",))
     ac = read_columns(folder / "int1_ac.txt", 3)
     noise = read_columns(folder / "int1_noise.txt", 2)
-    return ac[:, 0], ac[:, 1] + 1j * ac[:, 2], noise[:, 0], noise[:, 1]
+    return ac[:, 0], ac[:, 1] + 1j * ac[:, 2], noise[:, 0], noise[:, 1], inoise_pa
 
 
 def integrator2(env):
