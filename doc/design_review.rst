@@ -4,7 +4,8 @@ Design review
 The plan was reviewed before design work by reviewers who had only the requirements and the plan.
 Each finding below is a failing case they could show, with the fix now in the design and the bench,
 row or run that answers it. A second review of the plan added cases S1 to S3, and the review of
-the first loop added F1 to F6, and the review of the drawn loop G1 to G7. Figures come from ``signoff sim`` runs of the schematic (kit
+the first loop added F1 to F6, the review of the drawn loop G1 to G7, and the review of the
+signed-off modulator H1 to H4. Figures come from ``signoff sim`` runs of the schematic (kit
 models, estimated wire loads) or, where it says so, with INT1 extracted. Rows marked "CI run" were
 met or missed in the CI run of ``signoff run`` of the first loop, on the schematic, unless an F
 row gives a newer run. "Not run yet" says why.
@@ -274,4 +275,56 @@ row gives a newer run. "Not run yet" says why.
      - Low
      - make devices writes it into build/.
      - git ls-files holds no generated deck; benches/int1_devices.spice is gone.
-
+   * - H1
+     - The DAC's off-path short was an nfet_01v8_lvt, outside the specification's device set, and
+       at ss_cold above about 1.2 V it left the off cascode's source creeping up for the whole
+       off phase.
+     - Medium
+     - A pfet_01v8 on the path's own bit, its well on vdd, shorts the off cascode's source to
+       its output; below about 0.6 V the cascode itself holds the source there. No device outside
+       nfet_01v8, pfet_01v8, cap_mim_m3_1 and res_high_po stands in circuits/.
+     - Row dac_off_path kept: at most 6.4 pA against 1 nA. Own row dac_off_tail, the charge into
+       DAC1's group off output from 20 ns after its edge to 2 ns before the next at the rest
+       voltage, 0.109 V and 1.399 V: at most 0.00024% of a period's full-scale charge against
+       0.04% (a tenth of the plan's 0.4% FS DC error), against 0.08% for the low-V_t short on
+       the same count at ss_cold. Settling to 1% 7.7, 10.5 and 5.4 ns. signoff sim of the dac
+       bench at tt, ss_cold and ff_hot on commit b457d3f (schematic).
+   * - H2
+     - The noise estimate left out DAC1's shared gate-line noise, which multiplies the
+       bitstream: 913 pA in 10 kHz at tt on the group current.
+     - High
+     - The dac bench prints .noise of the eight-unit group (every unit one way) in 10 kHz and up
+       to fs/2, and the model adds it to DAC1's level, each value a period's mean. The
+       reference's core and mirrors have four to sixteen times the gate area, and DAC1's gate
+       line is filtered by 410 kohm of res_high_po and 5 pF of MIM with a start-up bypass
+       (doc/failures.rst).
+     - signoff sim of the model bench at tt, ss_cold and ff_hot, INT1, INT2 and the comparator
+       extracted. Before (commit 5f924ed): group noise 913, 778 and 1,112 pA in 10 kHz, DAC share
+       at -6 dBFS 286, 243 and 349 pA, model SNDR 63.2, 61.7 and 62.5 dB. After (commit b457d3f):
+       515, 443 and 612 pA (1.12, 0.93 and 1.38 nA up to fs/2), share 166, 149 and 198 pA, below
+       INT1's own (row dac_noise_share, at most 0.74), model SNDR 64.5, 64.4 and 65.1 dB. The
+       input-referred total against the 300 pA budget, with INT1's noise from ngspice's integral
+       (251, 220 and 290 pA), is about 301, 266 and 352 pA: a design target missed at tt and
+       ff_hot after three recorded attempts (input_noise_total in signoff/pending). Start-up
+       t90 worst 18.7 us.
+   * - H3
+     - Model and transistors were compared on different tone records, and the noiseless
+       transistor record locks to the tone.
+     - Medium
+     - loop_tone adds a seeded input noise current, INT1's input-referred .noise at tt
+       (scripts/tone_noise.py, written by make stimulus). The model bench runs loop_tone's record
+       (2^12 points, bin 7, 100 settling periods) with the same draw and no DAC noise.
+     - Model on loop_tone's record (signoff sim of commit b457d3f): 62.9, 65.2 and 63.6 dB at
+       tt, ss_cold and ff_hot, and 65.9, 67.9 and 63.9 dB without the noise. The transistor
+       figure at tt with the noise is not yet on record: no run of loop_tone with it has ended
+       (see the README, CPU time).
+   * - H4
+     - A slow mode of the transistor loop at ss_cold set dc_negative (+1.49% FS in CI).
+     - Medium
+     - None in the circuit: the mode is the noiseless loop's idle pattern at exactly -0.5 FS,
+       held for stretches and broken by single extra ones worth 1.56% FS of a 128-period window
+       (doc/failures.rst).
+     - The CI record rerun with every state saved (signoff sim at ss_cold, circuits of 9044938):
+       no analog node drifts. dc_negative on 300 + 1,024 periods: +0.47% FS (dc_positive
+       -0.26%), each 128-period window after settling 0.39 to 0.54% FS, against +1.49% FS for
+       the CI record of 100 + 128; the model fitted there reads +0.38% FS.

@@ -414,3 +414,23 @@ DAC1's full-scale noise from the reference
    en while the supply comes up. The share reads 169, 145 and 201 pA at tt, ss_cold and ff_hot
    on the same estimate, below INT1's own at each corner, and the worst start-up t90 at 1.62 V
    is 18.7 us. INT1's bias against full scale moves from 5.6 to 5.9 uA a DAC unit.
+
+A slow mode at ss_cold that set dc_negative
+   loop_dc read dc_negative at +1.49% FS at ss_cold in the CI run of 64d09be, where longer records
+   read near 0.5%. We reran that record on the same circuits (loop_dc's deck, signoff sim at
+   ss_cold) with INT1's and INT2's nodes, INT1's common-mode nodes, vcas, vbn_dac, the
+   reference's nodes and the comparator saved at every time point. It read +1.49% FS again. No
+   analog node moves slowly: averaged over 16 periods through the -0.5 FS segment, INT1's
+   differential input holds at -19.6 mV within 1 mV, its common mode at 0.846 V, and vcas and
+   vbn_dac within 20 uV. The bitstream does. At exactly -0.5 FS the noiseless loop holds the
+   period-4 pattern 1000 for long stretches, and its DC error comes out as single extra ones,
+   each worth 2/128 of a 128-period window, 1.56% FS. The CI window held one of them.
+
+   A record of 300 + 1,024 periods a level on the same circuits reads +0.47% FS at -0.5 FS and
+   -0.26% FS at +0.5 FS, and every 128-period window after its settling reads 0.39 to 0.54% FS.
+   The model fitted at ss_cold reads +0.38% and -0.38% FS over 2,100 noiseless periods a level,
+   so the transistors' long-run error agrees with the model's within 0.1% FS; the model's own
+   128-period windows read 0.29 to 0.44% FS, because its extra ones fall evenly instead of in
+   stretches. The mode is the idle pattern of a noiseless loop at a rational input, which a
+   128-period window resolves only to one extra bit. loop_dc keeps its record, and
+   doc/design_review.rst (H4) gives the long record beside the CI figure.

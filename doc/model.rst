@@ -4,9 +4,24 @@ Model and datasheet curves
 The real-number model (model/hip_mirror.sv) runs the whole loop in Icarus at one corner. Each
 integrator is two poles and two zeros fitted to its own .ac, the DAC levels and the loop delay
 come from the dac and flip-flop benches, the comparator from its trip current and delay, and
-INT1's input noise from its .noise as a seeded sequence of one value a clock period. The command
+INT1's input noise from its .noise as a seeded sequence of one value a clock period. DAC1's
+current carries its shared gate line's noise whichever way it is steered, so the dac bench's
+.noise of the eight-unit group (every unit one way, 1 Hz to 100 MHz) becomes a second seeded
+sequence (seed 20261225) added to DAC1's level. Each of its values is the current's mean over a
+clock period, so the spectrum folds down from every multiple of fs, weighted by sinc^2. The
+model bench counts DAC1's share of the input noise at -6 dBFS on its own tone record: the level
+noise times the bits, as the SNDR counts noise, with the mean power of eight draws. The command
 benches that fit it (model, model_agree, model_sweep) characterise the blocks through signoff's
-netlists, so INT1 is its extracted layout and every other block its schematic.
+netlists, so INT1, INT2 and the comparator are their extracted layouts and every other block its
+schematic.
+
+The model bench also runs loop_tone's own record (2^12 points, bin 7, 100 settling periods) with
+loop_tone's seeded input noise, the draw that scripts/tone_noise.py writes for the transistors,
+and with no DAC noise, since the transistors carry none; it prints that SNDR
+(tone_record_sndr_db) and the same record without noise (tone_record_quiet_sndr_db).
+scripts/tone_noise.py holds INT1's input-referred density at tt at half-decade points, typed in
+from the int1 deck's .noise in the model bench at tt (signoff sim on commit 534b3ed, INT1
+extracted and the other blocks schematic, 224 pA in 10 kHz integrated point by point).
 
 SNDR against input level
 ------------------------

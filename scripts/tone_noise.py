@@ -20,8 +20,8 @@ ROOT = Path(__file__).resolve().parents[1]
 OUTPUT = ROOT / "build" / "stimulus" / "tone_noise.spice"
 
 # INT1's input-referred noise current at tt (pA/rtHz) at half-decade points from 1 Hz to 1 MHz,
-# read from the int1 bench's .noise in the model bench at tt (INT1 extracted, CI run of the
-# commit named in doc/model.rst). It rises above 10 kHz, where INT1's own gain falls.
+# read from the int1 deck's .noise in the model bench at tt (doc/model.rst names the run). It
+# rises above 10 kHz, where INT1's own gain falls.
 FREQUENCY_HZ = 10 ** np.arange(0.0, 6.01, 0.5)
 DENSITY_PA = np.array([45.11, 26.41, 15.56, 9.249, 5.599, 3.524, 2.399, 1.851, 1.680, 2.117,
                        4.746, 14.19, 50.33])

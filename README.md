@@ -24,14 +24,18 @@ bitstream mean in ±1 coding equals the input current over full scale.
 
 | block | file | function |
 | --- | --- | --- |
-| bias reference | circuits/bias_ref.spice | NMOS beta multiplier on res_high_po, start-up that turns off, decoupled DAC gate lines |
+| bias reference | circuits/bias_ref.spice | NMOS beta multiplier on res_high_po with large-area core devices, start-up that turns off, DAC gate line filtered by res_high_po and MIM with a start-up bypass |
 | first integrator | circuits/integrator1.spice, layout/integrator1.tcl | gm-cancelled mirror integrator whose diodes, cross pair, output mirror and reference diode are stacks of four long devices, 39 pF of MIM a side, cascoded outputs, a common-mode loop on its sources and latch clamps; drawn in Magic as a two-dimensional common centroid |
-| second integrator | circuits/integrator2.spice | same technique, single-ended output into the comparator |
-| DAC | circuits/dac_source.spice, circuits/dac_switch.spice, circuits/dac_unit.spice | 0.25 uA current devices, one a unit; a complementary cascoded steering switch with a finger per unit, switched at its cascodes' sources, whose off cascode is shorted to its own output; the unit is one of each |
-| comparator | circuits/comparator.spice | diode-connected CMOS pair, then three inverters |
+| second integrator | circuits/integrator2.spice, layout/integrator2.tcl | same technique, single-ended output into the comparator; diodes, cross pair and output mirror as unit devices, drawn as a common centroid with C2 split above and below |
+| DAC | circuits/dac_source.spice, circuits/dac_switch.spice, circuits/dac_unit.spice | 0.25 uA current devices, one a unit; a complementary cascoded steering switch with a finger per unit, switched at its cascodes' sources, whose off cascode's source is shorted to its own output by a PMOS on the path's own bit; the unit is one of each |
+| comparator | circuits/comparator.spice, layout/comparator.tcl | diode-connected CMOS pair, then three inverters, drawn with the pair and the first inverter side by side |
 | modulator | circuits/modulator.spice | the loop, with sky130_fd_sc_hd__dfxtp_1, a clock buffer, DAC1 (8 units on an 8-finger switch) and DAC2 (3 units, crossed) |
 | model | model/hip_mirror.sv | real-number SystemVerilog model of the loop, fitted at each corner by scripts/model_bench.py |
 | decimator | rtl/sinc3_decimator.sv, flow/decimator.sh | sinc3 decimator by 32 to 16-bit words at 40 kS/s, through the stock OpenROAD flow on sky130hd |
+
+The analog blocks use four devices of the SKY130 kit: sky130_fd_pr__nfet_01v8, pfet_01v8,
+cap_mim_m3_1 and res_high_po. The flip-flop, the clock buffer, the bit inverter and the output
+buffer are the kit's sky130_fd_sc_hd cells (dfxtp_1, clkbuf_1, inv_1, buf_1).
 
 ## Results
 
@@ -71,7 +75,8 @@ and sample, land in build/signoff/hip_mirror/spec/table.md and values.csv of a r
 
 ## Use
 
-Two commands do all the set-up on a fresh machine of this kind. The first builds INT1's layout,
+Two commands do all the set-up on a fresh machine of this kind. The first builds the drawn
+blocks' layouts and loop_tone's seeded input noise (build/stimulus, from scripts/tone_noise.py),
 runs the modulator at the typical corner into build/tone, writes its spectrum to
 doc/spectrum_tt.png and says whether the SNDR row is met; it exits non-zero only when the run
 itself fails. The second runs the tests.
@@ -88,7 +93,8 @@ dc-transfer` the DC transfer on transistors, whose curves `make datasheet-plots`
 (doc/model.rst); `make power` the supply power by block; `make crossings` each block's shortest
 bench at the crossings of the ranges (doc/crossings.rst); `make devices` the per-device current
 sigma of INT1's input devices (doc/design_review.rst, R1). `make decimator` and `make
-decimator-flow` run the decimator's bench and its OpenROAD flow on their own.
+decimator-flow` run the decimator's bench and its OpenROAD flow on their own, and `make
+layout-plot` draws each layout's picture in doc/.
 
 The project needs these tools:
 
@@ -96,7 +102,7 @@ The project needs these tools:
   SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the list of open
   items in signoff/pending, which CI prints.
 - ngspice with the SKY130 kit under $PDK_ROOT.
-- Magic, Netgen and KLayout, for INT1's layout (`make layout`) and its DRC and LVS.
+- Magic, Netgen and KLayout, for the drawn blocks' layouts (`make layout`) and their DRC and LVS.
 - Icarus Verilog (iverilog, vvp) for the model and the decimator's benches, and OpenROAD with
   Yosys and the OpenROAD flow scripts under $FLOW_HOME for the decimator's flow.
 - Python 3 with numpy, scipy, matplotlib and pytest (requirements.txt). All four are served by the
@@ -104,13 +110,14 @@ The project needs these tools:
 
 ## Sign-off
 
-signoff/hip_mirror.limits.toml and signoff/integrator1.limits.toml are copies of the locked limits
-and are never edited. signoff/hip_mirror.toml includes the first and adds the benches, the leaf
-blocks as cells (INT1 with its layout), the project's own rows and five planted faults (two in
-INT2 and INT1's pairs, one of them moving the model's SNDR, one in the loop's time steps and one
-in the decimator). signoff/integrator1.toml, of kind analog, holds the drawn INT1 alone: DRC,
-LVS, extraction, the int1 bench on the extracted netlist at every corner and sample, and a planted
-layout fault. The benches are plain ngspice decks in benches/, except the model's, the
+The files signoff/*.limits.toml are copies of the locked limits and are never edited.
+signoff/hip_mirror.toml includes hip_mirror.limits.toml and adds the benches, the leaf blocks as
+cells (INT1, INT2 and the comparator with their layouts), the project's own rows and five planted
+faults (two in INT2's and INT1's pairs, one of them moving the model's SNDR, one in the loop's
+time steps and one in the decimator). signoff/integrator1.toml, integrator2.toml and
+comparator.toml, of kind analog, each hold one drawn block alone: DRC, LVS, extraction, the
+block's bench on its extracted netlist at every corner (and sample, for the integrators) and a
+planted layout fault. The benches are plain ngspice decks in benches/, except the model's, the
 decimator's and power_split, which are command benches in scripts/ and flow/. The loop benches
 share benches/loop_stimulus.spice and its time-step settings in benches/loop_steps.spice
 (bench-only breakpoints, charge tolerance, trtol and flip-flop node capacitance,

@@ -150,7 +150,22 @@ spectrum integrated point by point over 1 Hz to 10 kHz, as the model bench does 
 own integration and was not traced further, so the larger figure is the one held to the budget.
 The model takes the same .noise spectrum at its corner and draws a sequence with a fixed
 seed (20261224) whose spectrum follows it, flicker slope included, one value a clock period added
-to the input current. The model's SNDR (row sndr) therefore includes this noise estimate.
+to the input current.
+
+DAC1's eight units share one gate line, so the reference's noise moves full scale itself and
+multiplies the bitstream: in the band it enters at the signal's level, and from near fs/2 it
+folds down. The dac bench prints .noise of the group current with every unit one way
+(dac1_noise_pa in 10 kHz, dac1_noise_half_fs_pa up to fs/2), and the model adds it to DAC1's
+level as a second seeded sequence (seed 20261225), each value the current's mean over a period.
+The model bench counts the DAC's share of the input noise at -6 dBFS on its tone record, as the
+SNDR counts noise, and adds it in quadrature to INT1's own (the larger of ngspice's integral and
+the spectrum's) for the input-referred total. The model's SNDR (row sndr) includes both.
+Against the plan's 300 pA budget the total is a design target, missed at ff_hot (Open items).
+
+loop_tone, on transistors, carries INT1's input-referred noise at tt as a seeded current into
+iin_p (scripts/tone_noise.py, seed 20261226), an estimate from .noise, so its record does not
+lock to the tone; it carries no DAC noise. The model bench runs the same record with the same
+draw, and the two SNDRs stand side by side in Results.
 
 ## Decimator droop
 
@@ -160,6 +175,18 @@ the decimator; the next stage must correct it. Its first null sits at 40 kHz, an
 
 ![Decimator response](decimator_response.png)
 
+## Layout
+
+INT1, INT2 and the comparator are drawn in Magic from the kit's device generators, and every
+bench simulates their extracted netlists (capacitance only). The bias reference and the DACs are
+simulated from their schematics with estimated wire loads.
+
+| block | size | picture |
+| --- | --- | --- |
+| INT1 | 311.6 x 316.3 um | ![INT1](integrator1_layout.png) |
+| INT2 | 153.0 x 249.7 um | ![INT2](integrator2_layout.png) |
+| comparator | 21.11 x 6.55 um | ![comparator](comparator_layout.png) |
+
 ## Curves
 
 - doc/spectrum_tt.png: the transistor spectrum at tt, loop_tone (INT1 extracted, other blocks
@@ -168,7 +195,8 @@ the decimator; the next stage must correct it. Its first null sits at 40 kHz, an
   (make model-sweep on commit e194a5c, doc/model.rst).
 - doc/dc_transfer.png: DC transfer error against input on transistors at the three corners
   (make dc-transfer on commit 0a5fe52, doc/model.rst).
-- doc/integrator1_layout.png: INT1's layout (doc/integrator1_layout.rst).
+- doc/integrator1_layout.png, doc/integrator2_layout.png and doc/comparator_layout.png: the drawn
+  blocks (doc/integrator1_layout.rst, doc/integrator2_layout.rst, doc/comparator_layout.rst).
 - doc/decimator_response.png: the decimator's magnitude response.
 
 Each is drawn by a committed script: scripts/plot_spectrum.py, scripts/plot_datasheet.py and
