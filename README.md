@@ -39,6 +39,28 @@ buffer are the kit's sky130_fd_sc_hd cells (dfxtp_1, clkbuf_1, inv_1, buf_1).
 
 ## Results
 
+The present design (commit b457d3f and later) has a PMOS off-path short in the DAC, a filtered
+DAC gate line and larger reference devices, loop_tone's seeded input noise, and INT2 and the
+comparator drawn. No CI run of it has completed: on the machine that built it a loop period costs
+1.0 to 1.5 s of one core alone and about 2 s with eight runs at once, so loop_tone's 4,324
+periods do not finish within their 90 minutes (CPU time, below). Its figures so far come from
+signoff sim runs of single benches on commit b457d3f, with INT1, INT2 and the comparator
+extracted:
+
+| row | limit | figure | source |
+| --- | --- | --- | --- |
+| model SNDR at -6 dBFS, tt / ss_cold / ff_hot, INT1 and DAC1 noise | at least 56 dB | 64.5 / 64.4 / 65.1 dB (63.2 / 61.7 / 62.5 dB before the reference change) | model |
+| model SNDR on loop_tone's record, with its seeded noise | none | 62.9 / 65.2 / 63.6 dB | model |
+| DAC1 group noise in 10 kHz | none | 515 / 443 / 612 pA (913 / 778 / 1,112 pA before) | schematic, .noise |
+| DAC1's share at -6 dBFS over INT1's own noise | at most 1 | 0.72 to 0.74 | model, .noise |
+| DAC off-path tail, rest, 0.109 V and 1.399 V | at most 0.04% FS | 0.00024% FS worst | schematic |
+| DAC off path at DC, ground to vdd | at most 1 nA | 6.4 pA worst | schematic |
+| INT2 DC current gain | at least 20 dB | 22.28 to 23.17 dB | INT2 extracted |
+| comparator delay, rise / fall | at most 60 ns | 53.0 / 56.3 ns worst (ss_cold) | comparator extracted |
+| bias start-up t90 | at most 20 us | 18.7 us worst | transistors |
+
+The tables of the datasheet below that come from the CI run of 64d09be, the last completed one.
+
 The datasheet, doc/datasheet.md, holds every row with its figure, limit, corners and source,
 the pins, the operating range, power by block, the noise estimate and the decimator's droop. Its
 figures come from the CI run of .ci/run on a clean clone of commit 64d09be, in which both
@@ -166,3 +188,14 @@ on a loaded machine too, so its sum of 12,365 s exceeds the CPU time):
 
 The CI run of 4367040, before INT1's stacks and the DAC's off-path switch, took 9,806 s of CPU
 and 2,471 s of wall time.
+
+The machine on which the present design was built is slower. On it, 256 periods of the
+zero-input loop took 291 s of one core for the circuits of 2f58d2a and 373 s for those of
+b457d3f with one other run on the machine (about 420 time points a period, 2.6 to 3.3 ms a
+point), and loop_dc at tt took 1,194 s for its 584 periods with eight runs at once, against
+about 300 s in the CI run of 64d09be. At that cost loop_tone runs for about 2 hours, over its
+90 minutes and over CI's 120, so a .ci/run of b457d3f on a clean clone was stopped after 27
+minutes and no CI figure of the present design exists. 285 of a period's time points lie within
+24 ns of the two clock edges, where the flip-flop's latches need the charge tolerance and trtol
+of doc/convergence.rst; looser settings took 1.5 to 3.0 times fewer points (chgtol 1e-15, and
+with the default trtol) but are the ones that flip-flop failed under, so they are not applied.
