@@ -180,7 +180,8 @@ tests/faults/int2_overcancel.patch and int2_pair_as_diodes.patch change the netl
 drawing alike, because the benches now simulate the drawing. With them applied and the layout
 rebuilt, signoff sim on the extracted netlists read g_in of -0.858, -0.901 and -0.811 uS at tt,
 ss_cold and ff_hot for the first, and a model SNDR of 49.3, 49.4 and 47.2 dB for the second,
-against 63.7 to 65.0 dB without it. Their entries in signoff/hip_mirror.toml must rebuild the
-layout (``build = "make layout"``, as int1_overcancel's does). Without that the copy keeps the
-clean GDS: a copy with only the netlist widened read exactly the clean block's int2 figures at tt
-(signoff sim). The fault check of signoff/hip_mirror.toml has not been run with the new patches.
+against 63.7 to 65.0 dB without it. Their entries in signoff/hip_mirror.toml rebuild the
+layout (``build = "make layout"``, as int1_overcancel's does); without that the copy would keep
+the clean GDS, and a copy with only the netlist widened read exactly the clean block's int2
+figures at tt (signoff sim). The fault check of signoff/hip_mirror.toml has not been run with
+the new patches.

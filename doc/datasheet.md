@@ -58,6 +58,30 @@ Decimator (rtl/sinc3_decimator.sv), clocked by the same clk:
 
 ## Results
 
+The design has changed since the last completed CI run: the DAC's off-path short is a PMOS,
+DAC1's gate line is filtered and the reference's devices are larger, loop_tone carries a seeded
+input noise, and INT2 and the comparator are drawn and simulated extracted. No CI run of the
+present design has completed (README, CPU time). Its figures from signoff sim runs of single
+benches on commit b457d3f, INT1, INT2 and the comparator extracted:
+
+| row | limit | figure | corners | source |
+| --- | --- | --- | --- | --- |
+| SNDR at -6 dBFS, 2^14 points, INT1 and DAC1 noise | at least 56 dB (stretch 66) | 64.5, 64.4, 65.1 dB | tt, ss_cold, ff_hot | model, noise from .noise |
+| SNDR on loop_tone's record (2^12 points, bin 7), its seeded input noise | none | 62.9, 65.2, 63.6 dB (65.9, 67.9, 63.9 dB without noise) | tt, ss_cold, ff_hot | model |
+| SNDR on loop_tone's record, transistors | at least 56 dB | no run has ended | tt | transistors, seeded noise from .noise |
+| DAC1 group current noise, 10 kHz / to fs/2 | none | 515 / 1,124, 443 / 934, 612 / 1,377 pA | tt, ss_cold, ff_hot | schematic, .noise |
+| DAC1's share at -6 dBFS | below INT1's own | 166, 149, 198 pA (ratio 0.72 to 0.74) | tt, ss_cold, ff_hot | model, .noise |
+| input-referred total, INT1 and DAC1 | 300 pA (design target) | about 301, 266, 352 pA | tt, ss_cold, ff_hot | model and int1 bench, .noise |
+| DAC off-path tail at rest, 0.109 V, 1.399 V | at most 0.04% FS | 0.00024% FS worst | 3 corners | schematic |
+| DAC off path, output from ground to vdd | at most 1 nA | 6.4 pA worst | 3 corners | schematic |
+| INT2 DC current gain | at least 20 dB | 22.28 to 23.17 dB | 3 corners | INT2 extracted |
+| INT2 least input conductance | above 0 | 0.199 uS over 3 x 30 samples | 3 corners | INT2 extracted (signoff run of signoff/integrator2.toml) |
+| comparator delay, rise / fall | at most 60 ns | 53.0 / 56.3 ns worst | ss_cold | comparator extracted |
+| bias start-up t90 | at most 20 us | 18.7 us worst | 3 corners x 2 temperatures at 1.62 V | transistors |
+| full scale, DAC1 | 1.25 to 3.2 uA | 1.57 to 2.92 uA | 3 corners | schematic, dac bench |
+
+The table after this one is the CI run of 64d09be, the last completed one, on the earlier design.
+
 Every figure below comes from the CI run of .ci/run on a clean clone of commit 64d09be, in which
 both sign-off configurations ended SIGNOFF PASS (hip_mirror: 42 of 42 rows, 5 of 5 planted
 faults caught; integrator1: DRC, LVS, extraction and its rows). In every simulation INT1 is its
@@ -206,12 +230,17 @@ scripts/plot_layout.py.
 
 These stand in signoff/pending, as CI prints it:
 
+- input_noise_total: INT1's input noise and DAC1's share at -6 dBFS come to about 301, 266 and
+  352 pA at tt, ss_cold and ff_hot against the plan's 300 pA budget, after three recorded
+  attempts on the reference.
+- comparator_delay_target: the drawn comparator's delay at ss_cold, 53.0 / 56.3 ns, is over the
+  plan's 40 ns design target and within the 60 ns rows.
 - trip_current: the comparator's trip current is +4.8, +39.8 and -44.8 nA at tt, ss_cold and
   ff_hot against the plan's 10 nA target, from INT2's uncascoded output PMOS.
 - loop_convergence: the transistor tone's SNDR against a tighter time-step setting is
   undecided within 1 dB, because one record varies by 1.6 dB with its trajectory.
-- ci_time: CI takes 45 minutes against the 30-minute aim (10,744 s of signoff CPU time, under
-  the 3 CPU-hours by 56 s; an earlier run of nearly the same commit read 13,882 s).
+- ci_time: CI's 30-minute aim is missed, and on the machine that built the present design a
+  loop period costs about twice what it did, so loop_tone does not finish within its time.
 
-No limit of the specification is missed. The others are a design target of the plan, the
-convergence test of the tone, and CI's time aim.
+No limit of the specification is missed in a completed run. The others are design targets of
+the plan, the convergence test of the tone, and CI's time.
