@@ -75,7 +75,7 @@ benches on commit b457d3f, INT1, INT2 and the comparator extracted:
 | DAC off-path tail at rest, 0.109 V, 1.399 V | at most 0.04% FS | 0.00024% FS worst | 3 corners | schematic |
 | DAC off path, output from ground to vdd | at most 1 nA | 6.4 pA worst | 3 corners | schematic |
 | INT2 DC current gain | at least 20 dB | 22.28 to 23.17 dB | 3 corners | INT2 extracted |
-| INT2 least input conductance | above 0 | 0.199 uS over 3 x 30 samples | 3 corners | INT2 extracted (signoff run of signoff/integrator2.toml) |
+| INT2 least input conductance | above 0 | 0.199 uS over 3 x 30 samples | 3 corners | INT2 extracted (signoff run of signoff/integrator2.toml on commit 0ba14a0, before the reference change) |
 | comparator delay, rise / fall | at most 60 ns | 53.0 / 56.3 ns worst | ss_cold | comparator extracted |
 | bias start-up t90 | at most 20 us | 18.7 us worst | 3 corners x 2 temperatures at 1.62 V | transistors |
 | full scale, DAC1 | 1.25 to 3.2 uA | 1.57 to 2.92 uA | 3 corners | schematic, dac bench |
