@@ -194,7 +194,7 @@ zero-input loop took 291 s of one core for the circuits of 2f58d2a and 373 s for
 b457d3f with one other run on the machine (about 420 time points a period, 2.6 to 3.3 ms a
 point), and loop_dc at tt took 1,194 s for its 584 periods with eight runs at once, against
 about 300 s in the CI run of 64d09be. At that cost loop_tone runs for about 2 hours, over its
-90 minutes and over CI's 120, so a .ci/run of b457d3f on a clean clone was stopped after 27
+90 minutes and over CI's 120, so a .ci/run of 3796d70 on a clean clone was stopped after 30
 minutes and no CI figure of the present design exists. 285 of a period's time points lie within
 24 ns of the two clock edges, where the flip-flop's latches need the charge tolerance and trtol
 of doc/convergence.rst; looser settings took 1.5 to 3.0 times fewer points (chgtol 1e-15, and
