@@ -59,6 +59,12 @@ extracted:
 | comparator delay, rise / fall | at most 60 ns | 53.0 / 56.3 ns worst (ss_cold) | comparator extracted |
 | bias start-up t90 | at most 20 us | 18.7 us worst | transistors |
 
+`signoff run` of each analog configuration on commit 0dd9812 (the circuits of b457d3f) ended SIGNOFF PASS,
+with DRC, LVS, extraction and its layout fault caught: integrator1 with INT1's gain at 30.94 to
+34.85 dB and g_in at least 0.107 uS over 3 corners x 30 samples, integrator2 with INT2's gain at
+22.28 to 23.17 dB and g_in at least 0.224 uS over 3 x 30, and comparator with 50.2 / 53.6 ns at
+ss_cold (INT2 from its schematic there). The hip_mirror configuration has not been run whole.
+
 The tables of the datasheet below that come from the CI run of 64d09be, the last completed one.
 
 The datasheet, doc/datasheet.md, holds every row with its figure, limit, corners and source,
