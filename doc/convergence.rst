@@ -743,3 +743,140 @@ printed digits (int1 gin_min_us 0.44373, 0.21213, 0.46936; trip +4.86, +40.43, -
 ngspice stop clearing the mode this way, the sweeps fall back to gmin stepping and only get
 slower.
 
+
+Cheaper settings on the slower machine
+--------------------------------------
+
+On the machine that built this revision a loop period with e1 costs about 1.1 s of one core
+alone (96 periods of loop_zero's circuit at tt in 110 s) and 1.46 s with five to eight runs on
+the machine (loop_dc at tt, 584 periods in 850 s of wall time), against 0.54 s in the CI run of
+64d09be. The eight cores share 8 MB of L3 cache, and four runs side by side took 1.46 times as
+long as one. At that cost loop_tone alone runs for about 100 minutes, and the loop records of
+the locked rows alone (loop_tone, loop_dc, the 23 loop_zero runs and model_agree's loop, about
+11,200 periods) need more than the 14,400 s of CPU that CI allows. These settings were tried
+against e1 on the same netlists (signoff sim, INT1, INT2 and the comparator extracted, scratch
+runs). The first table counts 24 periods of loop_zero's circuit at tt, from the operating point.
+
+.. list-table::
+   :header-rows: 1
+
+   * - setting
+     - accepted / rejected points
+     - Newton iterations
+   * - e1
+     - 6,599 / 2,230
+     - 25,580
+   * - e1 without the 2 fF flip-flop node capacitors
+     - 6,088 / 1,971
+     - 23,878
+   * - e1, clock source edges of 0.2 ns
+     - 6,593 / 2,124
+     - 25,289
+   * - e1, itl4=40
+     - 6,599 / 2,230
+     - 25,580
+   * - e1, maxord=3
+     - 6,600 / 2,230
+     - 25,590
+   * - e1, vntol 1e-5 and abstol 1e-11
+     - 6,584 / 2,244
+     - 24,719
+   * - e1, chgtol 3e-16
+     - 5,413 / 1,672
+     - 20,920
+   * - e1, trtol 2
+     - 5,498 / 1,727
+     - 21,287
+   * - e1, trapezoidal
+     - 5,064 / 1,599
+     - 19,688
+   * - e1, bypass=1
+     - 8,974 / 2,960
+     - 32,157
+   * - e1 without the clock buffer (clkb driven by clk)
+     - 5,366 / 1,586
+     - 19,579
+   * - c1's 100 ps grid through both edges, Gear, default tolerances (s0)
+     - 3,571 / 90
+     - 10,387
+
+Over 96 periods with four runs side by side, e1 took 160 s, trapezoidal 121 s, Gear with
+bypass 151 s and trapezoidal with bypass 83 s. Bypass halves the device load time of an
+iteration, since the analog blocks hardly move while the clock path switches, but the stale
+charges of bypassed devices add points. The clock buffer is the architecture's and stays.
+
+The flip-flop alone (ff_steps) ran each setting that could pay with its own D and two more D
+patterns: 10 ns ramps walking 4.4 ns a period (a) and 40 ns ramps walking 1.8 ns a period (b).
+Late edges in 1,024 periods at tt / ss_cold / ff_hot:
+
+.. list-table::
+   :header-rows: 1
+
+   * - setting
+     - ff_steps' D
+     - pattern a
+     - pattern b
+   * - e1
+     - 0 / 0 / 0 (CI)
+     - 0 / 0 / 0
+     - 0 / 0 / 0
+   * - e1, trapezoidal
+     - 0 / 0 / 0
+     - not read / 0 / 0
+     - 0 / 2 / 0
+   * - e1, bypass=1
+     - 0 / 0 / 0
+     - not run
+     - not run
+   * - e1, trapezoidal and bypass=1
+     - 0 / 0 / 0
+     - not read / 0 / not run
+     - 0 / not run / 0
+   * - trapezoidal and bypass=1, default chgtol and trtol
+     - 3 / 8 / 0
+     - not run
+     - not run
+   * - s0
+     - not run
+     - not run
+     - not run / 13 / not run
+   * - s0 with tanh(20 (v - vdd/2)) of five latch nodes on 1 pF each
+     - 41 / 42 / 5
+     - 6 / 23 / not read
+     - not read / 41 / 4
+   * - s0 with a kit buf_1 ahead of D
+     - 0 / 9 / 0
+     - 2 / 6 / 3
+     - 0 / 1 / not read
+
+"Not read" marks a run whose post stopped on two time points that wrdata printed equal at 10
+digits, steps of under 0.1 ps that e1 never took in these runs. The trapezoidal flips came 772
+ns after a rising edge, in steps of 1.2 and 1.7 ns, the same event as c1's. The latch-node
+sensors were meant to make the error control see the master and slave cross mid-rail under
+default tolerances, and tripled the flips instead. loop_dc at tt (584 periods) then read:
+
+.. list-table::
+   :header-rows: 1
+
+   * - setting
+     - error_pos_pct / error_neg_pct (% FS)
+     - wall time a period, five to eight runs on the machine
+   * - e1
+     - -0.342 / +0.342
+     - 1.46 s
+   * - e1, trapezoidal
+     - -0.312 / +0.367
+     - 1.10 s
+   * - e1, bypass=1
+     - +2.907 / -3.163
+     - 1.21 s
+   * - e1, trapezoidal and bypass=1
+     - +2.546 / -2.442
+     - 0.84 s
+
+Bypass holds a device's currents and charges while its voltages move less than reltol of their
+value, which is 0.9 mV on INT1's nodes, and that shifts the DC means by 2.5 to 3.2% FS, so it is
+out. Trapezoidal integration keeps loop_dc within 0.03% FS of e1 at 0.75 of its cost, but it
+flips the slave under pattern b at ss_cold, where e1 flips none in any pattern at any corner, so
+e1 stays. None of these settings brings loop_tone under CI's limits on this machine: the best
+that keeps the flip-flop whole is e1 itself.

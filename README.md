@@ -198,10 +198,15 @@ and 2,471 s of wall time.
 The machine on which the present design was built is slower. On it, 256 periods of the
 zero-input loop took 291 s of one core for the circuits of 2f58d2a and 373 s for those of
 b457d3f with one other run on the machine (about 420 time points a period, 2.6 to 3.3 ms a
-point), and loop_dc at tt took 1,194 s for its 584 periods with eight runs at once, against
-about 300 s in the CI run of 64d09be. At that cost loop_tone runs for about 2 hours, over its
-90 minutes and over CI's 120, so a .ci/run of 3796d70 on a clean clone was stopped after 30
-minutes and no CI figure of the present design exists. 285 of a period's time points lie within
-24 ns of the two clock edges, where the flip-flop's latches need the charge tolerance and trtol
-of doc/convergence.rst; looser settings took 1.5 to 3.0 times fewer points (chgtol 1e-15, and
-with the default trtol) but are the ones that flip-flop failed under, so they are not applied.
+point), and loop_dc at tt took 850 to 1,194 s for its 584 periods with five to eight runs at
+once, against about 300 s in the CI run of 64d09be. Four runs side by side take 1.46 times as
+long as one. At that cost loop_tone alone runs for about 100 minutes, and the loop records of
+the locked rows alone (about 11,200 periods) need more than 14,400 s of CPU, so CI can't finish
+in 120 minutes on such a machine: the last CI run, of e0170cb, was stopped at 7,200 s in
+integrator2's configuration, after hip_mirror's spec had failed (the part of its output on
+record does not name the row, and loop_tone's 90 minutes could not have held its 4,324 periods).
+285 of a period's time points lie within 24 ns of the two clock edges, where the flip-flop's
+latches need the charge tolerance and trtol of doc/convergence.rst. The cheaper settings tried
+there either flip the kit flip-flop's slave between edges (default tolerances with c1's grid,
+trapezoidal integration under a slow D at ss_cold) or move the DC means by 2.5 to 3.2% FS
+(device bypass), so none is applied.

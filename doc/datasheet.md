@@ -240,7 +240,9 @@ These stand in signoff/pending, as CI prints it:
 - loop_convergence: the transistor tone's SNDR against a tighter time-step setting is
   undecided within 1 dB, because one record varies by 1.6 dB with its trajectory.
 - ci_time: CI's 30-minute aim is missed, and on the machine that built the present design a
-  loop period costs about twice what it did, so loop_tone does not finish within its time.
+  loop period costs about 2.5 times what it did, so loop_tone alone runs about 100 minutes and
+  CI can't finish within its 120 there. No cheaper time-step setting tried keeps the kit
+  flip-flop whole and the DC means in place (doc/convergence.rst).
 
 No limit of the specification is missed in a completed run. The others are design targets of
 the plan, the convergence test of the tone, and CI's time.
