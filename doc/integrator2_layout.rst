@@ -183,5 +183,6 @@ ss_cold and ff_hot for the first, and a model SNDR of 49.3, 49.4 and 47.2 dB for
 against 63.7 to 65.0 dB without it. Their entries in signoff/hip_mirror.toml rebuild the
 layout (``build = "make layout"``, as int1_overcancel's does); without that the copy would keep
 the clean GDS, and a copy with only the netlist widened read exactly the clean block's int2
-figures at tt (signoff sim). The fault check of signoff/hip_mirror.toml has not been run with
-the new patches.
+figures at tt (signoff sim). The fault check of signoff/hip_mirror.toml with the new patches
+passed in the CI run of e0170cb (5 of 5 faults caught); its spec check failed, and the part of
+its output on record names no row.

@@ -63,7 +63,10 @@ extracted:
 with DRC, LVS, extraction and its layout fault caught: integrator1 with INT1's gain at 30.94 to
 34.85 dB and g_in at least 0.107 uS over 3 corners x 30 samples, integrator2 with INT2's gain at
 22.28 to 23.17 dB and g_in at least 0.224 uS over 3 x 30, and comparator with 50.2 / 53.6 ns at
-ss_cold (INT2 from its schematic there). The hip_mirror configuration has not been run whole.
+ss_cold (INT2 from its schematic there). The CI run of e0170cb, stopped at 7,200 s, ran the
+hip_mirror configuration whole: its fault check passed (5 of 5 planted faults caught, INT2's two
+with the rebuilt layout) and its spec failed, and the part of its output on record names no
+row or figure of the spec.
 
 The tables of the datasheet below that come from the CI run of 64d09be, the last completed one.
 
