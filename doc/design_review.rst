@@ -285,10 +285,13 @@ row gives a newer run. "Not run yet" says why.
        nfet_01v8, pfet_01v8, cap_mim_m3_1 and res_high_po stands in circuits/.
      - Row dac_off_path kept: at most 6.4 pA against 1 nA. Own row dac_off_tail, the charge into
        DAC1's group off output from 20 ns after its edge to 2 ns before the next at the rest
-       voltage, 0.109 V and 1.399 V: at most 0.00024% of a period's full-scale charge against
+       voltage, 0.109 V and 1.44 V: at most 0.00025% of a period's full-scale charge against
        0.04% (a tenth of the plan's 0.4% FS DC error), against 0.08% for the low-V_t short on
        the same count at ss_cold. Settling to 1% 7.7, 10.5 and 5.4 ns. signoff sim of the dac
-       bench at tt, ss_cold and ff_hot on commit b457d3f (schematic).
+       bench at tt, ss_cold and ff_hot on commit b457d3f (schematic), and on 833d8e3 with the
+       upper level raised from 1.399 V, the top of loop_overload's node range in the CI run of
+       64d09be, to 1.44 V, its top at ff_hot with INT2 and the comparator drawn (signoff sim of
+       loop_overload on 833d8e3).
    * - H2
      - The noise estimate left out DAC1's shared gate-line noise, which multiplies the
        bitstream: 913 pA in 10 kHz at tt on the group current.
@@ -315,9 +318,9 @@ row gives a newer run. "Not run yet" says why.
        (scripts/tone_noise.py, written by make stimulus). The model bench runs loop_tone's record
        (2^12 points, bin 7, 100 settling periods) with the same draw and no DAC noise.
      - Model on loop_tone's record (signoff sim of commit b457d3f): 62.9, 65.2 and 63.6 dB at
-       tt, ss_cold and ff_hot, and 65.9, 67.9 and 63.9 dB without the noise. The transistor
-       figure at tt with the noise is not yet on record: no run of loop_tone with it has ended
-       (see the README, CPU time).
+       tt, ss_cold and ff_hot, and 65.9, 67.9 and 63.9 dB without the noise. loop_tone on
+       transistors with the same noise reads 64.3 dB at -6.02 dBFS at tt (signoff sim of a
+       copy of its deck on e0170cb, the circuits of b457d3f, one run of 4,324 periods).
    * - H4
      - A slow mode of the transistor loop at ss_cold set dc_negative (+1.49% FS in CI).
      - Medium

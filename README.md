@@ -44,16 +44,24 @@ DAC gate line and larger reference devices, loop_tone's seeded input noise, and 
 comparator drawn. No CI run of it has completed: on the machine that built it a loop period costs
 1.0 to 1.5 s of one core alone and about 2 s with eight runs at once, so loop_tone's 4,324
 periods do not finish within their 90 minutes (CPU time, below). Its figures so far come from
-signoff sim runs of single benches on commit b457d3f, with INT1, INT2 and the comparator
-extracted:
+signoff sim runs of single benches on commit b457d3f and, for the loop rows and the DAC tail,
+on 833d8e3, and of a copy of loop_tone's deck on e0170cb (all the same circuits), at the rows' corners and samples,
+with INT1, INT2 and the comparator extracted:
 
 | row | limit | figure | source |
 | --- | --- | --- | --- |
 | model SNDR at -6 dBFS, tt / ss_cold / ff_hot, INT1 and DAC1 noise | at least 56 dB | 64.5 / 64.4 / 65.1 dB (63.2 / 61.7 / 62.5 dB before the reference change) | model |
 | model SNDR on loop_tone's record, with its seeded noise | none | 62.9 / 65.2 / 63.6 dB | model |
+| SNDR on loop_tone's record, tt, same noise | at least 56 dB | 64.3 dB at -6.02 dBFS | transistors |
+| bitstream error at +0.5 / -0.5 FS | within ±2% FS | -0.34 / +0.42% FS worst | transistors |
+| bitstream error at +1 / -1 uA | within ±2% FS | -0.42 / +0.44% FS worst | transistors |
+| zero-input mean, 20 samples at tt | within ±5% FS | -0.69 to +0.95% FS | transistors |
+| total power at tt | at most 120 uW | 91.6 uW | transistors |
+| model less transistors, -0.5 / 0 / +0.5 FS | within ±1% FS | -0.17 to 0.00% FS | model and transistors |
+| recovery after ±2 FS for 100 us | at most 128 periods | 79 / 76 periods worst | transistors |
 | DAC1 group noise in 10 kHz | none | 515 / 443 / 612 pA (913 / 778 / 1,112 pA before) | schematic, .noise |
 | DAC1's share at -6 dBFS over INT1's own noise | at most 1 | 0.72 to 0.74 | model, .noise |
-| DAC off-path tail, rest, 0.109 V and 1.399 V | at most 0.04% FS | 0.00024% FS worst | schematic |
+| DAC off-path tail, rest, 0.109 V and 1.44 V | at most 0.04% FS | 0.00025% FS worst | schematic |
 | DAC off path at DC, ground to vdd | at most 1 nA | 6.4 pA worst | schematic |
 | INT2 DC current gain | at least 20 dB | 22.28 to 23.17 dB | INT2 extracted |
 | comparator delay, rise / fall | at most 60 ns | 53.0 / 56.3 ns worst (ss_cold) | comparator extracted |

@@ -62,23 +62,42 @@ The design has changed since the last completed CI run: the DAC's off-path short
 DAC1's gate line is filtered and the reference's devices are larger, loop_tone carries a seeded
 input noise, and INT2 and the comparator are drawn and simulated extracted. No CI run of the
 present design has completed (README, CPU time). Its figures from signoff sim runs of single
-benches on commit b457d3f, INT1, INT2 and the comparator extracted:
+benches on commits b457d3f and 833d8e3 (the same circuits), INT1, INT2 and the comparator
+extracted:
 
 | row | limit | figure | corners | source |
 | --- | --- | --- | --- | --- |
 | SNDR at -6 dBFS, 2^14 points, INT1 and DAC1 noise | at least 56 dB (stretch 66) | 64.5, 64.4, 65.1 dB | tt, ss_cold, ff_hot | model, noise from .noise |
 | SNDR on loop_tone's record (2^12 points, bin 7), its seeded input noise | none | 62.9, 65.2, 63.6 dB (65.9, 67.9, 63.9 dB without noise) | tt, ss_cold, ff_hot | model |
-| SNDR on loop_tone's record, transistors | at least 56 dB | no run has ended | tt | transistors, seeded noise from .noise |
+| SNDR on loop_tone's record, transistors | at least 56 dB | 64.3 dB at -6.02 dBFS | tt | transistors, seeded noise from .noise |
 | DAC1 group current noise, 10 kHz / to fs/2 | none | 515 / 1,124, 443 / 934, 612 / 1,377 pA | tt, ss_cold, ff_hot | schematic, .noise |
 | DAC1's share at -6 dBFS | below INT1's own | 166, 149, 198 pA (ratio 0.72 to 0.74) | tt, ss_cold, ff_hot | model, .noise |
 | input-referred total, INT1 and DAC1 | 300 pA (design target) | about 301, 266, 352 pA | tt, ss_cold, ff_hot | model and int1 bench, .noise |
-| DAC off-path tail at rest, 0.109 V, 1.399 V | at most 0.04% FS | 0.00024% FS worst | 3 corners | schematic |
+| DAC off-path tail at rest, 0.109 V, 1.44 V | at most 0.04% FS | 0.00025% FS worst | 3 corners | schematic |
 | DAC off path, output from ground to vdd | at most 1 nA | 6.4 pA worst | 3 corners | schematic |
 | INT2 DC current gain | at least 20 dB | 22.28 to 23.17 dB | 3 corners | INT2 extracted |
 | INT2 least input conductance | above 0 | 0.199 uS over 3 x 30 samples | 3 corners | INT2 extracted (signoff run of signoff/integrator2.toml on commit 0ba14a0, before the reference change) |
 | comparator delay, rise / fall | at most 60 ns | 53.0 / 56.3 ns worst | ss_cold | comparator extracted |
 | bias start-up t90 | at most 20 us | 18.7 us worst | 3 corners x 2 temperatures at 1.62 V | transistors |
 | full scale, DAC1 | 1.25 to 3.2 uA | 1.57 to 2.92 uA | 3 corners | schematic, dac bench |
+| bitstream error at +0.5 / -0.5 FS | within ±2% FS | -0.34 / +0.42% FS worst | 3 corners | transistors |
+| applied level of the DC rows | 0.495 to 0.505 FS | 0.5000 FS | 3 corners | transistors |
+| full scale in the running loop | 1.25 to 3.2 uA | 1.571 to 2.919 uA | 3 corners | transistors |
+| bitstream error at a fixed +1 / -1 uA | within ±2% FS | -0.42 / +0.44% FS worst | 3 corners | transistors |
+| zero-input mean before trim | within ±5% FS | -0.69 to +0.95% FS | tt x 20 samples | transistors |
+| total power | at most 120 uW (stretch 60) | 91.6 uW | tt | transistors |
+| model less transistors, -0.5 / 0 / +0.5 FS | within ±1% FS | -0.17 to 0.00% FS | 3 corners | model and transistors |
+| recovery after +2 / -2 FS for 100 us | at most 128 periods | 79 / 76 periods worst | 3 corners | transistors |
+| mean after the overload, +0.5 / -0.5 FS | within ±2% FS | -0.34 / +0.42% FS worst | 3 corners | transistors |
+| integrators' node range in the overload | none | 0.113 to 1.440 V | 3 corners | transistors |
+
+The loop rows of this table and the DAC tail come from signoff sim runs of single benches on
+commit 833d8e3, and the transistor tone from a copy of loop_tone's deck on e0170cb (both the
+circuits of b457d3f, INT1, INT2 and the comparator extracted): loop_tone at tt, loop_dc,
+loop_abs, loop_overload, model_agree and the dac bench at three corners, and loop_zero's 20
+mismatch samples at tt. The model's SNDR on loop_tone's record (62.9 dB) and the transistors'
+(64.3 dB) share the record and the noise draw; records of one circuit vary by about 1.6 dB with
+the trajectory alone (doc/convergence.rst).
 
 The table after this one is the CI run of 64d09be, the last completed one, on the earlier design.
 
