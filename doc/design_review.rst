@@ -330,4 +330,7 @@ row gives a newer run. "Not run yet" says why.
      - The CI record rerun with every state saved (signoff sim at ss_cold, circuits of 9044938):
        no analog node drifts. dc_negative on 300 + 1,024 periods: +0.47% FS (dc_positive
        -0.26%), each 128-period window after settling 0.39 to 0.54% FS, against +1.49% FS for
-       the CI record of 100 + 128; the model fitted there reads +0.38% FS.
+       the CI record of 100 + 128; the model fitted there reads +0.38% FS. On the present
+       circuits (signoff sim on 833d8e3 at ss_cold) the CI record reads +0.42% FS and the
+       300 + 1,024 record +0.44% FS (dc_positive -0.29%), each 128-period window 0.39 to
+       0.46% FS.

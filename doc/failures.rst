@@ -433,4 +433,7 @@ A slow mode at ss_cold that set dc_negative
    128-period windows read 0.29 to 0.44% FS, because its extra ones fall evenly instead of in
    stretches. The mode is the idle pattern of a noiseless loop at a rational input, which a
    128-period window resolves only to one extra bit. loop_dc keeps its record, and
-   doc/design_review.rst (H4) gives the long record beside the CI figure.
+   doc/design_review.rst (H4) gives the long record beside the CI figure. On the present
+   circuits (filtered DAC gate line, INT2 and the comparator drawn; signoff sim at ss_cold on
+   833d8e3) loop_dc's own record reads +0.42% FS and 300 + 1,024 periods read +0.44% FS, with
+   every 128-period window between 0.39 and 0.46% FS.
