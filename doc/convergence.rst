@@ -752,8 +752,8 @@ alone (96 periods of loop_zero's circuit at tt in 110 s) and 1.46 s with five to
 the machine (loop_dc at tt, 584 periods in 850 s of wall time), against 0.54 s in the CI run of
 64d09be. The eight cores share 8 MB of L3 cache, and four runs side by side took 1.46 times as
 long as one. At that cost loop_tone alone runs for about 100 minutes, and the loop records of
-the locked rows alone (loop_tone, loop_dc, the 23 loop_zero runs and model_agree's loop, about
-11,200 periods) need more than the 14,400 s of CPU that CI allows. These settings were tried
+the locked rows alone (loop_tone, loop_dc, the 21 loop_zero runs and model_agree's loop, about
+11,000 periods) need more than the 14,400 s of CPU that CI allows. These settings were tried
 against e1 on the same netlists (signoff sim, INT1, INT2 and the comparator extracted, scratch
 runs). The first table counts 24 periods of loop_zero's circuit at tt, from the operating point.
 

@@ -212,7 +212,7 @@ b457d3f with one other run on the machine (about 420 time points a period, 2.6 t
 point), and loop_dc at tt took 850 to 1,194 s for its 584 periods with five to eight runs at
 once, against about 300 s in the CI run of 64d09be. Four runs side by side take 1.46 times as
 long as one. At that cost loop_tone alone runs for about 100 minutes, and the loop records of
-the locked rows alone (about 11,200 periods) need more than 14,400 s of CPU, so CI can't finish
+the locked rows alone (about 11,000 periods) need more than 14,400 s of CPU, so CI can't finish
 in 120 minutes on such a machine: the last CI run, of e0170cb, was stopped at 7,200 s in
 integrator2's configuration, after hip_mirror's spec had failed (the part of its output on
 record does not name the row, and loop_tone's 90 minutes could not have held its 4,324 periods).
