@@ -177,8 +177,8 @@ print charge_fall_fc charge_rise_fc charge_fc delay_ns
 * OFF-PATH TAIL OF DAC1
 * Charge into each off output of the group from 20 ns after its edge (the DAC's settling budget) to
 * 2 ns before the next, at the rest voltage and at both ends of the node range that loop_overload reaches
-* (0.109 V at ss_cold in the CI run of 64d09be, 1.440 V at ff_hot with INT2 and the comparator
-* drawn). What moves within 20 ns is alike at every edge and
+* (0.109 V at ss_cold in the CI run of 64d09be, 1.440 V at ff_hot in signoff sim of loop_overload
+* on 833d8e3, INT2 and the comparator drawn). What moves within 20 ns is alike at every edge and
 * is in the charge above. What moves later grows with the time that the path stays off, so the bit
 * pattern turns it into DC error. At most one edge falls in a period, so each value is held to
 * 0.04% of a period's full-scale charge, a tenth of the plan's 0.4% FS DC error.

@@ -437,3 +437,10 @@ A slow mode at ss_cold that set dc_negative
    circuits (filtered DAC gate line, INT2 and the comparator drawn; signoff sim at ss_cold on
    833d8e3) loop_dc's own record reads +0.42% FS and 300 + 1,024 periods read +0.44% FS, with
    every 128-period window between 0.39 and 0.46% FS.
+
+The DAC tail held short of the overload's node range
+   Row dac_off_tail held DAC1's off output at 0.109 and 1.399 V, the ends of loop_overload's node
+   range in the CI run of 64d09be. With INT2 and the comparator drawn, loop_overload reads 0.113
+   to 1.440 V over the three corners (signoff sim on 833d8e3), so the row no longer reached the
+   top at ff_hot. Fix: the dac bench holds 0.109 and 1.44 V. The row reads at most 0.00025% FS
+   there (signoff sim of the dac bench on 833d8e3 at the three corners), against 0.04%.

@@ -45,8 +45,8 @@ comparator drawn. No CI run of it has completed: on the machine that built it a 
 1.0 to 1.5 s of one core alone and about 2 s with eight runs at once, so loop_tone's 4,324
 periods do not finish within their 90 minutes (CPU time, below). Its figures so far come from
 signoff sim runs of single benches on commit b457d3f and, for the loop rows and the DAC tail,
-on 833d8e3, and of a copy of loop_tone's deck on e0170cb (all the same circuits), at the rows' corners and samples,
-with INT1, INT2 and the comparator extracted:
+on 833d8e3, and of a copy of loop_tone's deck on e0170cb (all the same circuits), at the rows'
+corners and samples, with INT1, INT2 and the comparator extracted:
 
 | row | limit | figure | source |
 | --- | --- | --- | --- |
@@ -213,8 +213,8 @@ point), and loop_dc at tt took 850 to 1,194 s for its 584 periods with five to e
 once, against about 300 s in the CI run of 64d09be. Four runs side by side take 1.46 times as
 long as one. At that cost loop_tone alone runs for about 100 minutes, and the loop records of
 the locked rows alone (about 11,000 periods) need more than 14,400 s of CPU, so CI can't finish
-in 120 minutes on such a machine: the last CI run, of e0170cb, was stopped at 7,200 s in
-integrator2's configuration, after hip_mirror's spec had failed (the part of its output on
+in 120 minutes on such a machine: the last CI run, of e0170cb, was stopped at 7,200 s during or
+after integrator1's configuration, whose spec check had printed, after hip_mirror's spec had failed (the part of its output on
 record does not name the row, and loop_tone's 90 minutes could not have held its 4,324 periods).
 285 of a period's time points lie within 24 ns of the two clock edges, where the flip-flop's
 latches need the charge tolerance and trtol of doc/convergence.rst. The cheaper settings tried

@@ -93,8 +93,8 @@ extracted:
 
 The loop rows of this table and the DAC tail come from signoff sim runs of single benches on
 commit 833d8e3, and the transistor tone from a copy of loop_tone's deck on e0170cb (both the
-circuits of b457d3f, INT1, INT2 and the comparator extracted). The runs were loop_tone at tt, loop_dc,
-loop_abs, loop_overload, model_agree and the dac bench at three corners, and loop_zero's 20
+circuits of b457d3f, INT1, INT2 and the comparator extracted). The runs were loop_tone at tt,
+loop_dc, loop_abs, loop_overload, model_agree and the dac bench at three corners, and loop_zero's 20
 mismatch samples at tt. The model's SNDR on loop_tone's record (62.9 dB) and the transistors'
 (64.3 dB) share the record and the noise draw; records of one circuit vary by about 1.6 dB with
 the trajectory alone (doc/convergence.rst).
