@@ -77,10 +77,23 @@ test: setup
 	$(PYTHON) -m pytest -q tests
 
 # SIGN-OFF, EVERY CONFIGURATION
+# The configurations run at once, so the drawn blocks' runs overlap loop_tone instead of following
+# it. hip_mirror takes every core, the others two each, and each log is printed whole at the end.
+# A run that leaves no exit status counts as failed.
+SIGNOFF_CONFIGS := $(CONFIG) $(sort $(filter-out $(CONFIG) %.limits.toml,$(wildcard signoff/*.toml)))
+SIGNOFF_LOGS := build/signoff_logs
+
 signoff: setup layout stimulus
-	@status=0; for config in signoff/*.toml; do \
-	  case $$config in *.limits.toml) continue;; esac; \
-	  signoff run $$config || status=1; \
+	@rm -rf $(SIGNOFF_LOGS); mkdir -p $(SIGNOFF_LOGS); \
+	for config in $(SIGNOFF_CONFIGS); do \
+	  name=$$(basename $$config .toml); cores=""; \
+	  [ $$config = $(CONFIG) ] || cores="-j 2"; \
+	  { signoff run $$config $$cores > $(SIGNOFF_LOGS)/$$name.log 2>&1; \
+	    echo $$? > $(SIGNOFF_LOGS)/$$name.status; } & \
+	done; wait; \
+	status=0; for config in $(SIGNOFF_CONFIGS); do \
+	  name=$$(basename $$config .toml); cat $(SIGNOFF_LOGS)/$$name.log; \
+	  [ "$$(cat $(SIGNOFF_LOGS)/$$name.status 2>/dev/null)" = 0 ] || { echo "make signoff: $$name failed" >&2; status=1; }; \
 	done; exit $$status
 
 # DRAWN BLOCKS

@@ -125,7 +125,9 @@ make tone
 make test
 ```
 
-`make signoff` runs `signoff run` on every configuration in signoff/, as CI does. These targets
+`make signoff` runs `signoff run` on every configuration in signoff/ at once, as CI does:
+hip_mirror on every core and the drawn blocks' configurations on two cores each beside it. Each
+log is kept in build/signoff_logs/ and printed whole when every run has ended. These targets
 are not in CI: `make tone-long` runs the 2^14-period tone record on transistors; `make
 model-sweep` the model's SNDR against input level and its DC transfer at three corners, and `make
 dc-transfer` the DC transfer on transistors, whose curves `make datasheet-plots` draws
