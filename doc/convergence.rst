@@ -880,3 +880,41 @@ out. Trapezoidal integration keeps loop_dc within 0.03% FS of e1 at 0.75 of its 
 flips the slave under pattern b at ss_cold, where e1 flips none in any pattern at any corner, so
 e1 stays. None of these settings brings loop_tone under CI's limits on this machine: the best
 that keeps the flip-flop whole is e1 itself.
+
+Where e1's time points lie
+~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+A later probe placed every accepted time point of 20 periods of loop_zero's circuit at tt
+(periods 5 to 24 from the operating point, e1, hand ngspice run of signoff sim's deck). Of the
+275 accepted points a period, 118 lie in the 10 ns after the rising clock edge and 101 in the 10
+ns after the falling one, nearly all within half a nanosecond of mid-edge, where clkb, the
+flip-flop's inner clock phases and its latches switch in steps of 2.5 to 9 ps. The other 730 ns
+of the period take about 56 points. The device load takes 22.4 s of the 32.1 s of transient
+time of the 24 periods, the KLU factor 4.8 s.
+
+The quiet part of the period is therefore not worth a new setting. With the bounding corners of
+vbreak between the edges removed (its breakpoints at mid-edge alone, from a triangular pulse)
+and the step bounded by tran's maximum step instead, 24 periods took:
+
+.. list-table::
+   :header-rows: 1
+
+   * - setting
+     - accepted / rejected points
+     - Newton iterations
+   * - e1
+     - 6,599 / 2,230
+     - 25,580
+   * - mid-edge breakpoints, maximum step 48.8 ns
+     - 6,156 / 2,344
+     - 25,413
+   * - mid-edge breakpoints, maximum step 97.7 ns
+     - 5,991 / 2,330
+     - 25,121
+   * - mid-edge breakpoints, maximum step 195.3 ns
+     - 5,962 / 2,326
+     - 25,084
+
+That is 2% fewer Newton iterations at best, so e1 keeps its corners. The flip-flop's edges are
+the cost of a loop period, and only settings that resolve them more coarsely save much, which is
+what flips the slave.
