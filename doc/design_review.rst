@@ -269,7 +269,10 @@ row gives a newer run. "Not run yet" says why.
        INT1's stacks, KLU in the loop decks and 32 + 96 zero-input records, .ci/run on a clean
        clone of 64d09be read 10,744 s of CPU and 2,704 s of wall time, 56 s under 3 CPU-hours,
        while a run of 5badb9f on the same machine read 13,882 s, so the margin is not assured.
-       The 30-minute aim stays open as ci_time.
+       With INT2 and the comparator drawn and make signoff running the four configurations at
+       once, .ci/run on a clean clone of b1df15b read 11,133 s of CPU and 2,657 s of wall time,
+       under the 14,400 s and 60 minutes a landing allows. The 30-minute aim stays open as
+       ci_time.
    * - G7
      - A generated deck of 11,296 lines was committed.
      - Low
@@ -291,7 +294,8 @@ row gives a newer run. "Not run yet" says why.
        bench at tt, ss_cold and ff_hot on commit b457d3f (schematic), and on 833d8e3 with the
        upper level raised from 1.399 V, the top of loop_overload's node range in the CI run of
        64d09be, to 1.44 V, its top at ff_hot with INT2 and the comparator drawn (signoff sim of
-       loop_overload on 833d8e3).
+       loop_overload on 833d8e3). The CI run of b1df15b reads the same: dac_off_path at most
+       6.4 pA and dac_off_tail at most 0.00024% FS, over 0.113 to 1.440 V of node range.
    * - H2
      - The noise estimate left out DAC1's shared gate-line noise, which multiplies the
        bitstream: 913 pA in 10 kHz at tt on the group current.
@@ -305,11 +309,12 @@ row gives a newer run. "Not run yet" says why.
        extracted. Before (commit 5f924ed): group noise 913, 778 and 1,112 pA in 10 kHz, DAC share
        at -6 dBFS 286, 243 and 349 pA, model SNDR 63.2, 61.7 and 62.5 dB. After (commit b457d3f):
        515, 443 and 612 pA (1.12, 0.93 and 1.38 nA up to fs/2), share 166, 149 and 198 pA, below
-       INT1's own (row dac_noise_share, at most 0.74), model SNDR 64.5, 64.4 and 65.1 dB. The
-       input-referred total against the 300 pA budget, with INT1's noise from ngspice's integral
-       (251, 220 and 290 pA), is about 301, 266 and 352 pA: a design target missed at tt and
-       ff_hot after three recorded attempts (input_noise_total in signoff/pending). Start-up
-       t90 worst 18.7 us.
+       INT1's own (row dac_noise_share, 0.66 to 0.68 against at most 1), model SNDR 64.5, 64.4 and
+       65.1 dB. The input-referred total against the 300 pA budget, with INT1's noise from
+       ngspice's integral (251, 220 and 290 pA), is 301.0, 265.5 and 351.6 pA: a design target
+       missed at tt and ff_hot after three recorded attempts (input_noise_total in
+       signoff/pending). Start-up t90 worst 18.7 us. The CI run of b1df15b gave these figures
+       to the printed digits.
    * - H3
      - Model and transistors were compared on different tone records, and the noiseless
        transistor record locks to the tone.
@@ -320,7 +325,9 @@ row gives a newer run. "Not run yet" says why.
      - Model on loop_tone's record (signoff sim of commit b457d3f): 62.9, 65.2 and 63.6 dB at
        tt, ss_cold and ff_hot, and 65.9, 67.9 and 63.9 dB without the noise. loop_tone on
        transistors with the same noise reads 64.3 dB at -6.02 dBFS at tt (signoff sim of a
-       copy of its deck on e0170cb, the circuits of b457d3f, one run of 4,324 periods).
+       copy of its deck on e0170cb, the circuits of b457d3f, one run of 4,324 periods). In the
+       CI run of b1df15b loop_tone reads 64.26 dB at -6.02 dBFS, and the model 62.9 dB on the
+       same record and draw.
    * - H4
      - A slow mode of the transistor loop at ss_cold set dc_negative (+1.49% FS in CI).
      - Medium
@@ -333,4 +340,4 @@ row gives a newer run. "Not run yet" says why.
        the CI record of 100 + 128; the model fitted there reads +0.38% FS. On the present
        circuits (signoff sim on 833d8e3 at ss_cold) the CI record reads +0.42% FS and the
        300 + 1,024 record +0.44% FS (dc_positive -0.29%), each 128-period window 0.39 to
-       0.46% FS.
+       0.46% FS. The CI run of b1df15b reads +0.42% FS on loop_dc's record at ss_cold.

@@ -37,7 +37,7 @@ def plot(frequency, power, png, title=None):
     axes.grid(True, which="both", linewidth=0.3, alpha=0.6)
     axes.legend(loc="lower right", fontsize="small")
     if title:
-        axes.set_title(title)
+        axes.set_title(title, fontsize="medium")
 
     figure.tight_layout()
     figure.savefig(png, dpi=DPI)

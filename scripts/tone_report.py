@@ -122,7 +122,8 @@ def report(out, bench, config, png, status):
 
     points = bitstream.as_count(figures["record_periods"], "record_periods", 1)
     source = source_text(config)
-    title = (f"{bench}, {CORNER}, {source.split(',')[0]}, 2^{points.bit_length() - 1} points, "
+    # two lines, so that the list of extracted blocks fits the figure's width
+    title = (f"{bench}, {CORNER}, {source.split(',')[0]}\n2^{points.bit_length() - 1} points, "
              f"SNDR {figures['sndr_db']:.1f} dB")
     frequency, power = bitstream.read_spectrum_csv(spectrum)
     plot_spectrum.plot(frequency, power, png, title)

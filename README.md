@@ -39,75 +39,52 @@ buffer are the kit's sky130_fd_sc_hd cells (dfxtp_1, clkbuf_1, inv_1, buf_1).
 
 ## Results
 
-The present design (commit b457d3f and later) has a PMOS off-path short in the DAC, a filtered
-DAC gate line and larger reference devices, loop_tone's seeded input noise, and INT2 and the
-comparator drawn. No CI run of it has completed: on the machine that built it a loop period costs
-1.0 to 1.5 s of one core alone and about 2 s with eight runs at once, so loop_tone's 4,324
-periods do not finish within their 90 minutes (CPU time, below). Its figures so far come from
-signoff sim runs of single benches on commit b457d3f and, for the loop rows and the DAC tail,
-on 833d8e3, and of a copy of loop_tone's deck on e0170cb (all the same circuits), at the rows'
-corners and samples, with INT1, INT2 and the comparator extracted:
+The figures below come from .ci/run on a clean clone of commit b1df15b with an empty HOME, on
+the 8-core machine. hip_mirror ended SIGNOFF OPEN: 44 of its 45 rows met, the one miss being the
+input-noise total against the plan's 300 pA design target, which stands in signoff/pending
+after three recorded attempts, and its 5 planted faults caught. integrator1, integrator2 and
+comparator each ended SIGNOFF PASS, with DRC, LVS, extraction, their rows and a planted layout
+fault caught. In every hip_mirror bench INT1, INT2 and the comparator are their extracted
+layouts (capacitance only), and the bias reference, the DACs and the kit cells their schematics
+with junction areas and estimated wire loads; "transistors" means the whole modulator so built.
+signoff's table marks every row "on the schematic", the extracted blocks' included; its notes
+name the blocks simulated without a layout (the bias reference, the DACs and the kit cells).
+The last column is the CI run of 64d09be, before DAC1's gate filter, the reference's larger
+mirrors, loop_tone's seeded noise and the drawn INT2 and comparator.
 
-| row | limit | figure | source |
-| --- | --- | --- | --- |
-| model SNDR at -6 dBFS, tt / ss_cold / ff_hot, INT1 and DAC1 noise | at least 56 dB | 64.5 / 64.4 / 65.1 dB (63.2 / 61.7 / 62.5 dB before the reference change) | model |
-| model SNDR on loop_tone's record, with its seeded noise | none | 62.9 / 65.2 / 63.6 dB | model |
-| SNDR on loop_tone's record, tt, same noise | at least 56 dB | 64.3 dB at -6.02 dBFS | transistors |
-| bitstream error at +0.5 / -0.5 FS | within ±2% FS | -0.34 / +0.42% FS worst | transistors |
-| bitstream error at +1 / -1 uA | within ±2% FS | -0.42 / +0.44% FS worst | transistors |
-| zero-input mean, 20 samples at tt | within ±5% FS | -0.69 to +0.95% FS | transistors |
-| total power at tt | at most 120 uW | 91.6 uW | transistors |
-| model less transistors, -0.5 / 0 / +0.5 FS | within ±1% FS | -0.17 to 0.00% FS | model and transistors |
-| recovery after ±2 FS for 100 us | at most 128 periods | 79 / 76 periods worst | transistors |
-| DAC1 group noise in 10 kHz | none | 515 / 443 / 612 pA (913 / 778 / 1,112 pA before) | schematic, .noise |
-| DAC1's share at -6 dBFS over INT1's own noise | at most 1 | 0.72 to 0.74 | model, .noise |
-| DAC off-path tail, rest, 0.109 V and 1.44 V | at most 0.04% FS | 0.00025% FS worst | schematic |
-| DAC off path at DC, ground to vdd | at most 1 nA | 6.4 pA worst | schematic |
-| INT2 DC current gain | at least 20 dB | 22.28 to 23.17 dB | INT2 extracted |
-| comparator delay, rise / fall | at most 60 ns | 53.0 / 56.3 ns worst (ss_cold) | comparator extracted |
-| bias start-up t90 | at most 20 us | 18.7 us worst | transistors |
-
-`signoff run` of each analog configuration on commit 0dd9812 (the circuits of b457d3f) ended SIGNOFF PASS,
-with DRC, LVS, extraction and its layout fault caught: integrator1 with INT1's gain at 30.94 to
-34.85 dB and g_in at least 0.107 uS over 3 corners x 30 samples, integrator2 with INT2's gain at
-22.28 to 23.17 dB and g_in at least 0.224 uS over 3 x 30, and comparator with 50.2 / 53.6 ns at
-ss_cold (INT2 from its schematic there). The CI run of e0170cb, stopped at 7,200 s, ran the
-hip_mirror configuration whole: its fault check passed (5 of 5 planted faults caught, INT2's two
-with the rebuilt layout) and its spec failed, and the part of its output on record names no
-row or figure of the spec.
-
-The tables of the datasheet below that come from the CI run of 64d09be, the last completed one.
-
-The datasheet, doc/datasheet.md, holds every row with its figure, limit, corners and source,
-the pins, the operating range, power by block, the noise estimate and the decimator's droop. Its
-figures come from the CI run of .ci/run on a clean clone of commit 64d09be, in which both
-configurations ended SIGNOFF PASS: hip_mirror with all 42 rows met and its 5 planted faults
-caught, integrator1 with DRC, LVS, extraction and its rows. INT1 is simulated from its extracted
-layout (capacitance only) in every bench, and every other block from its schematic (kit models,
-junction areas and estimated wire loads). The main figures of that run, with those of the run of
-4367040 before INT1's stacks and the DAC's off-path switch:
-
-| row | limit | figure | before | source |
+| row | limit | figure | CI of 64d09be | source |
 | --- | --- | --- | --- | --- |
-| SNDR at -6 dBFS, tt | at least 56 dB | 61.6 dB (2^12 points) | 65.5 dB | transistors, noiseless |
-| SNDR at -6 dBFS, three corners | at least 56 dB | 65.1, 64.6, 64.6 dB (2^14 points) | 62.7, 63.0, 63.3 dB | model, noise from .noise |
-| model less transistors at -0.5, 0, +0.5 FS | within ±1% FS | -0.26 to -0.04% FS | -0.12 to +0.07% FS | model and transistors |
-| INT1 input noise in 10 kHz (budget) | 300 pA | 244, 216, 280 pA | 353, 315, 400 pA | INT1 extracted |
-| INT1 pole (target) | 1.02 kHz | 798, 716, 898 Hz | 1.25, 1.14, 1.44 kHz | INT1 extracted |
-| INT1 DC current gain | at least 26 dB | 28.69 to 34.62 dB over 3 corners x 30 samples | 29.46 to 30.85 dB | INT1 extracted |
-| INT2 DC current gain | at least 20 dB | 23.15 to 23.51 dB | 22.84 to 23.49 dB | schematic |
-| bitstream error at ±0.5 FS | within ±2% FS | -0.32 / +1.49% FS worst | -0.76 / +0.81% FS | transistors |
-| zero-input mean, 20 samples | within ±5% FS | -1.91 to +0.61% FS | -1.59 to +1.49% FS | transistors |
-| DAC off path, output from ground to vdd | at most 1 nA | 11 pA worst | (not measured) | schematic |
-| total power at tt | at most 120 uW | 86.9 uW | 86.9 uW | transistors |
-| comparator delay | at most 60 ns | 41.4 ns worst | 41.1 ns | schematic |
-| bias start-up | at most 20 us | 18.0 us worst | 18.0 us | transistors |
+| SNDR on loop_tone's record (2^12 points, bin 7), tt | at least 56 dB | 64.3 dB at -6.02 dBFS | 61.6 dB | transistors, seeded input noise from .noise |
+| SNDR at -6 dBFS, 2^14 points, tt / ss_cold / ff_hot | at least 56 dB (stretch 66) | 64.5 / 64.4 / 65.1 dB | 65.1 / 64.6 / 64.6 dB (INT1 noise alone) | model, INT1 and DAC1 noise from .noise |
+| SNDR on loop_tone's record, its seeded noise | none | 62.9 / 65.2 / 63.6 dB | (not run) | model |
+| model less transistors, -0.5 / 0 / +0.5 FS | within ±1% FS | -0.17 to 0.00% FS | -0.26 to -0.04% FS | model and transistors |
+| INT1's input noise in 10 kHz | none | 251 / 220 / 290 pA | 244 / 216 / 280 pA | INT1 extracted, .noise |
+| DAC1 group noise in 10 kHz | none | 515 / 443 / 612 pA | (not measured) | schematic, .noise |
+| DAC1's share at -6 dBFS over INT1's own noise | at most 1 | 0.66 to 0.68 | (not measured) | model, .noise |
+| input-referred total, INT1 and DAC1 (design target) | 300 pA | 301.0 / 265.5 / 351.6 pA, missed at tt and ff_hot | (not measured) | model and int1 bench, .noise |
+| INT1 DC current gain, 3 corners x 30 samples | at least 26 dB | 30.80 to 34.85 dB | 28.69 to 34.62 dB | INT1 extracted |
+| INT1 pole | at most 2.55 kHz | 834 / 742 / 944 Hz | 798 / 716 / 898 Hz | INT1 extracted |
+| INT2 DC current gain | at least 20 dB | 22.28 to 23.17 dB | 23.15 to 23.51 dB | INT2 extracted (schematic before) |
+| bitstream error at +0.5 / -0.5 FS | within ±2% FS | -0.34 / +0.42% FS worst | -0.32 / +1.49% FS | transistors |
+| bitstream error at +1 / -1 uA | within ±2% FS | -0.42 / +0.44% FS worst | -0.38 / +0.55% FS | transistors |
+| zero-input mean, 20 samples at tt | within ±5% FS | -0.69 to +0.95% FS | -1.91 to +0.61% FS | transistors |
+| total power at tt | at most 120 uW | 91.6 uW | 86.9 uW | transistors |
+| recovery after ±2 FS for 100 us | at most 128 periods | 79 / 76 periods worst | 80 / 78 periods | transistors |
+| DAC off-path tail, rest, 0.109 V and 1.44 V | at most 0.04% FS | 0.00024% FS worst | (not measured) | schematic |
+| DAC off path at DC, ground to vdd | at most 1 nA | 6.4 pA worst | 11 pA (low-V_t switch) | schematic |
+| comparator delay, rise / fall | at most 60 ns | 53.0 / 56.3 ns worst (ss_cold) | 41.4 ns worst | comparator extracted (schematic before) |
+| bias start-up t90 | at most 20 us | 18.7 us worst | 18.0 us | transistors |
 | decimator bench, reset, route, slack | 0, 0, 0, at least 0 ns | 0, 0, 0, 0.14 ns worst (hold, fast) | the same | RTL, OpenROAD flow |
 
-The tone's transistor SNDR is one noiseless trajectory; records of one circuit vary by about
-1.6 dB with the trajectory alone (doc/convergence.rst), and the same circuits with INT1 from its
-schematic read 64.3 dB (signoff sim on commit 25ca062).
+In the drawn blocks' own configurations of the same run, INT1's gain reads 30.94 to 34.85 dB
+and its least input conductance 0.107 uS over 3 corners x 30 samples, INT2's gain 22.28 to
+23.17 dB at the 3 corners and its least input conductance 0.224 uS over 3 x 30, and the
+comparator's delay 50.2 / 53.6 ns at ss_cold (INT2 from its schematic there). The transistor tone is one trajectory with a
+seeded noise draw; records of one circuit vary by about 1.6 dB with the trajectory alone
+(doc/convergence.rst), and the model reads 62.9 dB on the same record and draw.
 
+The datasheet, doc/datasheet.md, holds every row with its figure, limit, corners and source,
+the pins, the operating range, power by block, the noise estimate and the decimator's droop.
 doc/model.rst records the model's SNDR against input level and the DC transfer on the model and
 on transistors (`make model-sweep`, `make dc-transfer`). The figures of each bench, every corner
 and sample, land in build/signoff/hip_mirror/spec/table.md and values.csv of a run.
@@ -174,50 +151,56 @@ machine. INT1's stacks add about 11% to a loop period, and KLU, which the loop d
 takes back about 10% (doc/convergence.rst). The DC benches run 100 settling and 128 averaged
 periods a level, model_agree 50 + 256, and the zero-input records 32 + 96 (loop_zero and
 model_agree); in the long records of doc/convergence.rst such windows lie within 0.13% FS of the
-plan's 300 + 1,024. loop_tone runs 128 + 100 + 4,096
-periods and starts first. The dc sweeps of int1, int2 and the comparator start each point from
-the one before (doc/failures.rst).
+plan's 300 + 1,024. loop_tone runs 128 + 100 + 4,096 periods and starts first. The dc sweeps
+of int1, int2 and the comparator start each point from the one before (doc/failures.rst).
 
-In .ci/run on a clean clone of 64d09be on the 8-core machine, the signoff run took 2,704 s of
-wall time and 10,744 s of CPU time (the lines "CI: signoff wall time" and "CI: signoff CPU time"),
-56 s under the 3 CPU-hours that a 2-core machine allows, and .ci/run 46 minutes in all; loop_tone
-took about 39 minutes of its 90. The figure is not stable on this machine: a run of 5badb9f, which
-differs in its zero-input records (50 + 128) and the dac bench's sweep step, read 13,882 s of CPU
-and 3,219 s of wall time, with every bench, unchanged ones included, 15 to 40% slower. The margin
-is therefore not assured, and the 30-minute aim is missed (ci_time in signoff/pending). The run
-folders' times of the run of 64d09be, one core a run (scripts/run_times.py, which counts waiting
-on a loaded machine too, so its sum of 12,365 s exceeds the CPU time):
+In .ci/run on a clean clone of b1df15b on the 8-core machine, `make signoff` ran the four
+configurations at once and took 2,657 s of wall time and 11,133 s of CPU time (the lines "CI:
+signoff wall time" and "CI: signoff CPU time"), under the 60 minutes and 14,400 s that a landing
+allows, and .ci/run took 45 minutes in all. loop_tone took 2,245 s and sets the wall time: the
+rest of hip_mirror's spec and the three drawn blocks' configurations ended while it ran, and
+hip_mirror's planted faults took 399 s after it. The margins are 26% of the wall time and 23% of
+the CPU; a machine of this kind twice as slow would miss both, though CI's 120 minutes would
+still hold the run. The 30-minute aim is missed (ci_time in signoff/pending). The run folders'
+times of that run, one core a run (scripts/run_times.py, which counts waiting on a loaded
+machine too, so its sum of 13,788 s exceeds the CPU time):
 
 | bench | runs | s |
 | --- | --- | --- |
-| loop_tone | 1 | 2,347 |
-| loop_zero | 21 | 1,506 |
-| model_agree | 3 | 1,391 |
-| loop_overload | 3 | 1,152 |
-| loop_dc | 3 | 895 |
-| loop_abs | 3 | 668 |
-| int1 | 93 | 350 |
-| int2 | 93 | 300 |
-| ff_steps | 3 | 259 |
-| model | 3 | 250 |
-| decimator_flow | 1 | 147 |
-| bias_startup, comparator, dac, decimator | 25 | 252 |
-| planted faults (reruns) | 187 | 1,649 |
-| integrator1: int1 | 90 | 311 |
+| loop_tone | 1 | 2,245 |
+| loop_zero | 21 | 1,584 |
+| model_agree | 3 | 1,454 |
+| loop_overload | 3 | 1,003 |
+| loop_dc | 3 | 959 |
+| loop_abs | 3 | 649 |
+| int1 | 93 | 596 |
+| model | 3 | 443 |
+| int2 | 93 | 432 |
+| dac | 3 | 282 |
+| ff_steps | 3 | 184 |
+| decimator_flow | 1 | 132 |
+| bias_startup, comparator, decimator | 22 | 149 |
+| planted faults (reruns) | 192 | 2,696 |
+| integrator1: int1 | 90 | 480 |
+| integrator2: int2 | 93 | 389 |
+| comparator: comparator | 3 | 111 |
 
-The CI run of 4367040, before INT1's stacks and the DAC's off-path switch, took 9,806 s of CPU
-and 2,471 s of wall time.
+The CI run of 64d09be, before INT2 and the comparator were drawn and with the configurations one
+after another, took 10,744 s of CPU and 2,704 s of wall time; that of 4367040, before INT1's
+stacks and the DAC's off-path switch, 9,806 s and 2,471 s. Runs on one machine have moved by 15
+to 40% with unchanged benches (5badb9f against 64d09be).
 
-The machine on which the present design was built is slower. On it, 256 periods of the
-zero-input loop took 291 s of one core for the circuits of 2f58d2a and 373 s for those of
-b457d3f with one other run on the machine (about 420 time points a period, 2.6 to 3.3 ms a
-point), and loop_dc at tt took 850 to 1,194 s for its 584 periods with five to eight runs at
-once, against about 300 s in the CI run of 64d09be. Four runs side by side take 1.46 times as
-long as one. At that cost loop_tone alone runs for about 100 minutes, and the loop records of
-the locked rows alone (about 11,000 periods) need more than 14,400 s of CPU, so CI can't finish
-in 120 minutes on such a machine: the last CI run, of e0170cb, was stopped at 7,200 s during or
-after integrator1's configuration, whose spec check had printed, after hip_mirror's spec had failed (the part of its output on
-record does not name the row, and loop_tone's 90 minutes could not have held its 4,324 periods).
+Machines of this kind differ in speed. On the one that built b457d3f, a loop
+period of the same circuits cost about 1.1 s of one core alone and 1.46 s with five to eight
+runs at once, against about 0.55 s here (loop_zero at tt, 21 runs of 128 periods on 8 cores
+in 220 s of wall time and 1,472 s of CPU, signoff sim on b11ef10, the same circuits). There
+loop_tone alone ran about 100 minutes, and the CI run of e0170cb was stopped at 7,200 s, after
+hip_mirror's spec had failed (loop_tone's 90 minutes could not hold its 4,324 periods). On that
+machine loop_zero at tt (128
+periods, two runs side by side) took 186 s for the circuits of 64d09be and 227 s for those of
+895daef, so about a fifth of a period's cost is the circuits' since then (INT2 and the
+comparator drawn, DAC1's gate filter and the reference's larger mirrors).
+
 285 of a period's time points lie within 24 ns of the two clock edges, where the flip-flop's
 latches need the charge tolerance and trtol of doc/convergence.rst. The cheaper settings tried
 there either flip the kit flip-flop's slave between edges (default tolerances with c1's grid,
