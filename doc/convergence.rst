@@ -884,13 +884,15 @@ that keeps the flip-flop whole is e1 itself.
 Where e1's time points lie
 ~~~~~~~~~~~~~~~~~~~~~~~~~~
 
-A later probe placed every accepted time point of 20 periods of loop_zero's circuit at tt
-(periods 5 to 24 from the operating point, e1, hand ngspice run of signoff sim's deck). Of the
+A later probe on the same slower machine placed every accepted time point of 20 periods of
+loop_zero's circuit at tt (periods 5 to 24 from the operating point, e1, hand ngspice run of
+signoff sim's deck on the circuits of 895daef). Of the
 275 accepted points a period, 118 lie in the 10 ns after the rising clock edge and 101 in the 10
 ns after the falling one, nearly all within half a nanosecond of mid-edge, where clkb, the
 flip-flop's inner clock phases and its latches switch in steps of 2.5 to 9 ps. The other 730 ns
 of the period take about 56 points. The device load takes 22.4 s of the 32.1 s of transient
-time of the 24 periods, the KLU factor 4.8 s.
+time of the 24 periods, the KLU factor 4.8 s (seconds of that machine; a faster machine of
+this kind ran the CI of b1df15b at about 0.5 s a period).
 
 The quiet part of the period is therefore not worth a new setting. With the bounding corners of
 vbreak between the edges removed (its breakpoints at mid-edge alone, from a triangular pulse)

@@ -79,9 +79,10 @@ mirrors, loop_tone's seeded noise and the drawn INT2 and comparator.
 In the drawn blocks' own configurations of the same run, INT1's gain reads 30.94 to 34.85 dB
 and its least input conductance 0.107 uS over 3 corners x 30 samples, INT2's gain 22.28 to
 23.17 dB at the 3 corners and its least input conductance 0.224 uS over 3 x 30, and the
-comparator's delay 50.2 / 53.6 ns at ss_cold (INT2 from its schematic there). The transistor tone is one trajectory with a
-seeded noise draw; records of one circuit vary by about 1.6 dB with the trajectory alone
-(doc/convergence.rst), and the model reads 62.9 dB on the same record and draw.
+comparator's delay 50.2 / 53.6 ns at ss_cold (INT2 from its schematic there). The transistor
+tone is one trajectory with a seeded noise draw; records of one circuit vary by about 1.6 dB
+with the trajectory alone (doc/convergence.rst), and the model reads 62.9 dB on the same record
+and draw.
 
 The datasheet, doc/datasheet.md, holds every row with its figure, limit, corners and source,
 the pins, the operating range, power by block, the noise estimate and the decimator's droop.
@@ -190,13 +191,12 @@ after another, took 10,744 s of CPU and 2,704 s of wall time; that of 4367040, b
 stacks and the DAC's off-path switch, 9,806 s and 2,471 s. Runs on one machine have moved by 15
 to 40% with unchanged benches (5badb9f against 64d09be).
 
-Machines of this kind differ in speed. On the one that built b457d3f, a loop
-period of the same circuits cost about 1.1 s of one core alone and 1.46 s with five to eight
-runs at once, against about 0.55 s here (loop_zero at tt, 21 runs of 128 periods on 8 cores
-in 220 s of wall time and 1,472 s of CPU, signoff sim on b11ef10, the same circuits). There
-loop_tone alone ran about 100 minutes, and the CI run of e0170cb was stopped at 7,200 s, after
-hip_mirror's spec had failed (loop_tone's 90 minutes could not hold its 4,324 periods). On that
-machine loop_zero at tt (128
+Machines of this kind differ in speed. On the one that built b457d3f, a loop period of the same
+circuits cost about 1.1 s of one core alone and 1.46 s with five to eight runs at once, against
+about 0.55 s here (loop_zero at tt, 21 runs of 128 periods on 8 cores in 220 s of wall time and
+1,472 s of CPU, signoff sim on b11ef10, the same circuits). There loop_tone alone ran about 100
+minutes, and the CI run of e0170cb was stopped at 7,200 s, after hip_mirror's spec had failed
+(loop_tone's 90 minutes could not hold its 4,324 periods). On that machine loop_zero at tt (128
 periods, two runs side by side) took 186 s for the circuits of 64d09be and 227 s for those of
 895daef, so about a fifth of a period's cost is the circuits' since then (INT2 and the
 comparator drawn, DAC1's gate filter and the reference's larger mirrors).

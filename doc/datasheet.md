@@ -108,11 +108,11 @@ where the row has samples (20 at tt for the offset).
 | decimator setup / hold slack, slow corner, 5% derate | at least 0 ns | 760.0 / 0.64 ns | ss_n40C_1v60 | OpenROAD flow |
 | decimator setup / hold slack, fast corner, 5% derate | at least 0 ns | 773.9 / 0.14 ns | ff_n40C_1v95 | OpenROAD flow |
 
-In the drawn blocks' own configurations of the same run, INT1's gain reads 30.94 to 34.85 dB
-and its least input conductance 0.107 uS over 3 corners x 30 samples, INT2's gain 22.28 to
-23.17 dB at the 3 corners and its least input conductance 0.224 uS over 3 x 30, and the
-comparator's delay 50.2 / 53.6 ns at ss_cold (INT2 from its schematic there). The comparator's trip current, a design
-target, reads +5.9, +41.5 and -44.9 nA at tt, ss_cold and ff_hot (Open items).
+In the drawn blocks' own configurations of the same run, INT1's gain reads 30.94 to 34.85 dB and
+its least input conductance 0.107 uS over 3 corners x 30 samples, INT2's gain 22.28 to 23.17 dB
+at the 3 corners and its least input conductance 0.224 uS over 3 x 30, and the comparator's
+delay 50.2 / 53.6 ns at ss_cold (INT2 from its schematic there). The comparator's trip current,
+a design target, reads +5.9, +41.5 and -44.9 nA at tt, ss_cold and ff_hot (Open items).
 
 The transistor SNDR is one trajectory with one seeded noise draw, and the model reads 62.9 dB on
 the same record and draw; records of one circuit vary by about 1.6 dB with the trajectory alone
