@@ -350,7 +350,36 @@ Comparator delay up by 37 to 45% once drawn
    each as long as the 2 um gate, besides its routing. Fix: one gate contact a device, on the side
    that faces the channel, and the channel between the rows cut from 1 to 0.5 um: 51.6 / 55.4 ns.
    About 0.85 fF of each NMOS gate net is still the generator's contact, and o1's wiring alone
-   accounts for 11 to 12 ns of the delay at ss_cold (doc/comparator_layout.rst).
+   accounted for 11 to 12 ns of the delay at ss_cold. In hip_mirror's comparator bench, with INT2
+   extracted too, the CI run of b1df15b read 53.0 / 56.3 ns against the plan's 40 ns design
+   target. Two more attempts, each a comparator bench at ss_cold through signoff sim:
+
+   - The first inverter in two units (xmn1b, xmp1b beside xmn1, xmp1), which mirrors the input
+     current 2:1 onto o1 at the pair's own trip voltage. On the schematic (signoff/comparator.toml)
+     the delay fell from 35.2 / 39.6 to 26.6 / 27.1 ns, and three units gave 24.1 / 23.4 ns; the
+     trip current did not move in the fifth digit. Drawn with the second unit's gate joined to in
+     on metal3 across o1's jumper, in and o1 shared 0.74 fF and the extracted block read
+     40.4 / 39.8 ns; the same deck with that capacitor at the one-unit 0.22 fF read 37.8 / 37.4 ns,
+     since it sits across the first stage's gain. Drawn with the first unit's drains joined to the
+     second's along the device rows, so in's jumper passes in the channel, the coupling fell to
+     0.58 fF: 39.6 / 39.1 ns in signoff/comparator.toml and 42.5 / 41.9 ns in hip_mirror's bench.
+     Three units drawn the same way gave 40.4 / 38.3 ns there for 2.5 uA more at tt. Saved node
+     waveforms of the two-unit run showed o2 crossing mid-rail 12 to 16 ns after o1 crossed the
+     middle of its swing: the last inverter's L = 2 um NMOS gate and its Miller charge load o2.
+   - Two units, and a last inverter with half the NMOS length and twice the PMOS width (0.42/1
+     and 1/0.19 um). o2 swings rail to rail, so that inverter's trip, divided by the gain of two
+     stages, moves the comparator's trip little. Of five last inverters tried on the schematic,
+     0.42/0.15 with 0.5/0.15 um was fastest (18.7 / 22.7 ns) but moved the trip at ff_hot from
+     -44.9 to -75.2 nA, and 0.42/1 with 0.5/0.19 um to -57.6 nA; 0.42/1 with 1/0.19 um gave
+     23.1 / 25.4 ns and -46.8 nA. Drawn, with the taller PMOS bottom-aligned so that its gate
+     contact meets the channel at the others' height: 35.6 / 36.9 ns in signoff/comparator.toml and
+     38.4 / 39.7 ns in hip_mirror's bench at ss_cold, with the trip at +5.6, +41.5 and -46.8 nA at
+     tt, ss_cold and ff_hot (from +5.9, +41.5 and -44.9).
+
+   Fix: the second attempt's two units with the third's last inverter, now in the design. The
+   comparator's current at tt rises from 8.9 to 12.0 uA at the operating point and from 7.2 to
+   9.7 uA averaged over the bench's transient, and its area from 138.3 to 173.0 um2
+   (doc/comparator_layout.rst).
 
 INT2's cross units drawn wider than the netlist
    The first split of INT2's cross pair used two units of 1.125 um a side. The kit's generator

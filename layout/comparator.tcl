@@ -1,20 +1,27 @@
 # SIZES
-# type, w, l in um, as in circuits/comparator.spice; every NMOS and every PMOS is the same device
+# type, w, l in um, as in circuits/comparator.spice: n and p for the pair and the inverters that
+# copy it, n3 and p3 for the last inverter
 array set size {
-    n {n 0.42 2}
-    p {p 0.5 0.19}
+    n  {n 0.42 2}
+    p  {p 0.5 0.19}
+    n3 {n 0.42 1}
+    p3 {p 1 0.19}
 }
 
 # CONNECTIVITY
-# One column a stage, NMOS below and PMOS above: output (both drains) and gate of each stage.
-# The input diode pair and the first inverter are adjacent and drawn alike, and each row ends
-# in a dummy, so every active device has a like neighbour on both sides.
+# One column a device pair, NMOS below and PMOS above: output (both drains) and gate of each.
+# The input diode pair and the first inverter's two units are adjacent and drawn alike, and each
+# row ends in a dummy, so every active device has a like neighbour on both sides. A fourth entry,
+# next, joins a column's drains to the next column's along the device rows instead of by a line
+# of its own across the channel, so in's jumper can pass there to the next gate. A fifth and a
+# sixth entry name the column's NMOS and PMOS sizes where they are not n and p.
 set columns {
     {dummy {} {}}
     {xmnd/xmpd in in}
-    {xmn1/xmp1 o1 in}
+    {xmn1/xmp1 o1 in next}
+    {xmn1b/xmp1b o1 in}
     {xmn2/xmp2 o2 o1}
-    {xmn3/xmp3 out o2}
+    {xmn3/xmp3 out o2 {} n3 p3}
     {dummy {} {}}
 }
 set ports {vdd vss in out}
@@ -98,57 +105,79 @@ set pitch [expr {2.0 * [dict get $n rx]}]
 set n_cy [expr {$rail_width + 0.25 + [dict get $n below]}]
 set p_cy [expr {$n_cy + [dict get $n above] + $channel + [dict get $p below]}]
 set jumper_y [expr {$n_cy + [dict get $n above] + $channel / 2.0}]
-set vdd_y0 [expr {$p_cy + [dict get $p above] + 0.25}]
+# The PMOS cells are bottom-aligned, so every gate contact faces the channel at one height, and
+# the vdd rail clears the tallest.
+set well_top 0
+foreach column $columns {
+    set ptype [lindex $column 5]
+    if {$ptype eq ""} { set ptype p }
+    set gp [geometry $ptype]
+    set top [expr {$p_cy + [dict get $gp below] - [dict get $p below] + [dict get $gp above]}]
+    set well_top [expr {max($well_top, $top)}]
+}
+set vdd_y0 [expr {$well_top + 0.25}]
 
 set cx [dict get $n hw]
 foreach column $columns {
-    lassign $column devices output gate
-    place n $cx $n_cy
-    place p $cx $p_cy
+    lassign $column devices output gate join ntype ptype
+    if {$ntype eq ""} { set ntype n }
+    if {$ptype eq ""} { set ptype p }
+    set gn [geometry $ntype]
+    set gp [geometry $ptype]
+    set pcy [expr {$p_cy + [dict get $gp below] - [dict get $p below]}]
+    place $ntype $cx $n_cy
+    place $ptype $cx $pcy
     set centre($devices) $cx
 
     # rings to the rails: NMOS ring sides down to vss, PMOS ring sides up to vdd
     foreach side {-1 1} {
-        set x [expr {$cx + $side * [dict get $n rx]}]
-        rect m1 [expr {$x - 0.115}] 0 [expr {$x + 0.115}] [expr {$n_cy - [dict get $n ring_below] + 0.3}]
-        set x [expr {$cx + $side * [dict get $p rx]}]
-        rect m1 [expr {$x - 0.115}] [expr {$p_cy + [dict get $p ring_above] - 0.3}] \
+        set x [expr {$cx + $side * [dict get $gn rx]}]
+        rect m1 [expr {$x - 0.115}] 0 [expr {$x + 0.115}] [expr {$n_cy - [dict get $gn ring_below] + 0.3}]
+        set x [expr {$cx + $side * [dict get $gp rx]}]
+        rect m1 [expr {$x - 0.115}] [expr {$pcy + [dict get $gp ring_above] - 0.3}] \
             [expr {$x + 0.115}] [expr {$vdd_y0 + $rail_width}]
     }
 
     # dummy, every terminal on its ring
     if {$devices eq "dummy"} {
-        set half [expr {[dict get $n rx] + 0.115}]
-        rect m1 [expr {$cx - $half}] [expr {$n_cy - [dict get $n w] / 2.0}] \
-            [expr {$cx + $half}] [expr {$n_cy + [dict get $n gy] + 0.115}]
-        set half [expr {[dict get $p rx] + 0.115}]
-        rect m1 [expr {$cx - $half}] [expr {$p_cy - [dict get $p gy] - 0.115}] \
-            [expr {$cx + $half}] [expr {$p_cy + [dict get $p w] / 2.0}]
+        set half [expr {[dict get $gn rx] + 0.115}]
+        rect m1 [expr {$cx - $half}] [expr {$n_cy - [dict get $gn w] / 2.0}] \
+            [expr {$cx + $half}] [expr {$n_cy + [dict get $gn gy] + 0.115}]
+        set half [expr {[dict get $gp rx] + 0.115}]
+        rect m1 [expr {$cx - $half}] [expr {$pcy - [dict get $gp gy] - 0.115}] \
+            [expr {$cx + $half}] [expr {$pcy + [dict get $gp w] / 2.0}]
         set cx [expr {$cx + $pitch}]
         continue
     }
 
     # sources strapped to the ring on the left
-    rect m1 [expr {$cx - [dict get $n rx]}] [expr {$n_cy - [dict get $n w] / 2.0}] \
-        [expr {$cx - [dict get $n sdx] + 0.115}] [expr {$n_cy + [dict get $n w] / 2.0}]
-    rect m1 [expr {$cx - [dict get $p rx]}] [expr {$p_cy - [dict get $p w] / 2.0}] \
-        [expr {$cx - [dict get $p sdx] + 0.115}] [expr {$p_cy + [dict get $p w] / 2.0}]
+    rect m1 [expr {$cx - [dict get $gn rx]}] [expr {$n_cy - [dict get $gn w] / 2.0}] \
+        [expr {$cx - [dict get $gn sdx] + 0.115}] [expr {$n_cy + [dict get $gn w] / 2.0}]
+    rect m1 [expr {$cx - [dict get $gp rx]}] [expr {$pcy - [dict get $gp w] / 2.0}] \
+        [expr {$cx - [dict get $gp sdx] + 0.115}] [expr {$pcy + [dict get $gp w] / 2.0}]
 
     # gate line: NMOS upper contact to PMOS lower contact
-    set gate_y0 [expr {$n_cy + [dict get $n gy]}]
-    set gate_y1 [expr {$p_cy - [dict get $p gy]}]
+    set gate_y0 [expr {$n_cy + [dict get $gn gy]}]
+    set gate_y1 [expr {$pcy - [dict get $gp gy]}]   ;# the same for every PMOS, bottom-aligned
     via1 $cx $gate_y0
     # the PMOS contact's own metal1, so the via leaves no notch beside it or near the source
     via1 $cx $gate_y1 0.145 0.16
     rect m2 [expr {$cx - 0.15}] $gate_y0 [expr {$cx + 0.15}] $gate_y1
 
     # output line on the NMOS drain's axis; the PMOS drain jogs out to it, clear of its gate via
-    set out_x [expr {$cx + [dict get $n sdx]}]
+    set out_x [expr {$cx + [dict get $gn sdx]}]
     via1 $out_x $n_cy
-    via1 [expr {$cx + [dict get $p sdx]}] $p_cy
-    rect m2 [expr {$cx + [dict get $p sdx] - 0.15}] [expr {$p_cy - 0.19}] [expr {$out_x + 0.15}] [expr {$p_cy + 0.19}]
-    rect m2 [expr {$out_x - 0.15}] [expr {$n_cy - 0.19}] [expr {$out_x + 0.15}] [expr {$p_cy + 0.19}]
-    lappend reach($output) $out_x
+    via1 [expr {$cx + [dict get $gp sdx]}] $pcy
+    rect m2 [expr {$cx + [dict get $gp sdx] - 0.15}] [expr {$pcy - 0.19}] [expr {$out_x + 0.15}] [expr {$pcy + 0.19}]
+    if {$join eq "next"} {
+        # 0.2 um wide along each row to the next column's output line, clear of its gate vias
+        foreach y [list $n_cy $pcy] {
+            rect m2 $out_x [expr {$y - 0.1}] [expr {$out_x + $pitch}] [expr {$y + 0.1}]
+        }
+    } else {
+        rect m2 [expr {$out_x - 0.15}] [expr {$n_cy - 0.19}] [expr {$out_x + 0.15}] [expr {$pcy + 0.19}]
+        lappend reach($output) $out_x
+    }
     lappend reach($gate) $cx
 
     set cx [expr {$cx + $pitch}]
@@ -165,7 +194,7 @@ foreach net {in o1 o2} {
 
 # WELL AND RAILS
 # One n-well under the whole PMOS row, so the gaps between the cells' own wells close
-rect nwell 0 [expr {$p_cy - [dict get $p below]}] $width [expr {$p_cy + [dict get $p above]}]
+rect nwell 0 [expr {$p_cy - [dict get $p below]}] $width $well_top
 rect m1 0 0 $width $rail_width
 rect m1 0 $vdd_y0 $width [expr {$vdd_y0 + $rail_width}]
 set label(vss) [list 1.0 [expr {$rail_width / 2.0}] metal1]

@@ -39,7 +39,11 @@ def read_pairs(path):
         raise StepsError(f"{path}: fewer than two samples")
     data = np.array(rows)
     times = data[:, 0]
-    if np.any(np.diff(times) <= 0):
+    # Two time points closer than wrdata's digits print equal; a crossing between them is read
+    # at that time. Time that goes back, or a record that never advances, is an error.
+    if np.any(np.diff(times) < 0):
+        raise StepsError(f"{path}: time goes back")
+    if not times[-1] > times[0]:
         raise StepsError(f"{path}: time does not increase")
     return times, data[:, 1], data[:, 3]
 

@@ -79,12 +79,25 @@ def test_read_pairs_round_trip(tmp_path):
     (" 0 0 0 0\n 1e-9 1.8 2e-9 0\n", "expected time, clock, time, q"),
     (" 0 0 0 0\n 1e-9 1.8 1e-9\n", "expected time, clock, time, q"),
     (" 0 0 0 0\n 0 1.8 0 0\n", "time does not increase"),
+    (" 0 0 0 0\n 2e-9 1.8 2e-9 0\n 1e-9 1.8 1e-9 0\n", "time goes back"),
 ])
 def test_read_pairs_rejects(tmp_path, text, message):
     path = tmp_path / "ff_steps.txt"
     path.write_text(text)
     with pytest.raises(StepsError, match=message):
         post.read_pairs(path)
+
+
+def test_equal_printed_time_points_are_read(tmp_path):
+    # Time points closer than wrdata's digits print equal; a Q edge between two of them is read
+    # at their common time, and one after a rising clock edge stays in time.
+    times, clock, q = clock_and_q(1100, [(7 + 0.25) * PERIOD + 1.2e-9])
+    times = np.round(times, 15)
+    j = int(np.flatnonzero(np.diff(q) != 0)[0])
+    times[j + 1] = times[j]
+    t, c, v = post.read_pairs(write(tmp_path / "ff_steps.txt", times, clock, q))
+    count, late, where = post.late_edges(t, c, v)
+    assert (count, late) == (1, 0)
 
 
 def test_main_prints_figures_and_fails_without_file(tmp_path):

@@ -228,8 +228,6 @@ These stand in signoff/pending, as CI prints it:
 - input_noise_total: INT1's input noise and DAC1's share at -6 dBFS come to 301.0, 265.5 and
   351.6 pA at tt, ss_cold and ff_hot (CI run of b1df15b) against the plan's 300 pA budget, after
   three recorded attempts on the reference.
-- comparator_delay_target: the drawn comparator's delay at ss_cold, 53.0 / 56.3 ns, is over the
-  plan's 40 ns design target and within the 60 ns rows.
 - trip_current: the comparator's trip current is +5.9, +41.5 and -44.9 nA at tt, ss_cold and
   ff_hot (CI run of b1df15b) against the plan's 10 nA target, from INT2's uncascoded output
   PMOS.
