@@ -15,8 +15,8 @@ dac, comparator and bias_startup there, without mismatch:
 
 bias_startup also sweeps -20 and 85 C and 1.62, 1.8 and 1.98 V at each, as its row does.
 
-Figures of the run of 2026-12-24 (``make crossings`` on commit 64d09be, signoff sim, INT1
-extracted, the other blocks schematic, run build/crossings):
+Figures of the run of 2026-12-25 (``make crossings`` on commit 16325fa, signoff sim, INT1, INT2
+and the comparator extracted, the bias reference and the DACs schematic, run build/crossings):
 
 .. list-table::
    :header-rows: 1
@@ -27,59 +27,64 @@ extracted, the other blocks schematic, run build/crossings):
      - ff_hot_slowpass
      - row
    * - int1.gain_db
-     - 33.92
-     - 34.33
-     - 34.41
+     - 33.75
+     - 34.31
+     - 34.40
      - at least 26
    * - int1.gin_min_us (±1 V, common mode held and free)
-     - 0.32
-     - 0.16
-     - 0.26
+     - 0.35
+     - 0.18
+     - 0.27
      - above 0
    * - int1.f_pole_hz
-     - 918
-     - 1,028
-     - 636
+     - 982
+     - 1,067
+     - 670
      - at most 2,550 (plan's target 1,020)
    * - int1.inoise_pa
-     - 275
-     - 255
-     - 241
+     - 285
+     - 260
+     - 250
      - budget 300
    * - int2.gain_db
-     - 22.76
-     - 22.91
-     - 23.83
+     - 22.25
+     - 22.04
+     - 23.52
      - at least 20
    * - int2.gin_min_us
-     - 1.10
-     - 0.36
-     - 0.71
+     - 1.21
+     - 0.41
+     - 0.77
      - above 0
    * - int2.f_pole_hz
-     - 12,103
-     - 14,054
-     - 7,796
+     - 12,334
+     - 14,490
+     - 7,842
      - at most 20,000
    * - dac.ifs_ua (full scale)
-     - 2.67
-     - 2.25
-     - 1.85
+     - 2.84
+     - 2.32
+     - 1.98
      - 1.25 to 3.2 in the loop
    * - dac.off_max_na (off path, output from ground to vdd)
-     - 0.009
-     - 0.007
-     - 0.011
+     - 0.005
+     - 0.005
+     - 0.006
      - at most 1
+   * - dac_off_tail, worst of rest, 0.109 and 1.44 V (% FS)
+     - 0.00022
+     - 0.00017
+     - 0.00028
+     - at most 0.04
    * - comparator delay, rise / fall (ns)
-     - 11.7 / 11.3
-     - 36.8 / 41.5
-     - 7.5 / 6.5
-     - at most 60
+     - 11.7 / 11.6
+     - 38.6 / 39.5
+     - 7.3 / 7.0
+     - at most 60 (plan's target 40)
    * - comparator.trip_na
-     - +27.3
-     - +68.5
-     - -41.0
+     - +29.7
+     - +71.5
+     - -43.4
      - target 10 (trip_current in signoff/pending)
    * - comparator.istand_ua (diode pair's standing current)
      - 2.77
@@ -87,14 +92,19 @@ extracted, the other blocks schematic, run build/crossings):
      - 6.84
      -
    * - bias_startup t90 over the temperatures and supplies (us)
-     - 12.2 to 16.4 over the three crossings
+     - 12.7 to 16.5 over the three crossings
      -
      -
      - at most 20
 
 Every row that these benches print is met at the three crossings. INT1's input noise stays
 within its budget at every crossing, and INT1's pole meets the plan's 1.02 kHz target at the
-three sign-off corners but reads 1,028 Hz with fast passives on slow, cold transistors, where
-C1's MIM capacitance is at its low end. The comparator's trip current, a design target and not a
-row, reaches +68.5 nA there, against +39.8 nA at ss_cold; it stays listed in signoff/pending.
-The loop benches were not run at the crossings.
+three sign-off corners but reads 1,067 Hz with fast passives on slow, cold transistors, where
+C1's MIM capacitance is at its low end. The comparator's delay meets the plan's 40 ns target at
+every crossing, 39.5 ns at worst with fast passives on slow, cold transistors. Its trip current,
+a design target and not a row, reaches +71.5 nA there, against +41.5 nA at ss_cold; it stays
+listed in signoff/pending. The loop benches were not run at the crossings.
+
+The run of 2026-12-24 on commit 64d09be, with INT2 and the comparator from their schematics and
+the comparator's earlier sizes, read the same rows met; its comparator read 36.8 / 41.5 ns and
++68.5 nA at ss_cold_fastpass on the schematic.

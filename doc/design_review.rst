@@ -67,10 +67,13 @@ row gives a newer run. "Not run yet" says why.
    * - L1
      - The comparator's diode pair starves at ss_cold.
      - High
-     - Long NMOS (0.42/2 um) under a short PMOS (0.5/0.19 um) in the pair and every inverter.
+     - Long NMOS (0.42/2 um) under a short PMOS (0.5/0.19 um) in the pair and the first two
+       inverters (the first in two units); the last inverter, whose input swings rail to rail,
+       0.42/1 and 1/0.19 um.
      - Comparator .op at ss_cold: V_tn + |V_tp| = 1.507 V against 1.62 V, standing current
-       0.30 uA. Rows comparator_rise and comparator_fall are met at every corner (worst 41.3 ns
-       at ss_cold).
+       0.30 uA. Rows comparator_rise and comparator_fall are met at every corner, 38.4 / 39.7 ns
+       at ss_cold with INT1, INT2 and the comparator extracted (signoff sim of commit 16325fa's
+       comparator bench; 41.3 ns on the schematic before the comparator was drawn).
    * - L2
      - Every row scales its input to the measured full scale, so an overload at ss_cold never shows.
      - High

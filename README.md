@@ -28,7 +28,7 @@ bitstream mean in ±1 coding equals the input current over full scale.
 | first integrator | circuits/integrator1.spice, layout/integrator1.tcl | gm-cancelled mirror integrator whose diodes, cross pair, output mirror and reference diode are stacks of four long devices, 39 pF of MIM a side, cascoded outputs, a common-mode loop on its sources and latch clamps; drawn in Magic as a two-dimensional common centroid |
 | second integrator | circuits/integrator2.spice, layout/integrator2.tcl | same technique, single-ended output into the comparator; diodes, cross pair and output mirror as unit devices, drawn as a common centroid with C2 split above and below |
 | DAC | circuits/dac_source.spice, circuits/dac_switch.spice, circuits/dac_unit.spice | 0.25 uA current devices, one a unit; a complementary cascoded steering switch with a finger per unit, switched at its cascodes' sources, whose off cascode's source is shorted to its own output by a PMOS on the path's own bit; the unit is one of each |
-| comparator | circuits/comparator.spice, layout/comparator.tcl | diode-connected CMOS pair, then three inverters, drawn with the pair and the first inverter side by side |
+| comparator | circuits/comparator.spice, layout/comparator.tcl | diode-connected CMOS pair, then three inverters, the first in two units; drawn with the pair and the first inverter side by side |
 | modulator | circuits/modulator.spice | the loop, with sky130_fd_sc_hd__dfxtp_1, a clock buffer, DAC1 (8 units on an 8-finger switch) and DAC2 (3 units, crossed) |
 | model | model/hip_mirror.sv | real-number SystemVerilog model of the loop, fitted at each corner by scripts/model_bench.py |
 | decimator | rtl/sinc3_decimator.sv, flow/decimator.sh | sinc3 decimator by 32 to 16-bit words at 40 kS/s, through the stock OpenROAD flow on sky130hd |

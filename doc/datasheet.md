@@ -135,21 +135,24 @@ The model's DC transfer over ±1 uA and its SNDR against input level (peak 63.6 
 ## Power by block
 
 Supply power of the running loop at zero input, tt, 1.8 V, 27 C (bench power_split, `make
-power` on commit 0a5fe52, 128 periods after 50 of settling; the modulator's own netlist with each
-block's vdd on a sense source). The DACs' steered currents come through the integrators' PMOS
-sources, so they count in INT1 and INT2; the DAC switches draw nothing from vdd.
+power` on commit 16325fa, 128 periods after 50 of settling; the modulator's own netlist with each
+block's vdd on a sense source, INT1, INT2 and the comparator extracted). The DACs' steered
+currents come through the integrators' PMOS sources, so they count in INT1 and INT2; the DAC
+switches draw nothing from vdd.
 
 | block | power |
 | --- | --- |
-| bias reference | 7.2 uW |
-| INT1 | 29.3 uW |
-| INT2 | 39.1 uW |
-| comparator | 11.0 uW |
+| bias reference | 7.6 uW |
+| INT1 | 31.7 uW |
+| INT2 | 41.2 uW |
+| comparator | 15.1 uW |
 | DAC1 and DAC2 switches | 0 uW |
-| flip-flop, clock buffer, inverter and output buffer | 0.46 uW |
-| total | 87.2 uW |
+| flip-flop, clock buffer, inverter and output buffer | 0.41 uW |
+| total | 96.1 uW |
 
-The total is within 0.3% of the power row's 86.9 uW from loop_zero in the CI run of 64d09be.
+The total equals, within 0.02%, the power row's 96.10 uW from loop_zero at tt (signoff sim of
+commit 16325fa's circuits, 32 + 96 periods). The comparator's 15.1 uW is 8.4 uA, above the
+plan's 8 uA allocation: its first inverter is two units, for the delay (doc/failures.rst).
 
 ## Noise
 
@@ -203,7 +206,7 @@ simulated from their schematics with estimated wire loads.
 | --- | --- | --- |
 | INT1 | 311.6 x 316.3 um | ![INT1](integrator1_layout.png) |
 | INT2 | 153.0 x 249.7 um | ![INT2](integrator2_layout.png) |
-| comparator | 21.11 x 6.55 um | ![comparator](comparator_layout.png) |
+| comparator | 24.54 x 7.05 um | ![comparator](comparator_layout.png) |
 
 ## Curves
 
