@@ -197,8 +197,14 @@ Comparator trip current over its 10 nA target
      input can take only the 0.5 uA of its sink. It also adds a port to the comparator.
 
    The best is the second, within 10 nA at the three corners and 15.6 nA at the crossings.
-   Listed as trip_current in signoff/pending. A cascode on xmfo alone, or a class-AB input that
-   follows the flip node, are the next candidates.
+   Listed as trip_current in signoff/pending. A cascode on xmfo alone was the next candidate, but
+   worked through on the operating points above it cannot help at ss_cold: there the comparator
+   holds out 0.12 V above the flip node, and a cascode needs its own drain-source voltage above
+   out, so xmfo's V_sd would fall from 0.91 V to about 0.81 V against its diode's 1.03 V, and
+   the same output conductance would carry nearly twice the difference. Equal drain voltages
+   need a cascode on both flip devices with one gate bias (a wide-swing cascoded flip mirror,
+   self-biased on a res_high_po resistor) or a comparator input that follows the flip node; both
+   redraw INT2's output stage and are not tried yet.
 
 CI over 3 CPU-hours
    The whole signoff run must stay under 3 CPU-hours so that CI lands on a 2-core machine within
