@@ -202,9 +202,13 @@ Comparator trip current over its 10 nA target
    holds out 0.12 V above the flip node, and a cascode needs its own drain-source voltage above
    out, so xmfo's V_sd would fall from 0.91 V to about 0.81 V against its diode's 1.03 V, and
    the same output conductance would carry nearly twice the difference. Equal drain voltages
-   need a cascode on both flip devices with one gate bias (a wide-swing cascoded flip mirror,
-   self-biased on a res_high_po resistor) or a comparator input that follows the flip node; both
-   redraw INT2's output stage and are not tried yet.
+   by a cascode on both flip devices with one gate bias (a wide-swing cascoded mirror) do not fit
+   either: at ss_cold the flip node sits at 0.594 V and the NMOS cascode xmcp's source at 0.400 V
+   (operating point of hip_mirror's comparator bench with INT1, INT2 and the comparator
+   extracted, hand ngspice run), so the PMOS cascodes' gate could sit at most about 0.1 V below
+   the flip node, and with their V_sg of about 1 V above that gate xmfd would keep only some
+   40 mV of V_sd at 1.62 V. What is left is a comparator input that follows the flip node, which
+   the third attempt above approached at the cost of its delay.
 
 CI over 3 CPU-hours
    The whole signoff run must stay under 3 CPU-hours so that CI lands on a 2-core machine within
