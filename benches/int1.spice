@@ -67,6 +67,9 @@ xcmp vdd 0 y2 cmp comparator
 * INT1, INT2 and the comparator carry their nodes' wiring in their extracted netlists.
 cwc cmp 0 5f
 
+* The kit's mismatch switch, 1 in a mismatch sample, for the control section
+.csparam mismatch_run=MC_MM_SWITCH
+
 .control
 save all
 
@@ -90,6 +93,11 @@ let pole_level = gain_db - 3
 meas ac f_pole_hz when gain=$&pole_level fall=1
 meas ac f_unity_hz when gain=0 fall=1
 
+* NOMINAL RUNS ONLY: NOISE AND STEP SIGN
+* No row reads either from a mismatch sample, and the two took three quarters of a run (3.0 of
+* 3.9 s at tt), so a sample, which the kit's mismatch switch marks, leaves them out.
+if mismatch_run = 0
+
 * INPUT-REFERRED NOISE IN 10 KHZ
 noise v(y1p, y1n) iinp dec 10 1 10k
 setplot noise2
@@ -104,6 +112,8 @@ meas tran out_before find idiff at=45u
 meas tran out_after find idiff at=150u
 let step_sign = (out_after - out_before) / abs(out_after - out_before)
 print step_sign
+
+end
 
 * FORCED SWEEPS FOR G_IN
 * Over the whole differential range that the loop and a 2 FS overload reach, with margin:

@@ -92,6 +92,17 @@ def control_of(deck_path):
     return lines[start + 1:end]
 
 
+def without_sections(lines, first, last, deck_path):
+    """Control lines with the sections from heading first up to heading last taken out."""
+    stripped = [line.strip() for line in lines]
+    try:
+        start = stripped.index(first)
+        end = stripped.index(last, start)
+    except ValueError:
+        raise ModelError(f"{deck_path} has no sections from {first!r} to {last!r}") from None
+    return lines[:start] + lines[end:]
+
+
 def subcircuit_of(path, name):
     text = Path(path).read_text()
     match = re.search(rf"^\.subckt {name}\b.*?^\.ends {name}\b", text, re.MULTILINE | re.DOTALL)
@@ -201,9 +212,12 @@ DAC_FIGURES = ("ip_high", "in_high", "i2p_high", "i2n_high", "delay_ns")
 def dac(env):
     """Both DAC groups as in the modulator: each side's level, the charge-equivalent delay, and
     the noise spectrum (A/rtHz) of DAC1's current with every unit one way."""
+    # The off-path tail and the sweeps over the node range are the dac bench's own rows, which
+    # the model does not read; they took three quarters of this deck's time (81 of 110 s at tt).
+    control = without_sections(control_of(BENCHES / "dac.spice"), "* OFF-PATH TAIL OF DAC1",
+                               "* NOISE OF DAC1'S CURRENT", BENCHES / "dac.spice")
     text = deck("model: DAC levels, delay and noise", env, circuit_of(BENCHES / "dac.spice"),
-                control_of(BENCHES / "dac.spice"), kit_cells=True,
-                extra_includes=[CIRCUITS / "dac_unit.spice"])
+                control, kit_cells=True, extra_includes=[CIRCUITS / "dac_unit.spice"])
     folder = Path(env["SIGNOFF_DIR"])
     values = run_deck(folder, "dac", text)
     ip, in_, i2p, i2n, delay = bitstream.require(values, DAC_FIGURES)

@@ -156,6 +156,29 @@ def test_circuit_of_drops_includes_control_and_vdd(tmp_path):
     assert model_blocks.control_of(deck) == ["op"]
 
 
+def test_without_sections_keeps_the_rest_and_fails_without_headings():
+    lines = ["op", "* SWITCHING", "tran 1n 1u", "* TAIL", "tran 1n 2u", "* SWEEPS", "dc v 0 1 0.1",
+             "* NOISE", "noise v(a) v dec 10 1 10k"]
+    kept = model_blocks.without_sections(lines, "* TAIL", "* NOISE", "deck.spice")
+    assert kept == ["op", "* SWITCHING", "tran 1n 1u", "* NOISE", "noise v(a) v dec 10 1 10k"]
+    with pytest.raises(ModelError, match="no sections from"):
+        model_blocks.without_sections(lines, "* TAIL", "* MISSING", "deck.spice")
+    with pytest.raises(ModelError, match="no sections from"):
+        model_blocks.without_sections(lines, "* NOISE", "* TAIL", "deck.spice")
+
+
+def test_dac_bench_has_the_sections_that_the_model_leaves_out():
+    control = model_blocks.control_of(model_blocks.BENCHES / "dac.spice")
+    kept = model_blocks.without_sections(control, "* OFF-PATH TAIL OF DAC1",
+                                         "* NOISE OF DAC1'S CURRENT", "dac.spice")
+    # the holding voltage's own sweep stays; the node-range sweeps and the tail's loop go
+    assert [line.strip() for line in kept if line.strip().startswith("dc ")] == [
+        "dc vhold 0.85 1.0 0.01"]
+    assert not any(line.strip().startswith("foreach") for line in kept)
+    assert any(line.strip().startswith("noise ") for line in kept)
+    assert any(line.strip().startswith("tran ") for line in kept)
+
+
 def test_read_bits_rejects_short_and_garbled(tmp_path):
     path = tmp_path / "run.bits"
     path.write_text("1\n0\n1\n")
