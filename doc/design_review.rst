@@ -274,8 +274,10 @@ row gives a newer run. "Not run yet" says why.
        while a run of 5badb9f on the same machine read 13,882 s, so the margin is not assured.
        With INT2 and the comparator drawn and make signoff running the four configurations at
        once, .ci/run on a clean clone of b1df15b read 11,133 s of CPU and 2,657 s of wall time,
-       under the 14,400 s and 60 minutes a landing allows. The 30-minute aim stays open as
-       ci_time.
+       under the 14,400 s and 60 minutes a landing allows. On a slower day the same benches of
+       6461cbb read 15,475 s and 3,672 s; with int1's mismatch samples leaving out the noise and
+       step and the model's DAC deck its unread rows, .ci/run on a clean clone of 5136e15 read
+       13,799 s and 3,238 s. The 30-minute aim stays open as ci_time.
    * - G7
      - A generated deck of 11,296 lines was committed.
      - Low
@@ -317,7 +319,9 @@ row gives a newer run. "Not run yet" says why.
        ngspice's integral (251, 220 and 290 pA), is 301.0, 265.5 and 351.6 pA: a design target
        missed at tt and ff_hot after three recorded attempts (input_noise_total in
        signoff/pending). Start-up t90 worst 18.7 us. The CI run of b1df15b gave these figures
-       to the printed digits.
+       to the printed digits. The CI run of 5136e15, with the comparator's two-unit first
+       inverter, reads shares of 166, 147 and 200 pA (ratio 0.66 to 0.69), totals of 301.0,
+       264.3 and 352.5 pA and a model SNDR of 63.7, 64.9 and 64.4 dB.
    * - H3
      - Model and transistors were compared on different tone records, and the noiseless
        transistor record locks to the tone.
@@ -330,7 +334,8 @@ row gives a newer run. "Not run yet" says why.
        transistors with the same noise reads 64.3 dB at -6.02 dBFS at tt (signoff sim of a
        copy of its deck on e0170cb, the circuits of b457d3f, one run of 4,324 periods). In the
        CI run of b1df15b loop_tone reads 64.26 dB at -6.02 dBFS, and the model 62.9 dB on the
-       same record and draw.
+       same record and draw; in that of 5136e15, with the comparator's two-unit first inverter,
+       65.16 dB and 65.2 dB.
    * - H4
      - A slow mode of the transistor loop at ss_cold set dc_negative (+1.49% FS in CI).
      - Medium
@@ -343,4 +348,5 @@ row gives a newer run. "Not run yet" says why.
        the CI record of 100 + 128; the model fitted there reads +0.38% FS. On the present
        circuits (signoff sim on 833d8e3 at ss_cold) the CI record reads +0.42% FS and the
        300 + 1,024 record +0.44% FS (dc_positive -0.29%), each 128-period window 0.39 to
-       0.46% FS. The CI run of b1df15b reads +0.42% FS on loop_dc's record at ss_cold.
+       0.46% FS. The CI runs of b1df15b and 5136e15 read +0.42% FS on loop_dc's record at
+       ss_cold.

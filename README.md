@@ -39,7 +39,7 @@ buffer are the kit's sky130_fd_sc_hd cells (dfxtp_1, clkbuf_1, inv_1, buf_1).
 
 ## Results
 
-The figures below come from .ci/run on a clean clone of commit b1df15b with an empty HOME, on
+The figures below come from .ci/run on a clean clone of commit 5136e15 with an empty HOME, on
 the 8-core machine. hip_mirror ended SIGNOFF OPEN: 44 of its 45 rows met, the one miss being the
 input-noise total against the plan's 300 pA design target, which stands in signoff/pending
 after three recorded attempts, and its 5 planted faults caught. integrator1, integrator2 and
@@ -49,40 +49,41 @@ layouts (capacitance only), and the bias reference, the DACs and the kit cells t
 with junction areas and estimated wire loads; "transistors" means the whole modulator so built.
 signoff's table marks every row "on the schematic", the extracted blocks' included; its notes
 name the blocks simulated without a layout (the bias reference, the DACs and the kit cells).
-The last column is the CI run of 64d09be, before DAC1's gate filter, the reference's larger
-mirrors, loop_tone's seeded noise and the drawn INT2 and comparator.
+The last column is the CI run of b1df15b, before the comparator's first inverter was doubled
+and its last inverter lightened (doc/failures.rst, Comparator delay up by 37 to 45% once drawn).
 
-| row | limit | figure | CI of 64d09be | source |
+| row | limit | figure | CI of b1df15b | source |
 | --- | --- | --- | --- | --- |
-| SNDR on loop_tone's record (2^12 points, bin 7), tt | at least 56 dB | 64.3 dB at -6.02 dBFS | 61.6 dB | transistors, seeded input noise from .noise |
-| SNDR at -6 dBFS, 2^14 points, tt / ss_cold / ff_hot | at least 56 dB (stretch 66) | 64.5 / 64.4 / 65.1 dB | 65.1 / 64.6 / 64.6 dB (INT1 noise alone) | model, INT1 and DAC1 noise from .noise |
-| SNDR on loop_tone's record, its seeded noise | none | 62.9 / 65.2 / 63.6 dB | (not run) | model |
-| model less transistors, -0.5 / 0 / +0.5 FS | within ±1% FS | -0.17 to 0.00% FS | -0.26 to -0.04% FS | model and transistors |
-| INT1's input noise in 10 kHz | none | 251 / 220 / 290 pA | 244 / 216 / 280 pA | INT1 extracted, .noise |
-| DAC1 group noise in 10 kHz | none | 515 / 443 / 612 pA | (not measured) | schematic, .noise |
-| DAC1's share at -6 dBFS over INT1's own noise | at most 1 | 0.66 to 0.68 | (not measured) | model, .noise |
-| input-referred total, INT1 and DAC1 (design target) | 300 pA | 301.0 / 265.5 / 351.6 pA, missed at tt and ff_hot | (not measured) | model and int1 bench, .noise |
-| INT1 DC current gain, 3 corners x 30 samples | at least 26 dB | 30.80 to 34.85 dB | 28.69 to 34.62 dB | INT1 extracted |
-| INT1 pole | at most 2.55 kHz | 834 / 742 / 944 Hz | 798 / 716 / 898 Hz | INT1 extracted |
-| INT2 DC current gain | at least 20 dB | 22.28 to 23.17 dB | 23.15 to 23.51 dB | INT2 extracted (schematic before) |
-| bitstream error at +0.5 / -0.5 FS | within ±2% FS | -0.34 / +0.42% FS worst | -0.32 / +1.49% FS | transistors |
-| bitstream error at +1 / -1 uA | within ±2% FS | -0.42 / +0.44% FS worst | -0.38 / +0.55% FS | transistors |
-| zero-input mean, 20 samples at tt | within ±5% FS | -0.69 to +0.95% FS | -1.91 to +0.61% FS | transistors |
-| total power at tt | at most 120 uW | 91.6 uW | 86.9 uW | transistors |
-| recovery after ±2 FS for 100 us | at most 128 periods | 79 / 76 periods worst | 80 / 78 periods | transistors |
-| DAC off-path tail, rest, 0.109 V and 1.44 V | at most 0.04% FS | 0.00024% FS worst | (not measured) | schematic |
-| DAC off path at DC, ground to vdd | at most 1 nA | 6.4 pA worst | 11 pA (low-V_t switch) | schematic |
-| comparator delay, rise / fall | at most 60 ns | 53.0 / 56.3 ns worst (ss_cold) | 41.4 ns worst | comparator extracted (schematic before) |
-| bias start-up t90 | at most 20 us | 18.7 us worst | 18.0 us | transistors |
+| SNDR on loop_tone's record (2^12 points, bin 7), tt | at least 56 dB | 65.2 dB at -6.02 dBFS | 64.3 dB | transistors, seeded input noise from .noise |
+| SNDR at -6 dBFS, 2^14 points, tt / ss_cold / ff_hot | at least 56 dB (stretch 66) | 63.7 / 64.9 / 64.4 dB | 64.5 / 64.4 / 65.1 dB | model, INT1 and DAC1 noise from .noise |
+| SNDR on loop_tone's record, its seeded noise | none | 65.2 / 63.2 / 63.5 dB | 62.9 / 65.2 / 63.6 dB | model |
+| model less transistors, -0.5 / 0 / +0.5 FS | within ±1% FS | -0.17 to 0.00% FS | -0.17 to 0.00% FS | model and transistors |
+| INT1's input noise in 10 kHz | none | 251 / 220 / 290 pA | the same | INT1 extracted, .noise |
+| DAC1 group noise in 10 kHz | none | 515 / 443 / 612 pA | the same | schematic, .noise |
+| DAC1's share at -6 dBFS over INT1's own noise | at most 1 | 0.66 to 0.69 | 0.66 to 0.68 | model, .noise |
+| input-referred total, INT1 and DAC1 (design target) | 300 pA | 301.0 / 264.3 / 352.5 pA, missed at tt and ff_hot | 301.0 / 265.5 / 351.6 pA | model and int1 bench, .noise |
+| INT1 DC current gain, 3 corners x 30 samples | at least 26 dB | 30.80 to 34.85 dB | the same | INT1 extracted |
+| INT1 pole | at most 2.55 kHz | 834 / 742 / 944 Hz | the same | INT1 extracted |
+| INT2 DC current gain | at least 20 dB | 22.28 to 23.17 dB | the same | INT2 extracted |
+| bitstream error at +0.5 / -0.5 FS | within ±2% FS | -0.34 / +0.42% FS worst | the same | transistors |
+| bitstream error at +1 / -1 uA | within ±2% FS | -0.42 / +0.49% FS worst | -0.42 / +0.44% FS | transistors |
+| zero-input mean, 20 samples at tt | within ±5% FS | -0.69 to +0.95% FS | the same | transistors |
+| total power at tt | at most 120 uW | 96.1 uW | 91.6 uW | transistors |
+| recovery after ±2 FS for 100 us | at most 128 periods | 79 / 76 periods worst | the same | transistors |
+| DAC off-path tail, rest, 0.109 V and 1.44 V | at most 0.04% FS | 0.00024% FS worst | the same | schematic |
+| DAC off path at DC, ground to vdd | at most 1 nA | 6.4 pA worst | the same | schematic |
+| comparator delay, rise / fall | at most 60 ns | 38.4 / 39.7 ns worst (ss_cold) | 53.0 / 56.3 ns | comparator extracted |
+| bias start-up t90 | at most 20 us | 18.7 us worst | the same | transistors |
 | decimator bench, reset, route, slack | 0, 0, 0, at least 0 ns | 0, 0, 0, 0.14 ns worst (hold, fast) | the same | RTL, OpenROAD flow |
 
 In the drawn blocks' own configurations of the same run, INT1's gain reads 30.94 to 34.85 dB
 and its least input conductance 0.107 uS over 3 corners x 30 samples, INT2's gain 22.28 to
 23.17 dB at the 3 corners and its least input conductance 0.224 uS over 3 x 30, and the
-comparator's delay 50.2 / 53.6 ns at ss_cold (INT2 from its schematic there). The transistor
-tone is one trajectory with a seeded noise draw; records of one circuit vary by about 1.6 dB
-with the trajectory alone (doc/convergence.rst), and the model reads 62.9 dB on the same record
-and draw.
+comparator's delay 35.6 / 36.9 ns at ss_cold (INT2 from its schematic there). The comparator's
+delay now meets the plan's 40 ns design target, and its trip current reads +5.6, +41.5 and
+-46.8 nA at tt, ss_cold and ff_hot. The transistor tone is one trajectory with a seeded noise
+draw; records of one circuit vary by about 1.6 dB with the trajectory alone
+(doc/convergence.rst), and the model reads 65.2 dB on the same record and draw.
 
 The datasheet, doc/datasheet.md, holds every row with its figure, limit, corners and source,
 the pins, the operating range, power by block, the noise estimate and the decimator's droop.
@@ -147,47 +148,59 @@ fitted to the same drive and loads.
 
 ## CPU time
 
-One clock period of the whole loop costs 0.5 to 0.65 s of one core with eight runs on the
-machine. INT1's stacks add about 11% to a loop period, and KLU, which the loop decks now use,
-takes back about 10% (doc/convergence.rst). The DC benches run 100 settling and 128 averaged
-periods a level, model_agree 50 + 256, and the zero-input records 32 + 96 (loop_zero and
-model_agree); in the long records of doc/convergence.rst such windows lie within 0.13% FS of the
-plan's 300 + 1,024. loop_tone runs 128 + 100 + 4,096 periods and starts first. The dc sweeps
-of int1, int2 and the comparator start each point from the one before (doc/failures.rst).
+One clock period of the whole loop costs 0.5 to 0.72 s of one core with eight runs on the machine
+(0.67 s for loop_tone in the CI run of 5136e15, 0.72 s for loop_zero at tt with one other run beside
+it). INT1's stacks add about 11% to a loop period, and KLU, which the loop decks now use, takes back
+about 10% (doc/convergence.rst). The DC benches run 100 settling and 128 averaged periods a level,
+model_agree 50 + 256, and the zero-input records 32 + 96 (loop_zero and model_agree); in the long
+records of doc/convergence.rst such windows lie within 0.13% FS of the plan's 300 + 1,024. loop_tone
+runs 128 + 100 + 4,096 periods and starts first. The dc sweeps of int1, int2 and the comparator
+start each point from the one before (doc/failures.rst).
 
-In .ci/run on a clean clone of b1df15b on the 8-core machine, `make signoff` ran the four
-configurations at once and took 2,657 s of wall time and 11,133 s of CPU time (the lines "CI:
+In .ci/run on a clean clone of 5136e15 on the 8-core machine, `make signoff` ran the four
+configurations at once and took 3,238 s of wall time and 13,799 s of CPU time (the lines "CI:
 signoff wall time" and "CI: signoff CPU time"), under the 60 minutes and 14,400 s that a landing
-allows, and .ci/run took 45 minutes in all. loop_tone took 2,245 s and sets the wall time: the
+allows, and .ci/run took 55 minutes in all. loop_tone took 2,918 s and sets the wall time: the
 rest of hip_mirror's spec and the three drawn blocks' configurations ended while it ran, and
-hip_mirror's planted faults took 399 s after it. The margins are 26% of the wall time and 23% of
-the CPU; a machine of this kind twice as slow would miss both, though CI's 120 minutes would
-still hold the run. The 30-minute aim is missed (ci_time in signoff/pending). The run folders'
-times of that run, one core a run (scripts/run_times.py, which counts waiting on a loaded
-machine too, so its sum of 13,788 s exceeds the CPU time):
+hip_mirror's planted faults took 305 s after it. The margins are 10% of the wall time and 4% of
+the CPU. The 30-minute aim is missed (ci_time in signoff/pending).
+
+The machine ran slower than on earlier days: the CI run of 6461cbb, the same circuits and
+benches one commit before, took 3,672 s of wall time and 15,475 s of CPU, over both limits,
+against 2,657 s and 11,133 s for b1df15b on this machine kind, and its benches took 35 to 50%
+longer than b1df15b's, the unchanged dac bench and decimator flow included. loop_zero at tt on
+the circuits of afafb2a and of 16325fa, side by side, took 92.5 and 92.4 s, so the comparator's
+new sizes cost nothing a period. Two cuts took the run back under: int1's mismatch samples
+leave out the .noise and the 150 us step, which no row reads from a sample and which took 3.0
+of 3.9 s a run (270 sample runs over hip_mirror, its fault and integrator1), and the model's DAC
+deck leaves out the dac bench's off-path tail and node-range sweeps, which it does not read
+(28 s in place of 110 s at tt, in the model, model_agree and the int2_pair_as_diodes fault).
+Every figure of the run equals that of 6461cbb. The run folders' times of 5136e15, one core a
+run (scripts/run_times.py, which counts waiting on a loaded machine too, so its sum exceeds the
+CPU time):
 
 | bench | runs | s |
 | --- | --- | --- |
-| loop_tone | 1 | 2,245 |
-| loop_zero | 21 | 1,584 |
-| model_agree | 3 | 1,454 |
-| loop_overload | 3 | 1,003 |
-| loop_dc | 3 | 959 |
-| loop_abs | 3 | 649 |
-| int1 | 93 | 596 |
-| model | 3 | 443 |
-| int2 | 93 | 432 |
-| dac | 3 | 282 |
-| ff_steps | 3 | 184 |
-| decimator_flow | 1 | 132 |
-| bias_startup, comparator, decimator | 22 | 149 |
-| planted faults (reruns) | 192 | 2,696 |
-| integrator1: int1 | 90 | 480 |
-| integrator2: int2 | 93 | 389 |
-| comparator: comparator | 3 | 111 |
+| loop_tone | 1 | 2,918 |
+| loop_zero | 21 | 2,003 |
+| model_agree | 3 | 1,709 |
+| loop_overload | 3 | 1,468 |
+| loop_dc | 3 | 1,212 |
+| loop_abs | 3 | 889 |
+| int1 | 93 | 701 |
+| int2 | 93 | 580 |
+| dac | 3 | 397 |
+| model | 3 | 297 |
+| ff_steps | 3 | 249 |
+| decimator_flow | 1 | 146 |
+| bias_startup, comparator, decimator | 22 | 191 |
+| planted faults (reruns) | 187 | 1,735 |
+| integrator1: int1 | 90 | 556 |
+| integrator2: int2 | 93 | 541 |
+| comparator: comparator | 3 | 161 |
 
-The CI run of 64d09be, before INT2 and the comparator were drawn and with the configurations one
-after another, took 10,744 s of CPU and 2,704 s of wall time; that of 4367040, before INT1's
+The CI run of 64d09be, before INT2 and the comparator were drawn and with the configurations
+one after another, took 10,744 s of CPU and 2,704 s of wall time; that of 4367040, before INT1's
 stacks and the DAC's off-path switch, 9,806 s and 2,471 s. Runs on one machine have moved by 15
 to 40% with unchanged benches (5badb9f against 64d09be).
 

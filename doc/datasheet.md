@@ -20,7 +20,7 @@ gain while the input conductance stays positive at every corner and mismatch sam
 ```
 
 Full scale is DAC1's current, 2 uA by design (2.10 uA at tt in the running loop, CI run of
-b1df15b), so the ±1 uA sensor range is about -6 dBFS. The bitstream mean in ±1 coding equals the
+5136e15), so the ±1 uA sensor range is about -6 dBFS. The bitstream mean in ±1 coding equals the
 input current over full scale. Full scale follows the constant-gm reference: 1.57 uA at ss_cold
 and 2.92 uA at ff_hot in the same run, so ±1 uA stays within 0.64 FS.
 
@@ -59,7 +59,7 @@ Decimator (rtl/sinc3_decimator.sv), clocked by the same clk:
 
 ## Results
 
-Every figure below comes from .ci/run on a clean clone of commit b1df15b with an empty HOME, on
+Every figure below comes from .ci/run on a clean clone of commit 5136e15 with an empty HOME, on
 the 8-core machine. hip_mirror ended SIGNOFF OPEN, with 44 of its 45 rows met and its 5 planted
 faults caught; the one miss, the input-referred total against the plan's 300 pA design target,
 stands in Open items. integrator1, integrator2 and comparator each ended SIGNOFF PASS (DRC, LVS,
@@ -71,14 +71,14 @@ where the row has samples (20 at tt for the offset).
 
 | row | limit | figure | corners | source |
 | --- | --- | --- | --- | --- |
-| SNDR in 10 kHz at -6 dBFS on loop_tone's record (2^12 points, bin 7) | at least 56 dB | 64.3 dB at -6.02 dBFS | tt | transistors, seeded input noise from .noise |
-| SNDR in 10 kHz at -6 dBFS, 2^14 points, INT1 and DAC1 noise | at least 56 dB (stretch 66) | 64.5, 64.4, 65.1 dB | tt, ss_cold, ff_hot | model, noise from .noise |
-| SNDR on loop_tone's record, its seeded input noise | none | 62.9, 65.2, 63.6 dB (65.9, 67.9, 63.9 dB without noise) | tt, ss_cold, ff_hot | model |
+| SNDR in 10 kHz at -6 dBFS on loop_tone's record (2^12 points, bin 7) | at least 56 dB | 65.2 dB at -6.02 dBFS | tt | transistors, seeded input noise from .noise |
+| SNDR in 10 kHz at -6 dBFS, 2^14 points, INT1 and DAC1 noise | at least 56 dB (stretch 66) | 63.7, 64.9, 64.4 dB | tt, ss_cold, ff_hot | model, noise from .noise |
+| SNDR on loop_tone's record, its seeded input noise | none | 65.2, 63.2, 63.5 dB (65.2, 64.4, 63.1 dB without noise) | tt, ss_cold, ff_hot | model |
 | tone level | -6.2 to -5.8 dBFS | -6.02 dBFS | tt | transistors |
 | INT1's input noise in 10 kHz, ngspice's integral | none | 251, 220, 290 pA | tt, ss_cold, ff_hot | INT1 extracted, .noise |
 | DAC1 group current noise, 10 kHz / to fs/2 | none | 515 / 1,124, 443 / 934, 612 / 1,377 pA | tt, ss_cold, ff_hot | schematic, .noise |
-| DAC1's share at -6 dBFS | below INT1's own | 166, 149, 198 pA (ratio 0.66 to 0.68) | tt, ss_cold, ff_hot | model, .noise |
-| input-referred total, INT1 and DAC1 | 300 pA (design target) | 301.0, 265.5, 351.6 pA | tt, ss_cold, ff_hot | model and int1 bench, .noise |
+| DAC1's share at -6 dBFS | below INT1's own | 166, 147, 200 pA (ratio 0.66 to 0.69) | tt, ss_cold, ff_hot | model, .noise |
+| input-referred total, INT1 and DAC1 | 300 pA (design target) | 301.0, 264.3, 352.5 pA | tt, ss_cold, ff_hot | model and int1 bench, .noise |
 | INT1 DC current gain | at least 26 dB | 30.80 to 34.85 dB | 3 x 30 samples | INT1 extracted |
 | INT1 least input conductance, ±1 V | above 0 | 0.107 uS | 3 x 30 samples | INT1 extracted |
 | INT1 common-mode step overshoot | at most 20% | 0.4 to 9.8% | 3 x 30 samples | INT1 extracted |
@@ -87,11 +87,11 @@ where the row has samples (20 at tt for the offset).
 | INT1 / INT2 pole | at most 2.55 / 20 kHz | 742 to 944 Hz / 9.64 to 11.80 kHz | 3 corners | extracted |
 | bitstream error at +0.5 / -0.5 FS | within ±2% FS | -0.34 / +0.42% FS worst | 3 corners | transistors |
 | applied level of the DC rows | 0.495 to 0.505 FS | 0.5000 FS | 3 corners | transistors |
-| bitstream error at a fixed +1 / -1 uA | within ±2% FS | -0.42 / +0.44% FS worst | 3 corners | transistors |
+| bitstream error at a fixed +1 / -1 uA | within ±2% FS | -0.42 / +0.49% FS worst | 3 corners | transistors |
 | full scale in the running loop | 1.25 to 3.2 uA | 1.571 to 2.919 uA | 3 corners | transistors |
 | zero-input mean before trim | within ±5% FS | -0.69 to +0.95% FS | tt x 20 samples | transistors |
-| total power | at most 120 uW (stretch 60) | 91.6 uW | tt | transistors |
-| comparator delay, rise / fall, 50 nA overdrive | at most 60 ns | 53.0 / 56.3 ns worst | ss_cold | comparator extracted |
+| total power | at most 120 uW (stretch 60) | 96.1 uW | tt | transistors |
+| comparator delay, rise / fall, 50 nA overdrive | at most 60 ns (plan's target 40) | 38.4 / 39.7 ns worst | ss_cold | comparator extracted |
 | bias start-up t90 | at most 20 us | 12.7 to 18.7 us | 3 corners x 2 temperatures x 3 supplies | transistors |
 | model less transistors, -0.5 / 0 / +0.5 FS | within ±1% FS | -0.17 to 0.00% FS | 3 corners | model and transistors |
 | recovery after +2 / -2 FS for 100 us | at most 128 periods | 79 / 76 periods worst | 3 corners | transistors |
@@ -111,14 +111,16 @@ where the row has samples (20 at tt for the offset).
 In the drawn blocks' own configurations of the same run, INT1's gain reads 30.94 to 34.85 dB and
 its least input conductance 0.107 uS over 3 corners x 30 samples, INT2's gain 22.28 to 23.17 dB
 at the 3 corners and its least input conductance 0.224 uS over 3 x 30, and the comparator's
-delay 50.2 / 53.6 ns at ss_cold (INT2 from its schematic there). The comparator's trip current,
-a design target, reads +5.9, +41.5 and -44.9 nA at tt, ss_cold and ff_hot (Open items).
+delay 35.6 / 36.9 ns at ss_cold (INT2 from its schematic there). The comparator's trip current,
+a design target, reads +5.6, +41.5 and -46.8 nA at tt, ss_cold and ff_hot (Open items).
 
-The transistor SNDR is one trajectory with one seeded noise draw, and the model reads 62.9 dB on
+The transistor SNDR is one trajectory with one seeded noise draw, and the model reads 65.2 dB on
 the same record and draw; records of one circuit vary by about 1.6 dB with the trajectory alone
-(doc/convergence.rst). The CI run of 64d09be, before DAC1's gate filter, the reference's larger
-mirrors, loop_tone's seeded noise and the drawn INT2 and comparator, read 61.6 dB on a noiseless
-record, and a model SNDR of 65.1, 64.6 and 64.6 dB with INT1's noise alone; that of 4367040,
+(doc/convergence.rst). The CI run of b1df15b, before the comparator's first inverter was doubled
+and its last inverter lightened, read 64.3 dB on transistors, 62.9 dB on the model's same record,
+and a model SNDR of 64.5, 64.4 and 65.1 dB on 2^14 points. The CI run of 64d09be, before DAC1's
+gate filter, the reference's larger mirrors, loop_tone's seeded noise and the drawn INT2 and
+comparator, read 61.6 dB on a noiseless record, and a model SNDR of 65.1, 64.6 and 64.6 dB with INT1's noise alone; that of 4367040,
 before INT1's stacks and the DAC's off-path switch, read 65.5 dB and 62.7, 63.0 and 63.3 dB.
 
 The model's DC transfer over ±1 uA and its SNDR against input level (peak 63.6 to 65.1 dB at
@@ -160,7 +162,7 @@ ngspice's devices make no noise in a transient, so no transistor run carries noi
 figures are estimates from .noise: the int1 bench's input-referred noise of INT1 with DAC1 on its
 input and INT2, DAC2 and the comparator as its load, so INT2's input devices and DAC2 enter
 referred through INT1. In 10 kHz ngspice's integrated input noise (int1.inoise_pa) reads 251,
-220 and 290 pA at tt, ss_cold and ff_hot in the CI run of b1df15b, within the plan's 300 pA
+220 and 290 pA at tt, ss_cold and ff_hot in the CI run of 5136e15, within the plan's 300 pA
 budget for INT1 alone. Over 30 mismatch
 samples a corner it reaches 318, 300 and 339 pA (signoff run of signoff/integrator1.toml on
 commit 341529a, INT1 extracted); the budget is held at the corners' nominal devices. The
@@ -211,7 +213,7 @@ simulated from their schematics with estimated wire loads.
 ## Curves
 
 - doc/spectrum_tt.png: the transistor spectrum at tt, loop_tone with its seeded input noise
-  (INT1, INT2 and the comparator extracted, other blocks schematic), CI run of b1df15b (64.3 dB),
+  (INT1, INT2 and the comparator extracted, other blocks schematic), CI run of 5136e15 (65.2 dB),
   drawn from that run's spectrum.csv by scripts/tone_report.py.
 - doc/model_sndr_level.png: SNDR against input level from the model at tt, ss_cold and ff_hot
   (make model-sweep on commit e194a5c, doc/model.rst).
@@ -228,16 +230,16 @@ scripts/plot_layout.py.
 
 These stand in signoff/pending, as CI prints it:
 
-- input_noise_total: INT1's input noise and DAC1's share at -6 dBFS come to 301.0, 265.5 and
-  351.6 pA at tt, ss_cold and ff_hot (CI run of b1df15b) against the plan's 300 pA budget, after
+- input_noise_total: INT1's input noise and DAC1's share at -6 dBFS come to 301.0, 264.3 and
+  352.5 pA at tt, ss_cold and ff_hot (CI run of 5136e15) against the plan's 300 pA budget, after
   three recorded attempts on the reference.
-- trip_current: the comparator's trip current is +5.9, +41.5 and -44.9 nA at tt, ss_cold and
-  ff_hot (CI run of b1df15b) against the plan's 10 nA target, from INT2's uncascoded output
+- trip_current: the comparator's trip current is +5.6, +41.5 and -46.8 nA at tt, ss_cold and
+  ff_hot (CI run of 5136e15) against the plan's 10 nA target, from INT2's uncascoded output
   PMOS.
 - loop_convergence: the transistor tone's SNDR against a tighter time-step setting is
   undecided within 1 dB, because one record varies by 1.6 dB with its trajectory.
-- ci_time: CI's 30-minute aim is missed: the signoff run of b1df15b took 2,657 s of wall time,
-  most of it loop_tone's 2,245 s. On a machine of this kind 2.5 times slower in a loop period,
+- ci_time: CI's 30-minute aim is missed: the signoff run of 5136e15 took 3,238 s of wall time,
+  most of it loop_tone's 2,918 s. On a machine of this kind 2.5 times slower in a loop period,
   the one that built b457d3f, loop_tone alone ran about 100 minutes. No cheaper time-step setting
   tried keeps the kit flip-flop whole and the DC means in place (doc/convergence.rst).
 
