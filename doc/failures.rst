@@ -210,6 +210,18 @@ Comparator trip current over its 10 nA target
    40 mV of V_sd at 1.62 V. What is left is a comparator input that follows the flip node, which
    the third attempt above approached at the cost of its delay.
 
+CI over its landing limits on a slower day
+   The CI run of 6461cbb took 3,672 s of signoff wall time and 15,475 s of CPU, over the 60
+   minutes and 14,400 s that a landing allows, against 2,657 s and 11,133 s for b1df15b on an
+   earlier day. The comparator's new sizes were not the cause: loop_zero at tt on the circuits
+   before and after them, side by side, took 92.5 and 92.4 s, and the unchanged dac bench and
+   decimator flow also ran 17 to 46% longer; the machine was slower. Fix: int1's mismatch
+   samples leave out the .noise and the step, which no row reads from a sample (3.0 of 3.9 s a
+   run), and the model's DAC deck leaves out the dac bench's off-path tail and node-range
+   sweeps, which it does not read (28 in place of 110 s at tt). Sample figures of two int1 runs
+   and the model's figures at tt read the same to every printed digit, and the CI run of 5136e15
+   gave every figure of 6461cbb in 3,238 s and 13,799 s.
+
 CI over 3 CPU-hours
    The whole signoff run must stay under 3 CPU-hours so that CI lands on a 2-core machine within
    120 minutes. Resolving the flip-flop's steps raised a loop period from 0.15 to 0.26 s to 0.55
