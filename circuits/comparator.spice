@@ -23,8 +23,9 @@ xmp1b o1 in vdd vdd sky130_fd_pr__pfet_01v8 w=0.5 l=0.19 ad=0.145 as=0.145 pd=1.
 xmn2 o2 o1 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xmp2 o2 o1 vdd vdd sky130_fd_pr__pfet_01v8 w=0.5 l=0.19 ad=0.145 as=0.145 pd=1.58 ps=1.58
 * o2 swings rail to rail, so the last inverter's trip, divided by two stages' gain, matters less:
-* half the NMOS length and twice the PMOS width keep its trip near the pair's (2 nA at ff_hot)
-* with two thirds of the gate area and less gain, so o2 carries less gate and Miller charge.
+* half the NMOS length and twice the PMOS width keep its trip near the pair's (the comparator's
+* trip moved 1.9 nA at ff_hot) with two thirds of the gate area and less gain, so o2 carries less
+* gate and Miller charge.
 xmn3 out o2 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xmp3 out o2 vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.19 ad=0.29 as=0.29 pd=2.58 ps=2.58
 

@@ -79,8 +79,8 @@ the 8-core machine shared with other runs, and gave these results:
 check                                result
 ===================================  ==============================================
 drc, KLayout deck and Magic          no violations (density and antenna rules not run)
-lvs against the schematic            10 devices (the first inverter's two units as
-                                     one parallel pair) and 4 ports match
+lvs against the schematic            passed (10 devices in the schematic; the
+                                     planted fault shows parallel units counted as one)
 pex, ``comparator.wiring_fF``        22.66 fF
 faults                               comparator_layout_inverter_gate caught by lvs
 ===================================  ==============================================

@@ -390,7 +390,7 @@ Comparator delay up by 37 to 45% once drawn
      middle of its swing: the last inverter's L = 2 um NMOS gate and its Miller charge load o2.
    - Two units, and a last inverter with half the NMOS length and twice the PMOS width (0.42/1
      and 1/0.19 um). o2 swings rail to rail, so that inverter's trip, divided by the gain of two
-     stages, moves the comparator's trip little. Of five last inverters tried on the schematic,
+     stages, moves the comparator's trip little. Of seven last inverters tried on the schematic,
      0.42/0.15 with 0.5/0.15 um was fastest (18.7 / 22.7 ns) but moved the trip at ff_hot from
      -44.9 to -75.2 nA, and 0.42/1 with 0.5/0.19 um to -57.6 nA; 0.42/1 with 1/0.19 um gave
      23.1 / 25.4 ns and -46.8 nA. Drawn, with the taller PMOS bottom-aligned so that its gate

@@ -167,8 +167,8 @@ the CPU. The 30-minute aim is missed (ci_time in signoff/pending).
 
 The machine ran slower than on earlier days: the CI run of 6461cbb, the same circuits and
 benches one commit before, took 3,672 s of wall time and 15,475 s of CPU, over both limits,
-against 2,657 s and 11,133 s for b1df15b on this machine kind, and its benches took 35 to 50%
-longer than b1df15b's, the unchanged dac bench and decimator flow included. loop_zero at tt on
+against 2,657 s and 11,133 s for b1df15b on this machine kind, and its benches took 17 to 52%
+longer than b1df15b's, the unchanged dac bench (46%) and decimator flow (17%) included. loop_zero at tt on
 the circuits of afafb2a and of 16325fa, side by side, took 92.5 and 92.4 s, so the comparator's
 new sizes cost nothing a period. Two cuts took the run back under: int1's mismatch samples
 leave out the .noise and the 150 us step, which no row reads from a sample and which took 3.0
