@@ -9,9 +9,12 @@
 .include ../circuits/comparator.spice
 .include $PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
 
-* SUPPLY RAMP
+* SUPPLY RAMPS
 * The dc value is the final supply for the operating point; the transient starts from 0 V.
-vsup vdd 0 dc {vdd} pwl(0 0 10u {vdd})
+* Three 10 us ramps, each judged over the 30 us from its start: from a discharged chip, then
+* after a 1 us fall and 1 us at 0 V, then after a 1 us fall and 10 us at 0 V, so the later
+* two find the bias lines and the timer still holding charge from the run before.
+vsup vdd 0 dc {vdd} pwl(0 0 10u {vdd} 30u {vdd} 31u 0 32u 0 42u {vdd} 62u {vdd} 63u 0 73u 0 83u {vdd})
 
 * REFERENCE
 xbias vdd 0 ib1_ref ib2_ref vbn_dac vcas bias_ref
@@ -30,8 +33,8 @@ xcmp vdd 0 y2 cmp comparator
 xdff 0 cmp 0 0 vdd vdd q sky130_fd_sc_hd__dfxtp_1
 
 * BIT LEVELS
-* Both levels come through 1 kohm from sources that ramp with the supply.
-vbhi bhi 0 dc {vdd} pwl(0 0 10u {vdd})
+* Both levels come through 1 kohm from sources that follow the supply.
+vbhi bhi 0 dc {vdd} pwl(0 0 10u {vdd} 30u {vdd} 31u 0 32u 0 42u {vdd} 62u {vdd} 63u 0 73u 0 83u {vdd})
 vblo blo 0 0
 rbhi bhi bith 1k
 rblo blo bitl 1k
@@ -79,69 +82,102 @@ cwcs vcas 0 100f
 .ic v(xbias.vbn)=0 v(xbias.vbp)=0 v(xbias.su)=0 v(vbn_dac)=0 v(vcas)=0
 
 .control
-save i(vsup) i(vmib1) i(vmib2) i(vmdac) v(in_p) @m.xmrepd.msky130_fd_pr__nfet_01v8[id]
-save @m.xbias.xms3.msky130_fd_pr__nfet_01v8[id] @m.xbias.xmbs.msky130_fd_pr__nfet_01v8[id]
+save i(vsup) i(vmib1) i(vmib2) i(vmdac) v(vcas) @m.xmrepd.msky130_fd_pr__nfet_01v8[id]
+save @m.xbias.xms1a.msky130_fd_pr__pfet_01v8[id] @m.xbias.xms3.msky130_fd_pr__nfet_01v8[id]
+save @m.xbias.xmbs.msky130_fd_pr__nfet_01v8[id]
 
 * LIVE VALUES AT THE FINAL SUPPLY
 op
 let live_int1_ua = i(vmib1) * 1e6
 let live_int2_ua = i(vmib2) * 1e6
 let live_dac_ua = i(vmdac) * 1e6
-let live_inp_v = v(in_p)
+let live_cascode_v = v(vcas)
 let live_diode_ua = @m.xmrepd.msky130_fd_pr__nfet_01v8[id] * 1e6
 let live_supply_ua = -i(vsup) * 1e6
-print live_int1_ua live_int2_ua live_dac_ua live_inp_v live_diode_ua live_supply_ua
+print live_int1_ua live_int2_ua live_dac_ua live_cascode_v live_diode_ua live_supply_ua
 set live_int1 = $&live_int1_ua
 set live_int2 = $&live_int2_ua
 set live_dac = $&live_dac_ua
+set live_cascode = $&live_cascode_v
 set live_diode = $&live_diode_ua
 
-* RAMP FROM ZERO
-tran 20n 60u uic
+* RAMP FROM ZERO, THEN TWO POWER-OFFS, EACH FOLLOWED BY A RAMP
+* A 50 ns step moves t90 by at most 0.021 us from Gear at 10 ns and reltol 1e-4
+* (doc/convergence.rst, Start-up step).
+tran 50n 103u uic
 let int1 = i(vmib1) * 1e6
 let int2 = i(vmib2) * 1e6
 let dac = i(vmdac) * 1e6
-let inp = v(in_p)
+let cascode = v(vcas)
 let diode = @m.xmrepd.msky130_fd_pr__nfet_01v8[id] * 1e6
-let last = length(inp) - 1
-let end_int1_ua = int1[last]
-let end_int2_ua = int2[last]
-let end_dac_ua = dac[last]
-let end_inp_v = inp[last]
-let end_diode_ua = diode[last]
-let end_supply_ua = -i(vsup)[last] * 1e6
-print end_int1_ua end_int2_ua end_dac_ua end_inp_v end_diode_ua end_supply_ua
-
-* START-UP PATHS AT THE END
-let istart = abs(@m.xbias.xms3.msky130_fd_pr__nfet_01v8[id]) + abs(@m.xbias.xmbs.msky130_fd_pr__nfet_01v8[id])
-let istartup_na = istart[last] * 1e9
-print istartup_na
-
-* LAST CROSSING OF 90% OF THE LIVE VALUE
-* A failed measure keeps the -1 set here, and a signal that ends below its
-* threshold has not reached it. Either case, or a start-up path still above
-* 10 nA (1% of a branch) at the end, prints t90 as failed.
+* Start-up current: the pull-up, the core's pull-down and INT1's boost.
+let istart = (abs(@m.xbias.xms1a.msky130_fd_pr__pfet_01v8[id]) + abs(@m.xbias.xms3.msky130_fd_pr__nfet_01v8[id]) + abs(@m.xbias.xmbs.msky130_fd_pr__nfet_01v8[id])) * 1e9
 let thr_int1 = 0.9 * $live_int1
 let thr_int2 = 0.9 * $live_int2
 let thr_dac = 0.9 * $live_dac
+let thr_cascode = 0.9 * $live_cascode
 let thr_diode = 0.9 * $live_diode
-let t_int1 = -1
-let t_int2 = -1
-let t_dac = -1
-let t_diode = -1
-meas tran t_int1 when int1 = $&thr_int1 cross=last
-meas tran t_int2 when int2 = $&thr_int2 cross=last
-meas tran t_dac when dac = $&thr_dac cross=last
-meas tran t_diode when diode = $&thr_diode cross=last
-let reached = (end_int1_ua ge thr_int1) and (end_int2_ua ge thr_int2) and (end_dac_ua ge thr_dac) and (end_diode_ua ge thr_diode)
-let crossed = (t_int1 gt 0) and (t_int2 gt 0) and (t_dac gt 0) and (t_diode gt 0)
-let released = istartup_na lt 10
-if reached and crossed and released
-  compose crossings values $&t_int1 $&t_int2 $&t_dac $&t_diode
-  let t90_us = 1e6 * vecmax(crossings)
+
+* Each ramp is judged on its own window: the last 90% crossing after the ramp's
+* start, the values 0.1 us before the window ends and the start-up paths there.
+* A failed measure keeps the -1 set before it. A consumer that ends its window
+* below its threshold or never crosses it, or start-up paths above 10 nA (1% of
+* a branch) at the window's end, fail the ramp, and its t90 then prints as failed.
+let ok_first = 1
+let ok_off1 = 1
+let ok_off10 = 1
+compose window_first values 0 30u
+compose window_off1 values 32u 62u
+compose window_off10 values 73u 103u
+foreach ramp first off1 off10
+  let window = window_$ramp
+  let from = window[0]
+  let to = window[1]
+  let end_at = to - 0.1u
+  foreach consumer int1 int2 dac cascode diode
+    let t_{$consumer}_$ramp = -1
+    let end_{$consumer}_$ramp = -1
+    let thr = thr_$consumer
+    meas tran t_{$consumer}_$ramp when $consumer = $&thr cross=last from=$&from to=$&to
+    meas tran end_{$consumer}_$ramp find $consumer at=$&end_at
+  end
+  let istartup_na_$ramp = 1e9
+  meas tran istartup_na_$ramp find istart at=$&end_at
+  let reached = (end_int1_$ramp ge thr_int1) and (end_int2_$ramp ge thr_int2) and (end_dac_$ramp ge thr_dac) and (end_cascode_$ramp ge thr_cascode) and (end_diode_$ramp ge thr_diode)
+  let crossed = (t_int1_$ramp gt from) and (t_int2_$ramp gt from) and (t_dac_$ramp gt from) and (t_cascode_$ramp gt from) and (t_diode_$ramp gt from)
+  let released = istartup_na_$ramp lt 10
+  if reached and crossed and released
+    let latest = from
+    foreach consumer int1 int2 dac cascode diode
+      let crossing = t_{$consumer}_$ramp
+      if crossing gt latest
+        let latest = crossing
+      end
+    end
+    let t90_{$ramp}_us = 1e6 * (latest - from)
+    print t90_{$ramp}_us
+  else
+    let ok_$ramp = 0
+    echo t90_{$ramp}_us = failed
+  end
+  print istartup_na_$ramp
+end
+
+* FROM A DISCHARGED CHIP, AND THE SLOWER RAMP AFTER A POWER-OFF
+if ok_first
+  let t90_us = t90_first_us
   print t90_us
 else
   echo t90_us = failed
+end
+if ok_off1 and ok_off10
+  let t90_cycle_us = t90_off1_us
+  if t90_off10_us gt t90_cycle_us
+    let t90_cycle_us = t90_off10_us
+  end
+  print t90_cycle_us
+else
+  echo t90_cycle_us = failed
 end
 .endc
 

@@ -1,9 +1,9 @@
 * Constant-gm reference: NMOS beta multiplier on res_high_po, with start-up
 
-* The reference draws about 4.0 uA at tt, 1.8 V (two core branches, the DAC
-* and cascode gate lines at 1.0 uA each, and under 0.02 uA of start-up
-* pull-up), and sinks a further 2.5 uA through the integrators' own PMOS
-* diodes, so 6.5 uA in all.
+* The reference draws about 4.2 uA at tt, 1.8 V (two core branches and the DAC
+* and cascode gate lines at 1.0 uA each; the start-up pull-up carries only
+* leakage once its timer has ended), and sinks a further 2.5 uA through the
+* integrators' own PMOS diodes, so 6.7 uA in all.
 
 .subckt bias_ref vdd vss ibias_int1 ibias_int2 vbn_dac vcas_n
 
@@ -28,13 +28,21 @@ xm3 vbp vbp vdd vdd sky130_fd_pr__pfet_01v8 w=16 l=16 ad=4.64 as=4.64 pd=32.58 p
 xm4 vbn vbp vdd vdd sky130_fd_pr__pfet_01v8 w=16 l=16 ad=4.64 as=4.64 pd=32.58 ps=32.58
 
 * START-UP
-* The pull-up is gated by vbn_dac, so it is fully on while the core is dead
-* and carries 0.2 to 55 nA once the core runs; ms2 then holds su near 0 V.
-xms1a vdd vbn_dac sua vdd sky130_fd_pr__pfet_01v8 w=0.42 l=20 ad=0.122 as=0.122 pd=1.42 ps=1.42
-xms1b sua vbn_dac su vdd sky130_fd_pr__pfet_01v8 w=0.42 l=20 ad=0.122 as=0.122 pd=1.42 ps=1.42
+* su compares the core's own current (ms2, a copy of the diode stack) with the
+* pull-up's 0.15 to 0.46 uA while it is on, 14 to 45% of the core's final
+* current over corners and supplies, so it fires from any state below that,
+* whatever charge the bias lines kept through a short power-off. The pull-up's
+* gates are on enb, low while the timer below runs or is held reset and at vdd
+* once it has ended, so the pull-up then carries only leakage (under 0.02 nA).
+xms1a vdd enb sua vdd sky130_fd_pr__pfet_01v8 w=0.42 l=20 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xms1b sua enb su vdd sky130_fd_pr__pfet_01v8 w=0.42 l=20 ad=0.122 as=0.122 pd=1.42 ps=1.42
 xms2a su vbn s2 vss sky130_fd_pr__nfet_01v8 w=8 l=8 ad=2.32 as=2.32 pd=16.58 ps=16.58
 xms2b s2 vbn vss vss sky130_fd_pr__nfet_01v8 w=8 l=8 ad=2.32 as=2.32 pd=16.58 ps=16.58
 xms3 vbp su vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
+* Off while powered. Once vdd falls below vbn it empties the line, which
+* otherwise keeps 0.5 V at 85 C through a short power-off, enough current in
+* ms2 to hold su down when the supply returns at once.
+xmdn vbn vdd vss vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * INTEGRATOR FEEDS
 * Sinks out of each integrator's own PMOS diode: 1.5 uA for INT1 (units of 3/4), 1 uA for INT2.
@@ -53,12 +61,21 @@ xmi2b i2 vbn vss vss sky130_fd_pr__nfet_01v8 w=8 l=8 ad=2.32 as=2.32 pd=16.58 ps
 * nearly double the source current until the timer ends. The timer copies
 * INT1's source current (gate on INT1's own line, 1/48 of one side) into
 * 2.9 pF, so it ends after the charge that brings in_p near its final value
-* at every corner. su holds the timer reset while the core is dead.
+* at every corner. su holds the timer reset while the core is dead, and the
+* timer's end also turns the start-up pull-up off (enb).
 xmtc tm ibias_int1 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=20 ad=0.122 as=0.122 pd=1.42 ps=1.42
 xct tm vss sky130_fd_pr__cap_mim_m3_1 w=38 l=38
 xmtr tm su vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
+* Off while powered; once vdd falls below tm it empties the timer, which
+* otherwise keeps 0.77 V at ss, -20 C through a short power-off, read as ended.
+* Sized as xmdn, which empties the larger vbn line through the same off time.
+xmdt tm vdd vss vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xmip en tm vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=2 ad=0.122 as=0.122 pd=1.42 ps=1.42
 xmin en tm vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=2 ad=0.122 as=0.122 pd=1.42 ps=1.42
+* enb, the start-up pull-up's gate: low while en is high. Sized as xmip/xmin;
+* it drives only the pull-up's two gates.
+xmep enb en vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=2 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xmen enb en vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=2 ad=0.122 as=0.122 pd=1.42 ps=1.42
 xmbs ibias_int1 en bs vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xmb1a bs vbn b1 vss sky130_fd_pr__nfet_01v8 w=32 l=8 ad=9.28 as=9.28 pd=64.58 ps=64.58
 xmb1b b1 vbn vss vss sky130_fd_pr__nfet_01v8 w=32 l=8 ad=9.28 as=9.28 pd=64.58 ps=64.58

@@ -920,3 +920,35 @@ and the step bounded by tran's maximum step instead, 24 periods took:
 That is 2% fewer Newton iterations at best, so e1 keeps its corners. The flip-flop's edges are
 the cost of a loop period, and only settings that resolve them more coarsely save much, which is
 what flips the slave.
+
+Start-up step
+-------------
+
+bias_startup has no clock, and its bit levels are static, so tran's maximum step sets its cost.
+Its deck at three points of the startup rows (signoff sim, reference and DACs from their
+schematics, INT1, INT2 and the comparator extracted, the reference with the start-up of
+doc/failures.rst, Start-up blind after a short power-off) was rerun with Gear at a 10 ns step
+and reltol 1e-4 as the reference. t90 of the three ramps, from 0 V, after
+1 us at 0 V and after 10 us at 0 V:
+
+.. list-table::
+   :header-rows: 1
+
+   * - setting
+     - ss_cold, -20 C, 1.8 V
+     - ss_cold, 85 C, 1.62 V
+     - ff_hot, 85 C, 1.62 V
+   * - trapezoidal, 50 ns (the bench)
+     - 17.323 / 16.961 / 17.086 us
+     - 18.809 / 18.861 / 18.771 us
+     - 14.376 / 14.336 / 14.347 us
+   * - reference: Gear, 10 ns, reltol 1e-4
+     - 17.302 / 16.945 / 17.094 us
+     - 18.803 / 18.853 / 18.752 us
+     - 14.379 / 14.320 / 14.334 us
+
+The 50 ns step lies within 0.021 us of the reference at every point and ramp. With the first
+fix's always-on pull-up a 100 ns step lay 0.16 us from the same reference, and a 20 ns step took
+about twice the time of 50 ns. The bench's 18 points took 116 s of run-folder time with the
+three ramps at 50 ns, against 126 s for the single 60 us ramp at 20 ns that it replaces
+(scripts/run_times.py on two signoff sims of the bench, 8 runs at once).

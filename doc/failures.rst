@@ -495,3 +495,50 @@ The DAC tail held short of the overload's node range
    to 1.440 V over the three corners (signoff sim on 833d8e3), so the row no longer reached the
    top at ff_hot. Fix: the dac bench holds 0.109 and 1.44 V. The row reads at most 0.00025% FS
    there (signoff sim of the dac bench on 833d8e3 at the three corners), against 0.04%.
+
+Start-up blind after a short power-off
+   The start-up pull-up had its gates on vbn_dac. Through a short power-off that line (5 pF behind
+   410 kohm) discharges only through the subthreshold diodes on vbn_dref, and at ss, -20 C, 1.8 V it
+   still held 0.71 V when the supply came back after 1 us at 0 V, with vbn at 0.61 V and the timer
+   node at 0.77 V. The pull-up stayed nearly off, ms2 on the held vbn sank what it gave, and su
+   peaked at 0.03 V, so xms3 never pulled vbp down, the timer was not reset, and neither INT1's
+   boost nor the DAC filter's bypass came in. The core climbed on its own loop gain, and the second
+   ramp's t90 was 35.2 us there and 23.8 to 37.0 us at the three other points run, against 17.2 us
+   from a discharged chip (scratch copy of bias_startup with a second ramp, schematic reference with
+   INT1, INT2 and the comparator extracted).
+
+   A first fix put the pull-up's gates on ground, so su compared the core's own current (ms2) with
+   a fixed 0.15 to 0.46 uA whatever charge the lines held. That pull-up drew its current all the
+   time, 14 to 45% of a branch against the 1% that review L3 allows, and the bench missed it
+   because its start-up current counted only xms3 and the boost switch.
+
+   Fix: the pull-up's gates go to enb, the inverse of the timer's en, low while the timer runs or
+   is held reset and at vdd once it has ended; su still compares ms2 with the pull-up's 0.15 to
+   0.46 uA while it is on, and the pull-up then carries under 0.02 nA. The timer node kept 0.77 V
+   at ss, -20 C through 1 us at 0 V, which its inverter reads as an ended timer even at 1.8 V
+   (en at 9 mV), so the pull-up stayed off and the power cycles failed at every -20 C point; a
+   PMOS with its gate on vdd, off while powered, now empties the timer once vdd falls below it,
+   as xmdn does for vbn. xmdn stays: without it a supply that came back at once (a 0.1 us fall
+   and 10 ns at 0 V) read 21.4 and 21.6 us at ff, 85 C, 1.62 V and tt, 85 C, 1.8 V, against 14.4
+   and 14.9 us with it (scratch runs).
+
+   bias_startup now ramps three times in one run: from 0 V, after a 1 us fall and 1 us at 0 V,
+   and after a 1 us fall and 10 us at 0 V, each judged over the 30 us from its start. t90_us, which
+   the locked startup row reads, is the first ramp's; t90_cycle_us, the slower of the other two,
+   is held to 20 us by the row startup_power_cycle; the start-up current at the end of each ramp
+   counts the pull-up too. On the circuits of 9c78c66 the power cycles read 26.4 to 29.3 us at
+   the three points where every consumer crossed, and gave no value at the other 15, and the
+   pull-up's 11 to 52 nA at the end failed the first ramp at 9 points. With the fix, signoff sim of
+   the bench at the 18 points (schematic reference, INT1, INT2 and the comparator extracted) gives
+   12.7 to 18.8 us from 0 V, 11.0 to 18.9 us after the power-offs, and at most 0.015 nA of
+   start-up current at the end. In scratch runs at the same points, ramps of 100 ns from 0 V
+   read 1.5 to 10.3 us, and after ramps of 1 ms every consumer was above 90% and the pull-up
+   off. The 100 ns runs used Gear integration: with the bench's trapezoidal integration,
+   ringing on the sense sources put crossings at the end of the window, which fails a ramp
+   rather than passing it. A dip that stops above 0 V is not covered: the timer stays charged
+   and the pull-up off, and the return from 0.5 V took 17.3 to 27.4 us and from 0.8 V 13.7 to
+   22.6 us over the same 18 points (scratch runs, 1 us fall and 1 us at the dip's level). The
+   always-on pull-up of the first fix came back from 0.5 V in 13.8 to 15.1 us at the three
+   -20 C, 1.62 V points, where this circuit takes 23.1 to 27.4 us, and from 0.8 V in the same
+   time as this one; that is what turning the pull-up off costs.
+
