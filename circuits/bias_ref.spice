@@ -87,13 +87,15 @@ xmdd1 vbn_dref vbn_dref vss vss sky130_fd_pr__nfet_01v8 w=1 l=20 ad=0.29 as=0.29
 xmdd2 vbn_dref vbn_dref vss vss sky130_fd_pr__nfet_01v8 w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xmdd3 vbn_dref vbn_dref vss vss sky130_fd_pr__nfet_01v8 w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xmdd4 vbn_dref vbn_dref vss vss sky130_fd_pr__nfet_01v8 w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
-* 410 kohm and 5 pF put a pole near 60 kHz on the units' gates, so the reference's
+* 410 kohm and 5.2 pF put a pole near 60 kHz on the units' gates, so the reference's
 * noise near fs/2 does not fold into the band through the bitstream. 1.8 pF of it
 * sits against the DAC units' switching kick, which otherwise moves full scale with
 * the bit pattern. The timer's en shorts the resistor while the supply comes up.
+* xcdf's 41 um sides give DAC1's in-band noise 515.0 pA at tt; 40 um sides give
+* 515.1 pA and 0.5% more to fs/2 (the model's dac deck).
 xrdf vbn_dref vbn_dac vss sky130_fd_pr__res_high_po w=0.35 l=440
 xcdd vbn_dac vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
-xcdf vbn_dac vss sky130_fd_pr__cap_mim_m3_1 w=40 l=40
+xcdf vbn_dac vss sky130_fd_pr__cap_mim_m3_1 w=41 l=41
 xmbyp vbn_dref en vbn_dac vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
 
 * CASCODE GATE LINE

@@ -939,15 +939,15 @@ and reltol 1e-4 as the reference. t90 of the three ramps, from 0 V, after
      - ss_cold, 85 C, 1.62 V
      - ff_hot, 85 C, 1.62 V
    * - trapezoidal, 50 ns (the bench)
-     - 17.323 / 16.961 / 17.086 us
-     - 18.809 / 18.861 / 18.771 us
-     - 14.376 / 14.336 / 14.347 us
+     - 17.317 / 16.960 / 17.087 us
+     - 18.809 / 18.858 / 18.771 us
+     - 14.373 / 14.336 / 14.347 us
    * - reference: Gear, 10 ns, reltol 1e-4
-     - 17.302 / 16.945 / 17.094 us
+     - 17.301 / 16.945 / 17.092 us
      - 18.803 / 18.853 / 18.752 us
      - 14.379 / 14.320 / 14.334 us
 
-The 50 ns step lies within 0.021 us of the reference at every point and ramp. With the first
+The 50 ns step lies within 0.019 us of the reference at every point and ramp. With the first
 fix's always-on pull-up a 100 ns step lay 0.16 us from the same reference, and a 20 ns step took
 about twice the time of 50 ns. The bench's 18 points took 116 s of run-folder time with the
 three ramps at 50 ns, against 126 s for the single 60 us ramp at 20 ns that it replaces

@@ -308,7 +308,7 @@ row gives a newer run. "Not run yet" says why.
      - The dac bench prints .noise of the eight-unit group (every unit one way) in 10 kHz and up
        to fs/2, and the model adds it to DAC1's level, each value a period's mean. The
        reference's core and mirrors have four to sixteen times the gate area, and DAC1's gate
-       line is filtered by 410 kohm of res_high_po and 5 pF of MIM with a start-up bypass
+       line is filtered by 410 kohm of res_high_po and 5.2 pF of MIM with a start-up bypass
        (doc/failures.rst).
      - signoff sim of the model bench at tt, ss_cold and ff_hot, INT1, INT2 and the comparator
        extracted. Before (commit 5f924ed): group noise 913, 778 and 1,112 pA in 10 kHz, DAC share

@@ -542,3 +542,10 @@ Start-up blind after a short power-off
    -20 C, 1.62 V points, where this circuit takes 23.1 to 27.4 us, and from 0.8 V in the same
    time as this one; that is what turning the pull-up off costs.
 
+   Moving the pull-up's gates off vbn_dac also took their 0.15 pF off DAC1's gate-line filter,
+   and DAC1's in-band noise rose from 515.05 to 515.11 pA at tt, 442.92 to 442.98 pA at ss_cold
+   and 612.28 to 612.34 pA at ff_hot, with 0.15 to 0.32% more up to fs/2 (the model's dac deck of
+   the CI run of a9cf962, rerun by hand with each reference). Fix: xcdf, the filter's larger
+   MIM, went from 40 to 41 um a side, which gives 514.99, 442.84 and 612.24 pA, below the
+   figures with the gates on the line. bias_startup's figures over its 18 points and the scratch
+   ramps of 100 ns and 1 ms did not move in their third digit.
