@@ -16,7 +16,10 @@ dac, comparator and bias_startup there, without mismatch:
 bias_startup also sweeps -20 and 85 C and 1.62, 1.8 and 1.98 V at each, as its row does.
 
 Figures of the run of 2026-12-25 (``make crossings`` on commit 16325fa, signoff sim, INT1, INT2
-and the comparator extracted, the bias reference and the DACs schematic, run build/crossings):
+and the comparator extracted, the bias reference and the DACs schematic, run build/crossings).
+bias_startup's lines come from a later signoff sim of that bench alone at the three crossings,
+on the circuits of ca3678e, whose bench ramps from 0 V and again after 1 us and after 10 us at
+0 V:
 
 .. list-table::
    :header-rows: 1
@@ -91,8 +94,13 @@ and the comparator extracted, the bias reference and the DACs schematic, run bui
      - 0.29
      - 6.84
      -
-   * - bias_startup t90 over the temperatures and supplies (us)
-     - 12.7 to 16.5 over the three crossings
+   * - bias_startup t90 from 0 V over the temperatures and supplies (us)
+     - 12.7 to 16.6 over the three crossings
+     -
+     -
+     - at most 20
+   * - bias_startup t90 after 1 us and 10 us at 0 V, the slower (us)
+     - 11.0 to 16.9 over the three crossings
      -
      -
      - at most 20

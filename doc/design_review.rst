@@ -85,8 +85,9 @@ row gives a newer run. "Not run yet" says why.
      - High
      - Every consumer is attached in bias_startup, t90 is taken from the slowest consumer, and the
        start-up device's current at the end is printed.
-     - Row startup at every corner, -20 and 85 C, and 1.62, 1.8 and 1.98 V, met: 11.9 to 17.7 us.
-       The start-up current at the end is under 0.02 nA.
+     - Rows startup and startup_power_cycle met at every corner, temperature and supply: 12.7 to
+       18.8 us from 0 V, 11.0 to 18.9 us after 1 or 10 us off. Start-up current at the end under
+       0.02 nA (CI run of ca3678e).
    * - L4
      - INT2's output paths at unequal drain voltages put systematic current on the comparator node.
      - Medium

@@ -20,7 +20,7 @@ gain while the input conductance stays positive at every corner and mismatch sam
 ```
 
 Full scale is DAC1's current, 2 uA by design (2.10 uA at tt in the running loop, CI run of
-5136e15), so the ±1 uA sensor range is about -6 dBFS. The bitstream mean in ±1 coding equals the
+ca3678e), so the ±1 uA sensor range is about -6 dBFS. The bitstream mean in ±1 coding equals the
 input current over full scale. Full scale follows the constant-gm reference: 1.57 uA at ss_cold
 and 2.92 uA at ff_hot in the same run, so ±1 uA stays within 0.64 FS.
 
@@ -55,12 +55,13 @@ Decimator (rtl/sinc3_decimator.sv), clocked by the same clk:
 | temperature | -20 to 85 C |
 | process | tt, ss (with high res and cap) and ff (with low res and cap) corners of the kit |
 | input | ±1 uA, -6 dBFS at typical; recovers from ±2 FS held for 100 us |
+| supply ramp | 0 V to vdd in 10 us, from a discharged chip and after a power-off of 1 us or 10 us at 0 V: bias at 90% within 20 us (ramps of 100 ns and 1 ms tried in scratch runs; a dip that stops above 0 V is not covered, doc/failures.rst) |
 | clock | 1.28 MHz |
 
 ## Results
 
-Every figure below comes from .ci/run on a clean clone of commit 5136e15 with an empty HOME, on
-the 8-core machine. hip_mirror ended SIGNOFF OPEN, with 44 of its 45 rows met and its 5 planted
+Every figure below comes from .ci/run on a clean clone of commit ca3678e with an empty HOME, on
+an 8-core machine. hip_mirror ended SIGNOFF OPEN, with 45 of its 46 rows met and its 5 planted
 faults caught; the one miss, the input-referred total against the plan's 300 pA design target,
 stands in Open items. integrator1, integrator2 and comparator each ended SIGNOFF PASS (DRC, LVS,
 extraction, their rows, a planted layout fault caught). In every simulation INT1, INT2 and the
@@ -72,16 +73,16 @@ where the row has samples (20 at tt for the offset).
 | row | limit | figure | corners | source |
 | --- | --- | --- | --- | --- |
 | SNDR in 10 kHz at -6 dBFS on loop_tone's record (2^12 points, bin 7) | at least 56 dB | 65.2 dB at -6.02 dBFS | tt | transistors, seeded input noise from .noise |
-| SNDR in 10 kHz at -6 dBFS, 2^14 points, INT1 and DAC1 noise | at least 56 dB (stretch 66) | 63.7, 64.9, 64.4 dB | tt, ss_cold, ff_hot | model, noise from .noise |
-| SNDR on loop_tone's record, its seeded input noise | none | 65.2, 63.2, 63.5 dB (65.2, 64.4, 63.1 dB without noise) | tt, ss_cold, ff_hot | model |
+| SNDR in 10 kHz at -6 dBFS, 2^14 points, INT1 and DAC1 noise | at least 56 dB (stretch 66) | 65.0, 64.9, 64.6 dB | tt, ss_cold, ff_hot | model, noise from .noise |
+| SNDR on loop_tone's record, its seeded input noise | none | 65.2, 63.2, 63.5 dB (65.5, 64.4, 63.1 dB without noise) | tt, ss_cold, ff_hot | model |
 | tone level | -6.2 to -5.8 dBFS | -6.02 dBFS | tt | transistors |
 | INT1's input noise in 10 kHz, ngspice's integral | none | 251, 220, 290 pA | tt, ss_cold, ff_hot | INT1 extracted, .noise |
-| DAC1 group current noise, 10 kHz / to fs/2 | none | 515 / 1,124, 443 / 934, 612 / 1,377 pA | tt, ss_cold, ff_hot | schematic, .noise |
-| DAC1's share at -6 dBFS | below INT1's own | 166, 147, 200 pA (ratio 0.66 to 0.69) | tt, ss_cold, ff_hot | model, .noise |
-| input-referred total, INT1 and DAC1 | 300 pA (design target) | 301.0, 264.3, 352.5 pA | tt, ss_cold, ff_hot | model and int1 bench, .noise |
-| INT1 DC current gain | at least 26 dB | 30.80 to 34.85 dB | 3 x 30 samples | INT1 extracted |
-| INT1 least input conductance, ±1 V | above 0 | 0.107 uS | 3 x 30 samples | INT1 extracted |
-| INT1 common-mode step overshoot | at most 20% | 0.4 to 9.8% | 3 x 30 samples | INT1 extracted |
+| DAC1 group current noise, 10 kHz / to fs/2 | none | 515 / 1,121, 443 / 930, 612 / 1,374 pA | tt, ss_cold, ff_hot | schematic, .noise |
+| DAC1's share at -6 dBFS | below INT1's own | 167, 147, 200 pA (ratio 0.66 to 0.69) | tt, ss_cold, ff_hot | model, .noise |
+| input-referred total, INT1 and DAC1 | 300 pA (design target) | 301.3, 264.3, 352.6 pA | tt, ss_cold, ff_hot | model and int1 bench, .noise |
+| INT1 DC current gain | at least 26 dB | 28.72 to 34.69 dB | 3 x 30 samples | INT1 extracted |
+| INT1 least input conductance, ±1 V | above 0 | 0.103 uS | 3 x 30 samples | INT1 extracted |
+| INT1 common-mode step overshoot | at most 20% | 0.5 to 10.7% | 3 x 30 samples | INT1 extracted |
 | INT2 DC current gain | at least 20 dB | 22.28 to 23.17 dB | 3 corners | INT2 extracted, driven through INT1 |
 | INT2 least input conductance, ±1 V | above 0 | 0.218 uS | 3 x 30 samples | INT2 extracted |
 | INT1 / INT2 pole | at most 2.55 / 20 kHz | 742 to 944 Hz / 9.64 to 11.80 kHz | 3 corners | extracted |
@@ -89,10 +90,11 @@ where the row has samples (20 at tt for the offset).
 | applied level of the DC rows | 0.495 to 0.505 FS | 0.5000 FS | 3 corners | transistors |
 | bitstream error at a fixed +1 / -1 uA | within ±2% FS | -0.42 / +0.49% FS worst | 3 corners | transistors |
 | full scale in the running loop | 1.25 to 3.2 uA | 1.571 to 2.919 uA | 3 corners | transistors |
-| zero-input mean before trim | within ±5% FS | -0.69 to +0.95% FS | tt x 20 samples | transistors |
+| zero-input mean before trim | within ±5% FS | -1.30 to +1.26% FS | tt x 20 samples | transistors |
 | total power | at most 120 uW (stretch 60) | 96.1 uW | tt | transistors |
 | comparator delay, rise / fall, 50 nA overdrive | at most 60 ns (plan's target 40) | 38.4 / 39.7 ns worst | ss_cold | comparator extracted |
-| bias start-up t90 | at most 20 us | 12.7 to 18.7 us | 3 corners x 2 temperatures x 3 supplies | transistors |
+| bias start-up t90 from 0 V | at most 20 us | 12.7 to 18.8 us | 3 corners x 2 temperatures x 3 supplies | transistors |
+| bias start-up t90 after 1 us and 10 us at 0 V, the slower | at most 20 us | 11.0 to 18.9 us | 3 corners x 2 temperatures x 3 supplies | transistors |
 | model less transistors, -0.5 / 0 / +0.5 FS | within ±1% FS | -0.17 to 0.00% FS | 3 corners | model and transistors |
 | recovery after +2 / -2 FS for 100 us | at most 128 periods | 79 / 76 periods worst | 3 corners | transistors |
 | mean after the overload, +0.5 / -0.5 FS | within ±2% FS | -0.34 / +0.42% FS worst | 3 corners | transistors |
@@ -108,11 +110,16 @@ where the row has samples (20 at tt for the offset).
 | decimator setup / hold slack, slow corner, 5% derate | at least 0 ns | 760.0 / 0.64 ns | ss_n40C_1v60 | OpenROAD flow |
 | decimator setup / hold slack, fast corner, 5% derate | at least 0 ns | 773.9 / 0.14 ns | ff_n40C_1v95 | OpenROAD flow |
 
-In the drawn blocks' own configurations of the same run, INT1's gain reads 30.94 to 34.85 dB and
-its least input conductance 0.107 uS over 3 corners x 30 samples, INT2's gain 22.28 to 23.17 dB
-at the 3 corners and its least input conductance 0.224 uS over 3 x 30, and the comparator's
+In the drawn blocks' own configurations of the same run, INT1's gain reads 28.73 to 34.69 dB and
+its least input conductance 0.103 uS over 3 corners x 30 samples, INT2's gain 22.28 to 23.17 dB
+at the 3 corners and its least input conductance 0.209 uS over 3 x 30, and the comparator's
 delay 35.6 / 36.9 ns at ss_cold (INT2 from its schematic there). The comparator's trip current,
 a design target, reads +5.6, +41.5 and -46.8 nA at tt, ss_cold and ff_hot (Open items).
+
+The bias reference is placed before the integrators in the benches' netlists, so the start-up
+devices added since 5136e15 shift the seeded mismatch draws of every device after it, and each
+sample is another draw than there (INT1's gain read 30.80 to 34.85 dB in the CI run of 5136e15,
+and the zero-input mean -0.69 to +0.95% FS).
 
 The transistor SNDR is one trajectory with one seeded noise draw, and the model reads 65.2 dB on
 the same record and draw; records of one circuit vary by about 1.6 dB with the trajectory alone
@@ -137,7 +144,7 @@ The model's DC transfer over ±1 uA and its SNDR against input level (peak 63.6 
 ## Power by block
 
 Supply power of the running loop at zero input, tt, 1.8 V, 27 C (bench power_split, `make
-power` on commit 16325fa, 128 periods after 50 of settling; the modulator's own netlist with each
+power` on commit ca3678e, 128 periods after 50 of settling; the modulator's own netlist with each
 block's vdd on a sense source, INT1, INT2 and the comparator extracted). The DACs' steered
 currents come through the integrators' PMOS sources, so they count in INT1 and INT2; the DAC
 switches draw nothing from vdd.
@@ -152,8 +159,9 @@ switches draw nothing from vdd.
 | flip-flop, clock buffer, inverter and output buffer | 0.41 uW |
 | total | 96.1 uW |
 
-The total equals, within 0.02%, the power row's 96.10 uW from loop_zero at tt (signoff sim of
-commit 16325fa's circuits, 32 + 96 periods). The comparator's 15.1 uW is 8.4 uA, above the
+The total equals, within 0.02%, the power row's 96.08 uW from loop_zero at tt (CI run of
+ca3678e, 32 + 96 periods). The reference's start-up pull-up is off once its timer has ended.
+The comparator's 15.1 uW is 8.4 uA, above the
 plan's 8 uA allocation: its first inverter is two units, for the delay (doc/failures.rst).
 
 ## Noise
@@ -162,7 +170,7 @@ ngspice's devices make no noise in a transient, so no transistor run carries noi
 figures are estimates from .noise: the int1 bench's input-referred noise of INT1 with DAC1 on its
 input and INT2, DAC2 and the comparator as its load, so INT2's input devices and DAC2 enter
 referred through INT1. In 10 kHz ngspice's integrated input noise (int1.inoise_pa) reads 251,
-220 and 290 pA at tt, ss_cold and ff_hot in the CI run of 5136e15, within the plan's 300 pA
+220 and 290 pA at tt, ss_cold and ff_hot in the CI run of ca3678e, within the plan's 300 pA
 budget for INT1 alone. Over 30 mismatch
 samples a corner it reaches 318, 300 and 339 pA (signoff run of signoff/integrator1.toml on
 commit 341529a, INT1 extracted); the budget is held at the corners' nominal devices. The
@@ -213,8 +221,9 @@ simulated from their schematics with estimated wire loads.
 ## Curves
 
 - doc/spectrum_tt.png: the transistor spectrum at tt, loop_tone with its seeded input noise
-  (INT1, INT2 and the comparator extracted, other blocks schematic), CI run of 5136e15 (65.2 dB),
-  drawn from that run's spectrum.csv by scripts/tone_report.py.
+  (INT1, INT2 and the comparator extracted, other blocks schematic), CI run of ca3678e (65.2 dB),
+  drawn from that run's spectrum.csv by scripts/tone_report.py; the CI run of 5136e15 drew the
+  same file byte for byte.
 - doc/model_sndr_level.png: SNDR against input level from the model at tt, ss_cold and ff_hot
   (make model-sweep on commit e194a5c, doc/model.rst).
 - doc/dc_transfer.png: DC transfer error against input on transistors at the three corners
@@ -230,18 +239,19 @@ scripts/plot_layout.py.
 
 These stand in signoff/pending, as CI prints it:
 
-- input_noise_total: INT1's input noise and DAC1's share at -6 dBFS come to 301.0, 264.3 and
-  352.5 pA at tt, ss_cold and ff_hot (CI run of 5136e15) against the plan's 300 pA budget, after
+- input_noise_total: INT1's input noise and DAC1's share at -6 dBFS come to 301.3, 264.3 and
+  352.6 pA at tt, ss_cold and ff_hot (CI run of ca3678e) against the plan's 300 pA budget, after
   three recorded attempts on the reference.
 - trip_current: the comparator's trip current is +5.6, +41.5 and -46.8 nA at tt, ss_cold and
-  ff_hot (CI run of 5136e15) against the plan's 10 nA target, from INT2's uncascoded output
+  ff_hot (CI run of ca3678e) against the plan's 10 nA target, from INT2's uncascoded output
   PMOS.
 - loop_convergence: the transistor tone's SNDR against a tighter time-step setting is
   undecided within 1 dB, because one record varies by 1.6 dB with its trajectory.
 - ci_time: CI's 30-minute aim is missed: the signoff run of 5136e15 took 3,238 s of wall time,
-  most of it loop_tone's 2,918 s. On a machine of this kind 2.5 times slower in a loop period,
-  the one that built b457d3f, loop_tone alone ran about 100 minutes. No cheaper time-step setting
-  tried keeps the kit flip-flop whole and the DC means in place (doc/convergence.rst).
+  most of it loop_tone's 2,918 s, and that of ca3678e, on a machine of this kind 1.2 to 1.4 times
+  slower in a loop period, 4,483 s, with loop_tone's 4,030 s. On a machine of this kind 2.5 times
+  slower in a loop period, the one that built b457d3f, loop_tone alone ran about 100 minutes. No
+  cheaper time-step setting tried keeps the kit flip-flop whole and the DC means in place (doc/convergence.rst).
 
 No limit of the specification is missed in a completed run. The others are design targets of
 the plan, the convergence test of the tone, and CI's time.
