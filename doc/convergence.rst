@@ -951,4 +951,5 @@ The 50 ns step lies within 0.019 us of the reference at every point and ramp. Wi
 fix's always-on pull-up a 100 ns step lay 0.16 us from the same reference, and a 20 ns step took
 about twice the time of 50 ns. The bench's 18 points took 116 s of run-folder time with the
 three ramps at 50 ns, against 126 s for the single 60 us ramp at 20 ns that it replaces
-(scripts/run_times.py on two signoff sims of the bench, 8 runs at once).
+(scripts/run_times.py on signoff sims of the bench on the circuits of a9cf962 and of 9c78c66,
+8 runs at once).
