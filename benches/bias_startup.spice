@@ -102,7 +102,7 @@ set live_cascode = $&live_cascode_v
 set live_diode = $&live_diode_ua
 
 * RAMP FROM ZERO, THEN TWO POWER-OFFS, EACH FOLLOWED BY A RAMP
-* A 50 ns step moves t90 by at most 0.021 us from Gear at 10 ns and reltol 1e-4
+* A 50 ns step moves t90 by at most 0.019 us from Gear at 10 ns and reltol 1e-4
 * (doc/convergence.rst, Start-up step).
 tran 50n 103u uic
 let int1 = i(vmib1) * 1e6

@@ -39,9 +39,11 @@ xms1b sua enb su vdd sky130_fd_pr__pfet_01v8 w=0.42 l=20 ad=0.122 as=0.122 pd=1.
 xms2a su vbn s2 vss sky130_fd_pr__nfet_01v8 w=8 l=8 ad=2.32 as=2.32 pd=16.58 ps=16.58
 xms2b s2 vbn vss vss sky130_fd_pr__nfet_01v8 w=8 l=8 ad=2.32 as=2.32 pd=16.58 ps=16.58
 xms3 vbp su vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
-* Off while powered. Once vdd falls below vbn it empties the line, which
-* otherwise keeps 0.5 V at 85 C through a short power-off, enough current in
-* ms2 to hold su down when the supply returns at once.
+* Off while powered. Once vdd falls it pulls vbn down toward a PMOS threshold
+* (0.57 V at ss, -20 C and 0.33 V at ff, 85 C after 1 us at 0 V); without it
+* the line keeps enough charge for ms2 to hold su down when the supply returns
+* after 10 ns at 0 V, and t90 reads 21.4 us at ff, 85 C. Short, for current in
+* a short off time.
 xmdn vbn vdd vss vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * INTEGRATOR FEEDS
@@ -66,9 +68,9 @@ xmi2b i2 vbn vss vss sky130_fd_pr__nfet_01v8 w=8 l=8 ad=2.32 as=2.32 pd=16.58 ps
 xmtc tm ibias_int1 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=20 ad=0.122 as=0.122 pd=1.42 ps=1.42
 xct tm vss sky130_fd_pr__cap_mim_m3_1 w=38 l=38
 xmtr tm su vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
-* Off while powered; once vdd falls below tm it empties the timer, which
-* otherwise keeps 0.77 V at ss, -20 C through a short power-off, read as ended.
-* Sized as xmdn, which empties the larger vbn line through the same off time.
+* Off while powered. Once vdd falls it pulls tm down (0.53 V at ss, -20 C after
+* 1 us at 0 V, against 0.77 V without it), which the timer's inverter reads as
+* a running timer, so the start-up fires again. Sized as xmdn.
 xmdt tm vdd vss vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xmip en tm vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=2 ad=0.122 as=0.122 pd=1.42 ps=1.42
 xmin en tm vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=2 ad=0.122 as=0.122 pd=1.42 ps=1.42

@@ -517,10 +517,12 @@ Start-up blind after a short power-off
    0.46 uA while it is on, and the pull-up then carries under 0.02 nA. The timer node kept 0.77 V
    at ss, -20 C through 1 us at 0 V, which its inverter reads as an ended timer even at 1.8 V
    (en at 9 mV), so the pull-up stayed off and the power cycles failed at every -20 C point; a
-   PMOS with its gate on vdd, off while powered, now empties the timer once vdd falls below it,
-   as xmdn does for vbn. xmdn stays: without it a supply that came back at once (a 0.1 us fall
-   and 10 ns at 0 V) read 21.4 and 21.6 us at ff, 85 C, 1.62 V and tt, 85 C, 1.8 V, against 14.4
-   and 14.9 us with it (scratch runs).
+   PMOS with its gate on vdd, off while powered, now pulls the timer down once vdd falls, to
+   0.53 V there after 1 us at 0 V, which the inverter reads as a running timer, and xmdn does
+   the same for vbn (0.57 V there, 0.33 V at ff, 85 C, 1.62 V); neither empties its node (hand
+   ngspice runs of signoff sim's netlists of ca3678e). xmdn stays: without it a supply that came
+   back at once (a 0.1 us fall and 10 ns at 0 V) read 21.4 and 21.6 us at ff, 85 C, 1.62 V and
+   tt, 85 C, 1.8 V, against 14.4 and 14.9 us with it (scratch runs).
 
    bias_startup now ramps three times in one run: from 0 V, after a 1 us fall and 1 us at 0 V,
    and after a 1 us fall and 10 us at 0 V, each judged over the 30 us from its start. t90_us, which

@@ -179,7 +179,9 @@ hip_mirror's planted faults took 437 s after it. That machine ran a loop period 
 as slowly as the one behind 5136e15: loop_zero at tt alone (128 periods, signoff sim on the
 circuits of a9cf962) took 109 s against 92.5 s there, and loop_tone 4,030 s against 2,918 s.
 There the same benches took 3,238 s of wall time and 13,799 s of CPU, under both limits by 10%
-and 4%, and .ci/run 55 minutes. The start-up repair adds no run: bias_startup's three ramps at
+and 4%, and .ci/run 55 minutes. A clean clone of e019d7b, which changes only documents after
+ca3678e, read 3,892 s and 16,663 s on the same machine, with every figure the same, so a machine
+of this kind twice as slow would run past CI's 120-minute cut. The start-up repair adds no run: bias_startup's three ramps at
 its 18 points take 116 s of run-folder time where the single ramp took 126 s (doc/convergence.rst,
 Start-up step). The 30-minute aim is missed (ci_time in signoff/pending).
 

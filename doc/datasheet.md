@@ -251,7 +251,8 @@ These stand in signoff/pending, as CI prints it:
   most of it loop_tone's 2,918 s, and that of ca3678e, on a machine of this kind 1.2 to 1.4 times
   slower in a loop period, 4,483 s, with loop_tone's 4,030 s. On a machine of this kind 2.5 times
   slower in a loop period, the one that built b457d3f, loop_tone alone ran about 100 minutes. No
-  cheaper time-step setting tried keeps the kit flip-flop whole and the DC means in place (doc/convergence.rst).
+  cheaper time-step setting tried keeps the kit flip-flop whole and the DC means in place
+  (doc/convergence.rst).
 
 No limit of the specification is missed in a completed run. The others are design targets of
 the plan, the convergence test of the tone, and CI's time.
